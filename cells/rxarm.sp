@@ -1,0 +1,19 @@
+.include stack4.sp
+
+.subckt rxarm j r1 r2 ctx crx vdd vss
++ ps1 ps2 ps3 ps4 ds ph1 ph2 ph3 ph4 dh
+
+* SERIES CELL
+* Same as the transmit series cell, so either state sees the same J
+xseries j r1 crx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
+
+* SHUNT CELL
+xshunt r2 vss ctx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
+
+* LINE CAPACITOR
+xcline r2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* DEEP N-WELL FEEDS
+xfs vdd ds vss sky130_fd_pr__res_high_po w=0.35 l=107
+xfh vdd dh vss sky130_fd_pr__res_high_po w=0.35 l=107
+.ends rxarm

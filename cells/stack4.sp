@@ -1,0 +1,22 @@
+.subckt stack4 top bottom gate vss b1 b2 b3 b4 w=100 nf=20 lg=50 lb=50
+* DEVICES
+* Shared 0.29 um drain and source strips, the sources at both ends
+* L = 0.15 um is the kit minimum and gives the lowest Ron times Coff
+xm1 top g1 n1 b1 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf={nf} ad={0.145*w} as={0.145*w+0.29*w/nf} pd={0.29*nf} ps={0.29*nf+0.58+2*w/nf}
+xm2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf={nf} ad={0.145*w} as={0.145*w+0.29*w/nf} pd={0.29*nf} ps={0.29*nf+0.58+2*w/nf}
+xm3 n2 g3 n3 b3 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf={nf} ad={0.145*w} as={0.145*w+0.29*w/nf} pd={0.29*nf} ps={0.29*nf+0.58+2*w/nf}
+xm4 n3 g4 bottom b4 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf={nf} ad={0.145*w} as={0.145*w+0.29*w/nf} pd={0.29*nf} ps={0.29*nf+0.58+2*w/nf}
+
+* GATE RESISTORS
+* One per device, so each gate bootstraps on its own share of the swing
+xrg1 gate g1 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
+xrg2 gate g2 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
+xrg3 gate g3 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
+xrg4 gate g4 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
+
+* BODY RESISTORS
+xrb1 b1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+xrb2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+xrb3 b3 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+xrb4 b4 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+.ends stack4

@@ -1,0 +1,33 @@
+.include stack4.sp
+.include trimbank.sp
+
+.subckt txcore j t1 t2 ctx crx trim0 trim1 trim2 vdd vss
++ ps1 ps2 ps3 ps4 ds ph1 ph2 ph3 ph4 dh
++ p0_1 p0_2 p0_3 p0_4 d0 p1_1 p1_2 p1_3 p1_4 d1 p2_1 p2_2 p2_3 p2_4 d2
+
+* SERIES CELL
+* 800 um a device gives 3.8 ohm for the stack at tt and about 5 ohm at ss_hot.
+* 53 um gate resistors are 50 kohm against 1.2 pF, a 60 ns gate time constant.
+xseries j t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
+
+* SHUNT CELL
+* 250 um a device gives 12 ohm on at tt. 160 kohm against 0.37 pF keeps the
+* gate time constant with the series cell's.
+xshunt t2 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
+
+* LINE CAPACITOR
+* Brings t2 up to the capacitance that J carries
+xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* TRIM BANK
+xtrim j trim0 trim1 trim2 vss p0_1 p0_2 p0_3 p0_4 p1_1 p1_2 p1_3 p1_4 p2_1 p2_2 p2_3 p2_4 trimbank
+
+* DEEP N-WELL FEEDS
+* Each cell's deep n-well hangs from VDD through 100 kohm, which puts the small
+* deep n-well to substrate junction in series with the island junctions.
+xfs vdd ds vss sky130_fd_pr__res_high_po w=0.35 l=107
+xfh vdd dh vss sky130_fd_pr__res_high_po w=0.35 l=107
+xf0 vdd d0 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xf1 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xf2 vdd d2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+.ends txcore

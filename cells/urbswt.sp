@@ -1,0 +1,40 @@
+.include inductor.sp
+.include wells.sp
+
+.subckt urbswt ant tx rx txrx trim0 trim1 trim2 vdd vss
+
+* LINE
+* Half sections at the ports and one full section an arm, all set from J
+xlant ant j inductor l=0.75n
+xltx1 t1 t2 inductor l=1.5n
+xltx2 t2 tx inductor l=0.75n
+xlrx1 r1 r2 inductor l=1.5n
+xlrx2 r2 rx inductor l=0.75n
+
+* BLOCKS
+xcore j t1 t2 ctx crx trim0 trim1 trim2 vdd vss
++ ps1 ps2 ps3 ps4 ds ph1 ph2 ph3 ph4 dh
++ p0_1 p0_2 p0_3 p0_4 d0 p1_1 p1_2 p1_3 p1_4 d1 p2_1 p2_2 p2_3 p2_4 d2 txcore
+xrx j r1 r2 ctx crx vdd vss qs1 qs2 qs3 qs4 es qh1 qh2 qh3 qh4 eh rxarm
+xbuf txrx ctx crx vdd vss ctlbuf
+
+* ISLAND JUNCTIONS
+xwts ps1 ps2 ps3 ps4 ds vss islands4 w=800
+xwth ph1 ph2 ph3 ph4 dh vss islands4 w=250
+xwt0 p0_1 p0_2 p0_3 p0_4 d0 vss islands4 w=40
+xwt1 p1_1 p1_2 p1_3 p1_4 d1 vss islands4 w=80
+xwt2 p2_1 p2_2 p2_3 p2_4 d2 vss islands4 w=160
+xwrs qs1 qs2 qs3 qs4 es vss islands4 w=800
+xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=250
+
+* J BLEED
+* About 110 kohm holds the lines at VSS when every port is AC coupled
+xbleed j vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+
+* ESTIMATED WIRE LOADS
+cwj j vss 40f
+cwt1 t1 vss 20f
+cwt2 t2 vss 20f
+cwr1 r1 vss 20f
+cwr2 r2 vss 20f
+.ends urbswt

@@ -1,0 +1,2 @@
+set -euo pipefail
+cd "$(dirname "$0")/.." && exec tclsh tests/all.tcl "$@"
