@@ -1,0 +1,56 @@
+* power
+.include cells/urbswt.sp
+
+xdut ant tx rx txrx trim0 trim1 trim2 vdd 0 urbswt
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vcontrol control 0 {vdd}
+rcontrol control txrx 1k
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vtrim2 trim2_drive 0 {vdd}
+rtrim2 trim2_drive trim2 1k
+
+* PORTS
+* The loop below sets the amplitude for each level.
+vtx source 0 dc 0 sin(0 0.2 2.4g)
+rtx source tx 50
+rant ant 0 50
+rrx rx 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* LEVELS
+* Available power in dBm. Each level runs 960 cycles from the operating point,
+* five times the slowest gate or body time constant at ss_hot, and keeps its
+* last 24 cycles at 32 points a cycle. The top level is 20 dBm because at
+* 21 dBm the transient stops on a too small step at a body island node.
+set levels = ( 0 6 10 12 14 16 18 20 )
+
+* PROBES
+* The source, the antenna and every node of the off devices in transmit state,
+* the receive series cell, the transmit shunt cell and trim switches 0 and 1
+set probes = ( v(source) v(ant)
++ v(xdut.j) v(xdut.xrx.xseries.n1) v(xdut.xrx.xseries.n2) v(xdut.xrx.xseries.n3) v(xdut.r1)
++ v(xdut.t2) v(xdut.xcore.xshunt.n1) v(xdut.xcore.xshunt.n2) v(xdut.xcore.xshunt.n3)
++ v(xdut.xcore.xtrim.m0) v(xdut.xcore.xtrim.xs0.n1) v(xdut.xcore.xtrim.xs0.n2) v(xdut.xcore.xtrim.xs0.n3)
++ v(xdut.xcore.xtrim.m1) v(xdut.xcore.xtrim.xs1.n1) v(xdut.xcore.xtrim.xs1.n2) v(xdut.xcore.xtrim.xs1.n3) )
+save $probes
+
+foreach level $levels
+  let amplitude = sqrt(8*50*1e-3*10^($level/10))
+  alter @vtx[sin] = [ 0 $&amplitude 2.4e9 ]
+  tran 13.0208p 400n 390n 13.0208p
+  set output = power_$level
+  wrdata $output $probes
+  destroy all
+end
+echo $levels > power_levels
+.endc
+.end

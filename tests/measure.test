@@ -1,0 +1,458 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases measure]
+source [file join $root benches measure.tcl]
+
+# Keep scratch files out of the work tree.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+# HELPERS
+
+proc case {args} {
+    file join $::cases {*}$args
+}
+
+# Element by element, numbers within the tolerance
+proc near {tolerance expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected have $actual {
+        if {![string is double -strict $have] || abs($want - $have) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close [list near 1e-6]
+customMatch millidb [list near 1e-3]
+customMatch picosecond [list near 1e-12]
+
+# Error code of a script, or ok
+proc error_code {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [lrange [dict get $options -errorcode] 0 1]
+    }
+    return ok
+}
+
+set frequency 2.4e9
+set period [expr {1.0 / $frequency}]
+set pi [expr {acos(-1.0)}]
+
+# Times over cycles at about points a cycle, each step jittered by up to a
+# third with a fixed seed, as the simulator's steps are uneven
+proc uneven_times {start cycles points seed} {
+    expr {srand($seed)}
+    set step [expr {$::period / $points}]
+    set stop [expr {$start + $cycles * $::period}]
+    set times [list $start]
+    set t $start
+    while {1} {
+        set t [expr {$t + $step * (1.0 + (rand() - 0.5) * 2.0 / 3.0)}]
+        if {$t >= $stop} {
+            break
+        }
+        lappend times $t
+    }
+    lappend times $stop
+}
+
+# A tone of amplitude a and phase p with an offset, a slope and an optional
+# third harmonic
+proc tone_values {times amplitude phase {offset 0.0} {slope 0.0} {third 0.0}} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    lmap t $times {
+        expr {$offset + $slope * $t + $amplitude * sin($omega * $t + $phase) + $third * sin(3.0 * $omega * $t)}
+    }
+}
+
+# A tone whose amplitude is a before edge and then moves to b as
+# b + (a - b) exp(-(t - edge) / tau)
+proc step_values {times a b edge tau} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    lmap t $times {
+        set envelope [expr {$t < $edge ? $a : $b + ($a - $b) * exp(-($t - $edge) / $tau)}]
+        expr {$envelope * sin($omega * $t + 0.3)}
+    }
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Run a post script with SIGNOFF_DIR set to directory and return its exit
+# status and standard error
+proc run_post {script directory} {
+    set command [list env SIGNOFF_DIR=$directory SIGNOFF_VDD=1.8 [info nameofexecutable] [file join $::root benches $script]]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+# TABLES
+
+test read_table-1 {reads the names of a wrdata file} -body {
+    dict get [measure::read_table [case table.txt]] names
+} -result {time v(source) i(vdd)}
+
+test read_table-2 {reads the columns of a wrdata file} -body {
+    set table [measure::read_table [case table.txt]]
+    concat [measure::column $table v(source)] [measure::column $table time]
+} -match close -result {0.0 0.25 -1.0 0.0 1e-11 2.5e-11}
+
+test read_table-3 {reads small currents at full precision} -body {
+    expr {[lindex [measure::column [measure::read_table [case table.txt]] i(vdd)] 1] == -2.1874908638e-09}
+} -result 1
+
+test read_table-4 {a missing file fails} -body {
+    error_code {measure::read_table [case no_such_file.txt]}
+} -result {MEASURE MISSING}
+
+test read_table-5 {a column that is not there fails} -body {
+    error_code {measure::column [measure::read_table [case table.txt]] v(tx)}
+} -result {MEASURE COLUMN}
+
+foreach {name code} {
+    not_a_number NUMBER
+    nan NUMBER
+    hexadecimal NUMBER
+    truncated_number NUMBER
+    short_row ROW
+    long_row ROW
+    no_header HEADER
+    one_column HEADER
+    repeated_name HEADER
+    time_falls ORDER
+    time_repeats ORDER
+    empty EMPTY
+    header_only EMPTY
+} {
+    test read_table-bad-$name "garbled file $name fails" -body {
+        error_code {measure::read_table [case bad $name.txt]}
+    } -result [list MEASURE $code]
+}
+
+# TONES
+
+test tone-1 {amplitude of a sine on uneven steps, with offset and slope} -body {
+    set times [uneven_times 0.0 20 32 1]
+    measure::tone $times [tone_values $times 0.37 1.1 0.05 2e6] $frequency 0.0 [expr {20 * $period}]
+} -match close -result 0.37
+
+test tone-2 {a third harmonic does not move the fundamental} -body {
+    set times [uneven_times 0.0 20 32 2]
+    measure::tone $times [tone_values $times 0.37 -0.4 0.0 0.0 0.1] $frequency 0.0 [expr {20 * $period}]
+} -match millidb -result 0.37
+
+test tone-3 {only the window counts} -body {
+    set times [uneven_times 0.0 40 32 3]
+    set values [concat \
+        [tone_values [lrange $times 0 639] 1.0 0.0] \
+        [tone_values [lrange $times 640 end] 0.25 0.0]]
+    set middle [lindex $times 640]
+    list \
+        [measure::tone $times $values $frequency [expr {$middle + 2 * $period}] [expr {$middle + 12 * $period}]] \
+        [measure::tone $times $values $frequency 0.0 [expr {10 * $period}]]
+} -match close -result {0.25 1.0}
+
+test tone-4 {one cycle is enough} -body {
+    set times [uneven_times 0.0 3 32 4]
+    measure::tone $times [tone_values $times 0.1 2.0 0.02] $frequency $period [expr {2 * $period}]
+} -match close -result 0.1
+
+test tone-5 {a tone at twice the frequency is not the tone} -body {
+    set times [uneven_times 0.0 20 64 5]
+    set omega [expr {4.0 * $pi * $frequency}]
+    set values [lmap t $times {expr {sin($omega * $t)}}]
+    expr {[measure::tone $times $values $frequency 0.0 [expr {20 * $period}]] < 1e-3}
+} -result 1
+
+test tone-6 {a window outside the data fails} -body {
+    set times [uneven_times 0.0 20 32 6]
+    error_code {measure::tone $times [tone_values $times 1.0 0.0] $frequency [expr {10 * $period}] [expr {25 * $period}]}
+} -result {MEASURE WINDOW}
+
+test tone-7 {a window shorter than a cycle fails} -body {
+    set times [uneven_times 0.0 20 32 7]
+    error_code {measure::tone $times [tone_values $times 1.0 0.0] $frequency 0.0 [expr {0.5 * $period}]}
+} -result {MEASURE WINDOW}
+
+test tone-8 {too few samples a cycle fail} -body {
+    set times [uneven_times 0.0 20 4 8]
+    error_code {measure::tone $times [tone_values $times 1.0 0.0] $frequency 0.0 [expr {20 * $period}]}
+} -result {MEASURE SAMPLES}
+
+test tone-9 {a value that is not a number fails} -body {
+    set times [uneven_times 0.0 20 32 9]
+    set values [lreplace [tone_values $times 1.0 0.0] 5 5 abc]
+    error_code {measure::tone $times $values $frequency 0.0 [expr {20 * $period}]}
+} -result {MEASURE NUMBER}
+
+test tone-10 {unequal lengths fail} -body {
+    set times [uneven_times 0.0 20 32 10]
+    error_code {measure::tone $times [lrange [tone_values $times 1.0 0.0] 1 end] $frequency 0.0 [expr {20 * $period}]}
+} -result {MEASURE LENGTH}
+
+test gain_db-1 {a port at a quarter of the open-circuit source is 6 dB down} -body {
+    measure::gain_db 0.05 0.2
+} -match close -result -6.020599913
+
+test gain_db-2 {a matched through path has no gain} -body {
+    measure::gain_db 0.1 0.2
+} -match close -result 0.0
+
+test gain_db-3 {a zero amplitude fails} -body {
+    error_code {measure::gain_db 0.0 0.2}
+} -result {MEASURE AMPLITUDE}
+
+test available_dbm-1 {0.2 V peak behind 50 ohm is -10 dBm} -body {
+    measure::available_dbm 0.2
+} -match close -result -10.0
+
+test available_dbm-2 {12 dBm} -body {
+    measure::available_dbm [expr {sqrt(400.0 * 10.0 ** 1.2 * 1e-3)}]
+} -match close -result 12.0
+
+test available_dbm-3 {a negative amplitude fails} -body {
+    error_code {measure::available_dbm -1.0}
+} -result {MEASURE AMPLITUDE}
+
+# EDGES
+
+test crossings-1 {a fall and a rise, interpolated} -body {
+    measure::crossings {0.0 1.0 2.0 3.0 4.0 5.0} {1.8 1.8 0.0 0.0 1.2 1.8} 0.9
+} -result {{1.5 fall} {3.75 rise}}
+
+test crossings-2 {a level that is never crossed gives none} -body {
+    measure::crossings {0.0 1.0 2.0} {0.0 0.1 0.2} 0.9
+} -result {}
+
+test crossings-3 {garbled values fail} -body {
+    error_code {measure::crossings {0.0 1.0 2.0} {0.0 x 1.8} 0.9}
+} -result {MEASURE NUMBER}
+
+test segments-1 {high, low, high from a fall and a rise} -body {
+    measure::segments {{1.5 fall} {3.75 rise}} 0.0 5.0
+} -result {{from 0.0 to 1.5 state high edge {}} {from 1.5 to 3.75 state low edge 1.5} {from 3.75 to 5.0 state high edge 3.75}}
+
+test segments-2 {low, high from a rise} -body {
+    measure::segments {{2.0 rise}} 0.0 5.0
+} -result {{from 0.0 to 2.0 state low edge {}} {from 2.0 to 5.0 state high edge 2.0}}
+
+test segments-3 {two falls in a row fail} -body {
+    error_code {measure::segments {{1.0 fall} {2.0 fall}} 0.0 5.0}
+} -result {MEASURE EDGES}
+
+test segments-4 {no crossing fails} -body {
+    error_code {measure::segments {} 0.0 5.0}
+} -result {MEASURE EDGES}
+
+test segments-5 {a crossing after the end fails} -body {
+    error_code {measure::segments {{6.0 fall}} 0.0 5.0}
+} -result {MEASURE EDGES}
+
+# SETTLING
+
+# An amplitude step from 0.02 to 0.1 with tau = 20 ns stays within 0.1 dB
+# once 0.08 exp(-t / tau) <= 0.1 (1 - 10^(-0.1 / 20)), at 84.9 ns. The answer
+# comes in whole cycles of amplitude, so it may lie up to a cycle either side.
+set settle_times [uneven_times 0.0 480 32 11]
+set settle_edge [expr {100 * $period + 0.123e-9}]
+set settle_end [lindex $settle_times end]
+set settle_expected [expr {20e-9 * log(0.08 / (0.1 * (1.0 - 10.0 ** (-0.1 / 20.0))))}]
+
+test settling_time-1 {a rising step settles at the known time} -body {
+    set values [step_values $settle_times 0.02 0.1 $settle_edge 20e-9]
+    set result [measure::settling_time $settle_times $values $frequency $settle_edge $settle_end 0.1 0.1]
+    expr {abs($result - $settle_expected) <= $period}
+} -result 1
+
+test settling_time-2 {a falling step settles at its own known time} -body {
+    set values [step_values $settle_times 0.5 0.1 $settle_edge 20e-9]
+    set result [measure::settling_time $settle_times $values $frequency $settle_edge $settle_end 0.1 0.1]
+    set expected [expr {20e-9 * log(0.4 / (0.1 * (10.0 ** (0.1 / 20.0) - 1.0)))}]
+    expr {abs($result - $expected) <= $period}
+} -result 1
+
+test settling_time-3 {a tone already settled takes no time} -body {
+    set values [step_values $settle_times 0.1 0.1 $settle_edge 20e-9]
+    measure::settling_time $settle_times $values $frequency $settle_edge $settle_end 0.1 0.1
+} -match picosecond -result 0.0
+
+test settling_time-4 {time counts from the edge, not from the start} -body {
+    set values [step_values $settle_times 0.02 0.1 $settle_edge 20e-9]
+    set late [expr {$settle_edge + 10e-9}]
+    set result [measure::settling_time $settle_times $values $frequency $late $settle_end 0.1 0.1]
+    expr {abs($result - ($settle_expected - 10e-9)) <= $period}
+} -result 1
+
+test settling_time-5 {a wrong settled amplitude never settles} -body {
+    set values [step_values $settle_times 0.02 0.1 $settle_edge 20e-9]
+    set result [measure::settling_time $settle_times $values $frequency $settle_edge $settle_end 0.2 0.1]
+    expr {$result > $settle_end - $settle_edge - $period}
+} -result 1
+
+test settling_time-6 {less than a cycle to the end fails} -body {
+    set values [step_values $settle_times 0.02 0.1 $settle_edge 20e-9]
+    error_code {measure::settling_time $settle_times $values $frequency [expr {$settle_end - 0.5 * $period}] $settle_end 0.1 0.1}
+} -result {MEASURE WINDOW}
+
+# COMPRESSION
+
+# The gain falls 0.1 dB a dB above 10 dBm, so it is 1 dB down at 20 dBm.
+proc compression {levels} {
+    lmap level $levels {expr {-1.0 - ($level > 10 ? 0.1 * ($level - 10) : 0.0)}}
+}
+
+test p1db-1 {known compression curve} -body {
+    set levels {0 10 14 18 22}
+    set result [measure::p1db $levels [compression $levels]]
+    list [dict get $result compressed] [dict get $result dbm]
+} -match close -result {1 20.0}
+
+test p1db-2 {levels in any order} -body {
+    set levels {18 0 22 14 10}
+    dict get [measure::p1db $levels [compression $levels]] dbm
+} -match close -result 20.0
+
+test p1db-3 {without compression the highest level is a lower bound} -body {
+    set levels {0 10 14 18}
+    set result [measure::p1db $levels [compression $levels]]
+    list [dict get $result compressed] [dict get $result dbm]
+} -match close -result {0 18.0}
+
+test p1db-4 {gain that rises is not compression} -body {
+    set levels {0 10 14 18 22}
+    set gains [lmap gain [compression $levels] {expr {-2.0 - $gain}}]
+    dict get [measure::p1db $levels $gains] compressed
+} -result 0
+
+test p1db-5 {expansion before compression, the first 1 dB drop counts} -body {
+    dict get [measure::p1db {0 10 12 14 16} {-1.0 -0.5 -1.5 -2.5 -1.0}] dbm
+} -match close -result 13.0
+
+test p1db-6 {a repeated level fails} -body {
+    error_code {measure::p1db {0 12 12} {-1.0 -1.2 -1.3}}
+} -result {MEASURE LEVELS}
+
+test p1db-7 {unequal lengths fail} -body {
+    error_code {measure::p1db {0 12 14} {-1.0 -1.2}}
+} -result {MEASURE LENGTH}
+
+test p1db-8 {a gain that is not a number fails} -body {
+    error_code {measure::p1db {0 12} {-1.0 nan}}
+} -result {MEASURE NUMBER}
+
+test p1db-9 {one level fails} -body {
+    error_code {measure::p1db {0} {-1.0}}
+} -result {MEASURE EMPTY}
+
+# WAVEFORMS
+
+test peak_difference-1 {peak across a device whose ends swing in opposite phase} -body {
+    set times [uneven_times 0.0 20 200 12]
+    set top [tone_values $times 1.0 0.0]
+    set bottom [tone_values $times 0.5 $pi]
+    list \
+        [measure::peak_difference $times $top $bottom 0.0 [expr {20 * $period}]] \
+        [measure::peak_difference $times $bottom $top 0.0 [expr {20 * $period}]]
+} -match millidb -result {1.5 1.5}
+
+test peak_difference-2 {a spike outside the window does not count} -body {
+    set times {0.0 1.0 2.0 3.0 4.0}
+    measure::peak_difference $times {9.0 0.5 -0.7 0.2 9.0} {0.0 0.0 0.0 0.0 0.0} 1.0 3.0
+} -result 0.7
+
+test peak_difference-3 {a garbled node fails} -body {
+    error_code {measure::peak_difference {0.0 1.0} {0.0 1.0} {0.0 {}} 0.0 1.0}
+} -result {MEASURE NUMBER}
+
+test average-1 {a ramp averages to its middle on uneven steps} -body {
+    set times {0.0 1.0 1.5 4.0 6.0 7.0}
+    set values [lmap t $times {expr {2.0 * $t - 3.0}}]
+    measure::average $times $values 1.0 6.0
+} -match close -result 4.0
+
+test average-2 {a spike outside the window does not count} -body {
+    measure::average {0.0 1.0 2.0 3.0 4.0} {1e-3 2e-9 2e-9 2e-9 1e-3} 1.0 3.0
+} -match close -result 2e-9
+
+test average-3 {a window past the end fails} -body {
+    error_code {measure::average {0.0 1.0 2.0} {1.0 1.0 1.0} 1.0 5.0}
+} -result {MEASURE WINDOW}
+
+test maximum-1 {worst of two, larger last} -body {
+    measure::maximum {0.02 0.13}
+} -result 0.13
+
+test maximum-2 {worst of two, larger first} -body {
+    measure::maximum {0.13 0.02}
+} -result 0.13
+
+test maximum-3 {worst of negative values} -body {
+    measure::maximum {-5.0 -2.0 -3.0}
+} -result -2.0
+
+test maximum-4 {no values fail} -body {
+    error_code {measure::maximum {}}
+} -result {MEASURE EMPTY}
+
+test maximum-5 {a value that is not a number fails} -body {
+    error_code {measure::maximum {0.1 inf}}
+} -result {MEASURE NUMBER}
+
+test figure-1 {prints name = number} -body {
+    measure::figure t_switch_ns 87.5
+} -output "t_switch_ns = 87.5\n"
+
+test figure-2 {a value that is not a number fails} -body {
+    error_code {measure::figure t_switch_ns nan}
+} -result {MEASURE NUMBER}
+
+# POST SCRIPTS
+
+foreach script {sequence.tcl power.tcl quiescent.tcl} {
+    test post-empty-$script "$script fails on an empty run folder" -setup {
+        set directory [makeDirectory empty-[file rootname $script]]
+    } -body {
+        lassign [run_post $script $directory] status output
+        list $status [string match "[file rootname $script]: *no such file*" $output]
+    } -cleanup {
+        removeDirectory empty-[file rootname $script]
+    } -result {1 1}
+}
+
+test post-power-levels {power.tcl fails on a garbled level list} -setup {
+    set directory [makeDirectory garbled-power]
+    write_file [file join $directory power_levels] "0 6 twelve\n"
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    list $status [string match "power: *not a level*" $output]
+} -cleanup {
+    removeDirectory garbled-power
+} -result {1 1}
+
+test post-sequence-ac {sequence.tcl fails on a garbled .ac file} -setup {
+    set directory [makeDirectory garbled-sequence]
+    write_file [file join $directory sequence_ac_transmit] " frequency source tx rx\n 2.4e9 1.0 0.44\n"
+} -body {
+    lassign [run_post sequence.tcl $directory] status output
+    list $status [string match "sequence: *values, need 4*" $output]
+} -cleanup {
+    removeDirectory garbled-sequence
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch
