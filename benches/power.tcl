@@ -86,6 +86,7 @@ proc main {} {
         puts stderr "power: the gain never drops 1 dB up to [dict get $result dbm] dBm, so p1db_dbm is a lower bound"
     }
     measure::figure p1db_dbm [dict get $result dbm]
+    measure::figure compression_top_db [expr {[lindex $gains 0] - [lindex $gains end]}]
     measure::figure vds_off_peak_v $vds_off_peak
 }
 

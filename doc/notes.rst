@@ -42,3 +42,34 @@ models use ``permod = 1``, which takes the gate edges as part of the perimeter
 and subtracts them itself, so most of the sidewall capacitance was lost. Adding
 the gate edges moved the trim bench at tt from 1.365 to 1.396 dB of worst loss
 and from 32.4 to 31.9 dB of isolation.
+
+Buffer pair slowed the gate edge
+--------------------------------
+
+The first buffer pair had 2 um and 4 um output devices. Against the gate and
+body resistors of two cells, about 10 kohm in parallel at the edge, the 4 um
+pfet's 800 ohm added about 8% to the gate time constant. Its ``ps`` also left
+out the gate edges. The output stages are now 4 um n and 8 um p devices, which
+add about 4%, and the sequence bench's switching time at tt went from 90.8 to
+87.5 ns. At ff_hot the buffer's leakage is now almost all of the quiescent
+current (0.47 uA, quiescent bench), which is not limited there.
+
+Power bench stopped at 21 dBm
+-----------------------------
+
+With a 21 dBm level, the power bench at tt stopped with "timestep too small" at
+the body of the transmit series cell, about 220 ns into the level. At that power
+the series cell's bodies swing about 3 V each way, the island junctions
+forward-bias on the peaks, and the deep n-well node behind its 100 kohm feed
+swings from -0.2 to 4.1 V. The top level is now 20 dBm, where the gain has
+dropped 0.21 dB at tt, so the bench's P1dB is a lower bound of 20 dBm at every
+corner. The stretch row is met on that bound. Finding the real compression point
+needs the off-stack division evened first, which is still open.
+
+Holding each power level twice as long
+--------------------------------------
+
+The power bench holds each level for 960 cycles. A one-off run at tt with 1920
+cycles gave 0.217 dB of gain drop at 20 dBm against 0.215 dB, and a worst off
+device swing at 12 dBm of 0.785 V against 0.795 V. The P1dB lower bound stayed
+at 20 dBm, so 960 cycles are enough.

@@ -1,0 +1,118 @@
+# urbswt
+
+urbswt is a broadband single-pole double-throw transmit/receive switch for the
+antenna pin of a multi-band SKY130 transceiver, from 0.1 to 5 GHz. It sits
+between the on-chip PA and LNA. Each throw is a lumped traveling-wave line. The
+off-state capacitance of the shunt cells, the node capacitance at the antenna
+junction J and series inductors form a 50 ohm artificial line, so one switch
+serves every band up to 5 GHz. Every switch element is a stack of four
+nfet_01v8 devices whose gates and bodies float through their own res_high_po
+resistors, and each body is its own p-well island in a deep n-well. A 3-bit
+MIM trim bank at J is set once at production.
+
+## Block diagram
+
+```
+              L_ant           S_tx            L_tx1              L_tx2
+ANT o---^^^^^^^---+---[stack]---+---^^^^^^^---+---^^^^^^^---o TX
+                  J             t1            t2
+                  |                           |
+             [trim bank]              [shunt] + [MIM]
+                  |                           |
+                 VSS                         VSS
+                  J   S_rx            L_rx1              L_rx2
+                  +---[stack]---+---^^^^^^^---+---^^^^^^^---o RX
+                                r1            r2
+                                              |
+                                      [shunt] + [MIM]
+                                              |
+                                             VSS
+
+TXRX o--[buffer pair]--> ctx (S_tx and RX shunt gates), crx (S_rx and TX shunt gates)
+TRIM[2:0] o------------> trim switch gate resistors
+```
+
+The on series cell is a few ohms, so J and the inner end of the on arm form
+one line node. J carries 520 fF at tt (jnode bench, schematic), and the line is
+built around it with 0.75 nH half sections at the ports and 1.5 nH between J
+and the shunt node of each arm. The inductors are lumped models with Q = 12 at
+5 GHz and lie outside the drawn core.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| ANT | RF | antenna, 50 ohm |
+| TX | RF | from the PA, 50 ohm, on when TXRX = 1 |
+| RX | RF | to the LNA, 50 ohm, on when TXRX = 0 |
+| TXRX | in | CMOS level, 1 = transmit |
+| TRIM[2:0] | in | CMOS level, static trim code, 4 before trim |
+| VDD | supply | 1.62 to 1.98 V, control and deep n-well |
+| VSS | supply | ground, body and RF return |
+
+Every RF node sits at 0 V DC, held by a 110 kohm bleed from J, so no DC may be
+applied to a port. While the state changes, both throws are partly on for a few
+tens of nanoseconds, since the series cells cross over within one gate time
+constant.
+
+## Results
+
+All figures are from the schematic, with estimated wire loads and the island
+junctions, from `signoff run signoff/urbswt.toml` at the four corners (tt, ss_hot,
+ss_cold, ff_hot). The transmit core is not drawn yet, so no figure is from an
+extracted layout.
+
+| row | limit | worst | corner | bench |
+|---|---|---|---|---|
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.62 dB | ss_hot | trim |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -18.8 dB | ff_hot | trim |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 28.9 dB | ss_hot | trim |
+| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.62 dB | ss_hot | trim |
+| isolation, 20 mismatch samples | at least 25 dB | 28.9 dB | ss_hot | trim |
+| input P1dB at 2.4 GHz | at least 12 dBm | above 20 dBm | every corner | power |
+| switching time | at most 250 ns | 124 ns | ss_hot | sequence |
+| quiescent current | at most 2 uA | 0.0024 uA | tt | quiescent |
+| TX-RX-TX gain error at tt | at most 0.2 dB | 0.004 dB | tt | sequence |
+| TX-RX-TX gain error | at most 0.2 dB | 0.007 dB | ss_cold | sequence |
+| model agreement at 2.4 GHz | at most 0.25 dB | not built | | model |
+| stretch: P1dB | at least 15 dBm | above 20 dBm | every corner | power |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.62 dB | ss_hot | trim |
+
+The power bench stops at 20 dBm, where the gain has dropped by about 0.2 dB, so
+its P1dB is a lower bound. The trim picks code 4 at tt, 2 at ss and 7 at ff, each
+at 27 C and 1.8 V. Open items, with their reasons, are listed in
+signoff/pending.
+
+## Use
+
+`make run` simulates the switch at tt, bench by bench, and prints its figures.
+`make test` runs the unit tests of the production trim and the bench
+measurements, then `signoff run` on every configuration in signoff/. This is
+the project's test command, and CI runs it through .ci/run.
+
+The sign-off command `signoff` is a tool that the project needs, together with
+ngspice, tclsh with tcltest and the SKY130 kit under `$PDK_ROOT`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+all that failed is on the pending list.
+
+## Production trim
+
+The trim procedure is trim/trim.tcl. It reads one 3-port Touchstone file a code
+and state (`tx_code<N>.s3p`, `rx_code<N>.s3p`, port 1 ANT, 2 TX, 3 RX), picks
+the code with the lowest worst-case |S11| over 1, 3 and 5 GHz in both states,
+the lowest code on a tie, and reports S11 before trim (code 4) and after.
+
+```
+tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
+```
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, inductor and the top level urbswt |
+| benches | the ngspice decks, the trim bench command and the Tcl measurements they share |
+| trim | the production trim |
+| tests | tcltest suites, hand-written cases and the planted faults |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | the design review table and the design notes |
