@@ -91,6 +91,32 @@ Findings on the plan
      - Fingers are merged in extraction.
      - Not run yet. The run comes with the layout, which is not drawn.
 
+J by contributor
+----------------
+
+The jnode bench drives J of the transmit core and of the receive arm alone at
+2.4 GHz and reads their capacitance (schematic, tt, transmit state).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Capacitance
+   * - transmit core at trim code 4 (on series cell and trim bank)
+     - 345 fF
+   * - the same at code 0 and code 7
+     - 218 fF and 435 fF
+   * - the same without island junctions
+     - 185 fF
+   * - the same with every deep n-well tied to VDD
+     - 651 fF
+   * - receive arm, series cell off
+     - 135 fF
+   * - estimated wiring
+     - 40 fF
+   * - J in all, code 4
+     - 520 fF
+
 Cases from the second review
 ----------------------------
 

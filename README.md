@@ -62,21 +62,21 @@ junctions, from `signoff run signoff/urbswt.toml` at the four corners (tt, ss_ho
 ss_cold, ff_hot). The transmit core is not drawn yet, so no figure is from an
 extracted layout.
 
-| row | limit | worst | corner | bench |
-|---|---|---|---|---|
-| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.62 dB | ss_hot | trim |
-| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -18.8 dB | ff_hot | trim |
-| isolation, 0.1 to 5 GHz | at least 25 dB | 28.9 dB | ss_hot | trim |
-| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.62 dB | ss_hot | trim |
-| isolation, 20 mismatch samples | at least 25 dB | 28.9 dB | ss_hot | trim |
-| input P1dB at 2.4 GHz | at least 12 dBm | above 20 dBm | every corner | power |
-| switching time | at most 250 ns | 124 ns | ss_hot | sequence |
-| quiescent current | at most 2 uA | 0.0024 uA | tt | quiescent |
-| TX-RX-TX gain error at tt | at most 0.2 dB | 0.004 dB | tt | sequence |
-| TX-RX-TX gain error | at most 0.2 dB | 0.007 dB | ss_cold | sequence |
-| model agreement at 2.4 GHz | at most 0.25 dB | not built | | model |
-| stretch: P1dB | at least 15 dBm | above 20 dBm | every corner | power |
-| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.62 dB | ss_hot | trim |
+| row | limit | worst | corner | bench | netlist |
+|---|---|---|---|---|---|
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.62 dB | ss_hot | trim | schematic |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -18.8 dB | ff_hot | trim | schematic |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 28.9 dB | ss_hot | trim | schematic |
+| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.62 dB | ss_hot | trim | schematic |
+| isolation, 20 mismatch samples | at least 25 dB | 28.9 dB | ss_hot | trim | schematic |
+| input P1dB at 2.4 GHz | at least 12 dBm | above 20 dBm | every corner | power | schematic |
+| switching time | at most 250 ns | 124 ns | ss_hot | sequence | schematic |
+| quiescent current | at most 2 uA | 0.0024 uA | tt | quiescent | schematic |
+| TX-RX-TX gain error at tt | at most 0.2 dB | 0.004 dB | tt | sequence | schematic |
+| TX-RX-TX gain error | at most 0.2 dB | 0.007 dB | ss_cold | sequence | schematic |
+| model agreement at 2.4 GHz | at most 0.25 dB | not built | | model | none |
+| stretch: P1dB | at least 15 dBm | above 20 dBm | every corner | power | schematic |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.62 dB | ss_hot | trim | schematic |
 
 The power bench stops at 20 dBm, where the gain has dropped by about 0.2 dB, so
 its P1dB is a lower bound. The trim picks code 4 at tt, 2 at ss and 7 at ff, each
