@@ -56,15 +56,15 @@ vdd vdd 0 dc {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac lin 1 2.4g 2.4g
-let w = 2*pi*2.4e9
-let c_core_ff = -imag(i(v4))/w*1e15
-let c_code0_ff = -imag(i(v0))/w*1e15
-let c_code7_ff = -imag(i(v7))/w*1e15
-let c_bare_ff = -imag(i(vb))/w*1e15
-let c_tied_ff = -imag(i(vt))/w*1e15
-let c_receive_ff = -imag(i(vr))/w*1e15
-let c_j_ff = c_core_ff + c_receive_ff + 40
-print c_core_ff c_code0_ff c_code7_ff c_bare_ff c_tied_ff c_receive_ff c_j_ff
+let core = -imag(i(v4))
+let code0 = -imag(i(v0))
+let code7 = -imag(i(v7))
+let bare = -imag(i(vb))
+let tied = -imag(i(vt))
+let receive = -imag(i(vr))
+wrdata jnode_susceptance core code0 code7 bare tied receive
 .endc
 .end

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_table column tone crossings segments settling_time \
-        gain_db available_dbm p1db peak_difference average maximum figure
+        gain_db available_dbm p1db peak_difference average maximum capacitance figure
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -410,6 +410,20 @@ proc ::measure::maximum {values} {
 }
 
 # RESULTS
+
+# Capacitance of a node driven by 1 V AC, from the imaginary part of its
+# admittance. An inductive node has no capacitance to give.
+proc ::measure::capacitance {frequency susceptance} {
+    CheckNumbers frequency [list $frequency]
+    CheckNumbers susceptance [list $susceptance]
+    if {$frequency <= 0} {
+        Fail WINDOW "frequency $frequency is not positive"
+    }
+    if {$susceptance < 0} {
+        Fail SIGN "susceptance $susceptance is inductive"
+    }
+    expr {$susceptance / (2 * acos(-1) * $frequency)}
+}
 
 proc ::measure::figure {name value} {
     CheckNumbers $name [list $value]

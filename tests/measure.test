@@ -454,5 +454,36 @@ test post-sequence-ac {sequence.tcl fails on a garbled .ac file} -setup {
     removeDirectory garbled-sequence
 } -result {1 1}
 
+# CAPACITANCE
+
+test capacitance-known {1 pF at 1 GHz} -body {
+    format %.4f [expr {[measure::capacitance 1e9 [expr {2 * acos(-1) * 1e9 * 1e-12}]] * 1e12}]
+} -result 1.0000
+
+test capacitance-frequency {the same susceptance at twice the frequency is half the capacitance} -body {
+    format %.4f [expr {[measure::capacitance 2e9 [expr {2 * acos(-1) * 1e9 * 1e-12}]] * 1e12}]
+} -result 0.5000
+
+test capacitance-inductive {a negative susceptance fails} -body {
+    measure::capacitance 1e9 -1e-3
+} -returnCodes error -match glob -result {*inductive*}
+
+test capacitance-garbled {a garbled value fails} -body {
+    measure::capacitance 1e9 1.0x-3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test capacitance-zero-frequency {zero frequency fails} -body {
+    measure::capacitance 0 1e-3
+} -returnCodes error -match glob -result {*not positive*}
+
+test post-jnode-missing {jnode.tcl fails without its data} -setup {
+    set directory [makeDirectory empty-jnode]
+} -body {
+    lassign [run_post jnode.tcl $directory] status output
+    list $status [string match "jnode: *no such file*" $output]
+} -cleanup {
+    removeDirectory empty-jnode
+} -result {1 1}
+
 cleanupTests
 file delete -force $scratch
