@@ -8,9 +8,11 @@
 xseries j r1 crx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 
 * SHUNT CELL
+* Same as the transmit shunt cell
 xshunt r2 vss ctx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
 
 * LINE CAPACITOR
+* Same as the transmit arm's, so both arms are one line design
 xcline r2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * DEEP N-WELL FEEDS

@@ -8,6 +8,7 @@
 * SERIES CELL
 * 800 um a device gives 3.8 ohm for the stack at tt and about 5 ohm at ss_hot.
 * 53 um gate resistors are 50 kohm against 1.2 pF, a 60 ns gate time constant.
+* The body resistors match them, which keeps the body time constant shorter.
 xseries j t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 
 * SHUNT CELL
@@ -16,7 +17,8 @@ xseries j t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 xshunt t2 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
 
 * LINE CAPACITOR
-* Brings t2 up to the capacitance that J carries
+* About 410 fF, which with the off shunt cell and wiring brings t2 near the
+* 520 fF that J carries
 xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * TRIM BANK

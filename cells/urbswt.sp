@@ -32,6 +32,8 @@ xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=250
 xbleed j vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * ESTIMATED WIRE LOADS
+* J joins both series cells, the trim bank and the antenna inductor, so it
+* carries twice the wiring of the other line nodes
 cwj j vss 40f
 cwt1 t1 vss 20f
 cwt2 t2 vss 20f
