@@ -4,7 +4,9 @@
 .subckt urbswt ant tx rx txrx trim0 trim1 trim2 vdd vss
 
 * LINE
-* Half sections at the ports and one full section an arm, all set from J
+* Half sections at the ports and one full section an arm, all set from J.
+* 1.5 nH is Z0 squared times 600 fF, the node budget, which puts the line's
+* cutoff near 10 GHz. J came to 520 fF, which the trim and S11 absorb.
 xlant ant j inductor l=0.75n
 xltx1 t1 t2 inductor l=1.5n
 xltx2 t2 tx inductor l=0.75n

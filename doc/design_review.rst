@@ -45,7 +45,8 @@ Findings on the plan
      - Likely misses P1dB at ff_hot.
      - Not fixed yet. The switch holds P1dB above 20 dBm at every corner, but
        the top device of the off trim switch takes about 60% of its stack's
-       swing at 12 dBm and exceeds 1.8 V at 20 dBm. Evening the division is
+       swing at 12 dBm and reaches 2.15 V at 20 dBm, above its 1.8 V rating
+       (a probe of the power bench at tt). Evening the division is
        on the pending list.
      - power bench at every corner (vds_off_peak_v, 0.85 V at ss_hot).
    * - R4

@@ -51,8 +51,9 @@ body resistors of two cells, about 10 kohm in parallel at the edge, the 4 um
 pfet's 800 ohm added about 8% to the gate time constant. Its ``ps`` also left
 out the gate edges. The output stages are now 4 um n and 8 um p devices, which
 add about 4%, and the sequence bench's switching time at tt went from 90.8 to
-87.5 ns. At ff_hot the buffer's leakage is now almost all of the quiescent
-current (0.47 uA, quiescent bench), which is not limited there.
+87.5 ns (87.1 ns once the stack perimeters were mended too). At ff_hot the
+buffer's leakage is now almost all of the quiescent current (0.47 uA, from
+``signoff sim`` of the quiescent bench at ff_hot), which is not limited there.
 
 Power bench stopped at 21 dBm
 -----------------------------
