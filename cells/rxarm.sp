@@ -16,6 +16,6 @@ xshunt r2 vss ctx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
 xcline r2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * DEEP N-WELL FEEDS
-xfs vdd ds vss sky130_fd_pr__res_high_po w=0.35 l=107
-xfh vdd dh vss sky130_fd_pr__res_high_po w=0.35 l=107
+xfs vdd ds vss sky130_fd_pr__res_high_po_0p35 l=107
+xfh vdd dh vss sky130_fd_pr__res_high_po_0p35 l=107
 .ends rxarm

@@ -10,14 +10,14 @@ xm4 n3 g4 bottom b4 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf={nf} ad={0.145*w} as
 
 * GATE RESISTORS
 * One per device, so each gate bootstraps on its own share of the swing
-xrg1 gate g1 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
-xrg2 gate g2 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
-xrg3 gate g3 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
-xrg4 gate g4 vss sky130_fd_pr__res_high_po w=0.35 l={lg}
+xrg1 gate g1 vss sky130_fd_pr__res_high_po_0p35 l={lg}
+xrg2 gate g2 vss sky130_fd_pr__res_high_po_0p35 l={lg}
+xrg3 gate g3 vss sky130_fd_pr__res_high_po_0p35 l={lg}
+xrg4 gate g4 vss sky130_fd_pr__res_high_po_0p35 l={lg}
 
 * BODY RESISTORS
-xrb1 b1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
-xrb2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
-xrb3 b3 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
-xrb4 b4 vss vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+xrb1 b1 vss vss sky130_fd_pr__res_high_po_0p35 l={lb}
+xrb2 b2 vss vss sky130_fd_pr__res_high_po_0p35 l={lb}
+xrb3 b3 vss vss sky130_fd_pr__res_high_po_0p35 l={lb}
+xrb4 b4 vss vss sky130_fd_pr__res_high_po_0p35 l={lb}
 .ends stack4

@@ -27,9 +27,9 @@ xtrim j trim0 trim1 trim2 vss p0_1 p0_2 p0_3 p0_4 p1_1 p1_2 p1_3 p1_4 p2_1 p2_2 
 * DEEP N-WELL FEEDS
 * Each cell's deep n-well hangs from VDD through 100 kohm, which puts the small
 * deep n-well to substrate junction in series with the island junctions.
-xfs vdd ds vss sky130_fd_pr__res_high_po w=0.35 l=107
-xfh vdd dh vss sky130_fd_pr__res_high_po w=0.35 l=107
-xf0 vdd d0 vss sky130_fd_pr__res_high_po w=0.35 l=107
-xf1 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=107
-xf2 vdd d2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xfs vdd ds vss sky130_fd_pr__res_high_po_0p35 l=107
+xfh vdd dh vss sky130_fd_pr__res_high_po_0p35 l=107
+xf0 vdd d0 vss sky130_fd_pr__res_high_po_0p35 l=107
+xf1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=107
+xf2 vdd d2 vss sky130_fd_pr__res_high_po_0p35 l=107
 .ends txcore

@@ -31,7 +31,7 @@ xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=250
 
 * J BLEED
 * About 110 kohm holds the lines at VSS when every port is AC coupled
-xbleed j vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xbleed j vss vss sky130_fd_pr__res_high_po_0p35 l=120
 
 * ESTIMATED WIRE LOADS
 * J joins both series cells, the trim bank and the antenna inductor, so it
