@@ -37,10 +37,10 @@ set levels = ( 0 6 10 12 14 16 18 20 )
 * The source, the antenna and every node of the off devices in transmit state,
 * the receive series cell, the transmit shunt cell and trim switches 0 and 1
 set probes = ( v(source) v(ant)
-+ v(xdut.j) v(xdut.xrx.xseries.n1) v(xdut.xrx.xseries.n2) v(xdut.xrx.xseries.n3) v(xdut.r1)
-+ v(xdut.t2) v(xdut.xcore.xshunt.n1) v(xdut.xcore.xshunt.n2) v(xdut.xcore.xshunt.n3)
-+ v(xdut.xcore.xtrim.m0) v(xdut.xcore.xtrim.xs0.n1) v(xdut.xcore.xtrim.xs0.n2) v(xdut.xcore.xtrim.xs0.n3)
-+ v(xdut.xcore.xtrim.m1) v(xdut.xcore.xtrim.xs1.n1) v(xdut.xcore.xtrim.xs1.n2) v(xdut.xcore.xtrim.xs1.n3) )
++ v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)
++ v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3)
++ v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3)
++ v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) )
 save $probes
 
 foreach level $levels

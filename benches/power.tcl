@@ -7,10 +7,10 @@ set stress_level 12
 
 # Off devices in transmit state, each a chain of nodes from top to bottom
 set chains {
-    {v(xdut.j) v(xdut.xrx.xseries.n1) v(xdut.xrx.xseries.n2) v(xdut.xrx.xseries.n3) v(xdut.r1)}
-    {v(xdut.t2) v(xdut.xcore.xshunt.n1) v(xdut.xcore.xshunt.n2) v(xdut.xcore.xshunt.n3) 0}
-    {v(xdut.xcore.xtrim.m0) v(xdut.xcore.xtrim.xs0.n1) v(xdut.xcore.xtrim.xs0.n2) v(xdut.xcore.xtrim.xs0.n3) 0}
-    {v(xdut.xcore.xtrim.m1) v(xdut.xcore.xtrim.xs1.n1) v(xdut.xcore.xtrim.xs1.n2) v(xdut.xcore.xtrim.xs1.n3) 0}
+    {v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)}
+    {v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3) 0}
+    {v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3) 0}
+    {v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) 0}
 }
 
 proc read_levels {path} {

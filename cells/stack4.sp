@@ -1,4 +1,4 @@
-.subckt stack4 top bottom gate vss b1 b2 b3 b4 w=100 nf=20 lg=50 lb=50
+.subckt stack4 top n1 n2 n3 bottom gate vss b1 b2 b3 b4 w=100 nf=20 lg=50 lb=50
 * DEVICES
 * Shared 0.29 um drain and source strips, the sources at both ends. The
 * perimeters include the gate edges, as the models' permod = 1 expects.

@@ -9,12 +9,12 @@
 * 800 um a device gives 3.8 ohm for the stack at tt and about 5 ohm at ss_hot.
 * 53 um gate resistors are 50 kohm against 1.2 pF, a 60 ns gate time constant.
 * The body resistors match them, which keeps the body time constant shorter.
-xseries j t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
+xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 
 * SHUNT CELL
 * 250 um a device gives 12 ohm on at tt. 160 kohm against 0.37 pF keeps the
 * gate time constant with the series cell's.
-xshunt t2 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
+xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
 
 * LINE CAPACITOR
 * About 410 fF, which with the off shunt cell and wiring brings t2 near the
@@ -22,7 +22,9 @@ xshunt t2 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
 xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * TRIM BANK
-xtrim j trim0 trim1 trim2 vss p0_1 p0_2 p0_3 p0_4 p1_1 p1_2 p1_3 p1_4 p2_1 p2_2 p2_3 p2_4 trimbank
+xtrim j trim0 trim1 trim2 vss
++ m0 m0_1 m0_2 m0_3 m1 m1_1 m1_2 m1_3 m2 m2_1 m2_2 m2_3
++ p0_1 p0_2 p0_3 p0_4 p1_1 p1_2 p1_3 p1_4 p2_1 p2_2 p2_3 p2_4 trimbank
 
 * DEEP N-WELL FEEDS
 * Each cell's deep n-well hangs from VDD through 100 kohm, which puts the small
