@@ -1,4 +1,6 @@
 * J capacitance by contributor
+* benches/jnode.tcl runs this deck with the core that sign-off supplies as
+* txcore and the schematic core as txcore_schematic.
 .include cells/urbswt.sp
 
 * TRANSMIT CORE AT CODES 4, 0 AND 7
@@ -45,6 +47,38 @@ xtiedv r5 r6 r7 r8 vdd 0 islands4 w=80
 xtiedw s5 s6 s7 s8 vdd 0 islands4 w=160
 vt jt 0 dc 0 ac 1
 
+* SCHEMATIC CORE AT CODE 4
+xs4 js js t2f vdd 0 0 0 vdd vdd 0 a5 a6 a7 a8 ea h5 h6 h7 h8 eh
++ u5 u6 u7 u8 eu v5 v6 v7 v8 ev w5 w6 w7 w8 ew txcore_schematic
+xs4s a5 a6 a7 a8 ea 0 islands4 w=800
+xs4h h5 h6 h7 h8 eh 0 islands4 w=250
+xs4u u5 u6 u7 u8 eu 0 islands4 w=40
+xs4v v5 v6 v7 v8 ev 0 islands4 w=80
+xs4w w5 w6 w7 w8 ew 0 islands4 w=160
+vs js 0 dc 0 ac 1
+
+* RECEIVE STATE, J DRIVEN AND T1 HELD
+* The current into t1 is the coupling across the off series cell
+xr4 jq tq t2g 0 vdd 0 0 vdd vdd 0 a9 a10 a11 a12 fa h9 h10 h11 h12 fh
++ u9 u10 u11 u12 fu v9 v10 v11 v12 fv w9 w10 w11 w12 fw txcore
+xr4s a9 a10 a11 a12 fa 0 islands4 w=800
+xr4h h9 h10 h11 h12 fh 0 islands4 w=250
+xr4u u9 u10 u11 u12 fu 0 islands4 w=40
+xr4v v9 v10 v11 v12 fv 0 islands4 w=80
+xr4w w9 w10 w11 w12 fw 0 islands4 w=160
+vjq jq 0 dc 0 ac 1
+vtq tq 0 dc 0 ac 0
+
+xrs4 jz tz t2h 0 vdd 0 0 vdd vdd 0 a13 a14 a15 a16 ga h13 h14 h15 h16 gh
++ u13 u14 u15 u16 gu v13 v14 v15 v16 gv w13 w14 w15 w16 gw txcore_schematic
+xrs4s a13 a14 a15 a16 ga 0 islands4 w=800
+xrs4h h13 h14 h15 h16 gh 0 islands4 w=250
+xrs4u u13 u14 u15 u16 gu 0 islands4 w=40
+xrs4v v13 v14 v15 v16 gv 0 islands4 w=80
+xrs4w w13 w14 w15 w16 gw 0 islands4 w=160
+vjz jz 0 dc 0 ac 1
+vtz tz 0 dc 0 ac 0
+
 * RECEIVE ARM IN TRANSMIT STATE
 * Its series cell is off, and r1 sits near VSS behind the on shunt
 xrx jr 0 r2 vdd 0 vdd 0 i1 i2 i3 i4 di o5 o6 o7 o8 do rxarm
@@ -65,6 +99,9 @@ let code7 = -imag(i(v7))
 let bare = -imag(i(vb))
 let tied = -imag(i(vt))
 let receive = -imag(i(vr))
-wrdata jnode_susceptance core code0 code7 bare tied receive
+let schematic = -imag(i(vs))
+let coupling = imag(i(vtq))
+let coupling_schematic = imag(i(vtz))
+wrdata jnode_susceptance core code0 code7 bare tied receive schematic coupling coupling_schematic
 .endc
 .end

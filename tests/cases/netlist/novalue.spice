@@ -1,0 +1,3 @@
+.subckt txcore j vss
+C0 j vss
+.ends txcore

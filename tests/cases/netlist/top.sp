@@ -1,0 +1,4 @@
+.include leaf.sp
+.subckt top a b
+xleaf a b leaf
+.ends top
