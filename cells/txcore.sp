@@ -12,14 +12,19 @@
 xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 
 * SHUNT CELL
-* 250 um a device gives 12 ohm on at tt. 160 kohm against 0.37 pF keeps the
-* gate time constant with the series cell's.
-xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=250 nf=50 lg=171 lb=171
+* 500 um a device, twice what the line needs, halves the on-resistance to
+* about 6 ohm at tt. This wins back the isolation that the finger metal of the
+* off series cell takes (25.6 to 30.3 dB at ss_hot, trim bench with the finger
+* estimate in both arms, schematic). 86 um gate and body resistors keep the
+* gate time constant with the series cell's, 66 ns at tt and 73 ns at ss_hot.
+xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=500 nf=100 lg=86 lb=86
 
 * LINE CAPACITOR
-* About 410 fF, which with the off shunt cell and wiring brings t2 near the
-* 520 fF that J carries
-xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* About 350 fF at tt. It is 47 fF smaller than the 14 um square that went with
+* the 250 um shunt cell, which is the off capacitance that the wider cell adds,
+* so the core's t2 stays at 463 fF against 465 fF before (.ac of t2 at tt,
+* schematic with the finger estimate).
+xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
 * TRIM BANK
 xtrim j trim0 trim1 trim2 vss

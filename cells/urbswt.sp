@@ -22,12 +22,12 @@ xbuf txrx ctx crx vdd vss ctlbuf
 
 * ISLAND JUNCTIONS
 xwts ps1 ps2 ps3 ps4 ds vss islands4 w=800
-xwth ph1 ph2 ph3 ph4 dh vss islands4 w=250
+xwth ph1 ph2 ph3 ph4 dh vss islands4 w=500
 xwt0 p0_1 p0_2 p0_3 p0_4 d0 vss islands4 w=40
 xwt1 p1_1 p1_2 p1_3 p1_4 d1 vss islands4 w=80
 xwt2 p2_1 p2_2 p2_3 p2_4 d2 vss islands4 w=160
 xwrs qs1 qs2 qs3 qs4 es vss islands4 w=800
-xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=250
+xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=500
 
 * J BLEED
 * About 110 kohm holds the lines at VSS when every port is AC coupled
