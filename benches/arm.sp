@@ -14,7 +14,7 @@ xltx2 t2 tx inductor l=0.75n
 
 * ISLAND JUNCTIONS
 xwts ps1 ps2 ps3 ps4 ds 0 islands4 w=800
-xwth ph1 ph2 ph3 ph4 dh 0 islands4 w=250
+xwth ph1 ph2 ph3 ph4 dh 0 islands4 w=500
 xwt0 p0_1 p0_2 p0_3 p0_4 d0 0 islands4 w=40
 xwt1 p1_1 p1_2 p1_3 p1_4 d1 0 islands4 w=80
 xwt2 p2_1 p2_2 p2_3 p2_4 d2 0 islands4 w=160
