@@ -421,7 +421,8 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
     area metal4 $x1 $bottom_y [expr {$x1 + $strap}] $y2
     lappend pins [list bottom metal4 $x1 $bottom_y [expr {$x1 + $strap}] [expr {$bottom_y + 1.0}]]
 
-    # Feed resistor from vdd to the well
+    # Feed resistor from vdd to the well, vdd on a metal 2 line down the
+    # cell's left edge, clear of the resistor rows' buses
     if {$feed > 0} {
         lassign [resistor_size $feed] fw fh
         set fx [expr {min($left, -0.4) - 3.0 - $fw}]
@@ -432,9 +433,11 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
         lassign $head_a hx1 hy1 hx2 hy2
         area metal1 $hx1 [expr {$well_h / 2.0 - 0.15}] 1.54 [expr {$well_h / 2.0 + 0.15}]
         lassign $head_b hx1 hy1 hx2 hy2
+        set vx [expr {$fx - 1.6}]
         area via1 [expr {$hx1 + 0.045}] [expr {$hy1 + 0.2}] [expr {$hx2 - 0.045}] [expr {$hy2 - 0.2}]
-        area metal2 [expr {$hx1 - 2.0}] [expr {$hy1 + 0.2}] $hx2 [expr {$hy2 - 0.2}]
-        lappend pins [list vdd metal2 [expr {$hx1 - 2.0}] [expr {$hy1 + 0.2}] $hx2 [expr {$hy2 - 0.2}]]
+        area metal2 $vx [expr {$hy1 + 0.2}] $hx2 [expr {$hy2 - 0.2}]
+        area metal2 $vx $bottom_y [expr {$vx + 0.6}] $top_y
+        lappend pins [list vdd metal2 $vx $bottom_y [expr {$vx + 0.6}] $top_y]
     }
     return $pins
 }
