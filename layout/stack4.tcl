@@ -166,12 +166,13 @@ proc draw_device {x y fingers rows a_side gate_side strap exit} {
         set lo [expr {min($lo, [lindex $s 0])}]
         set hi [expr {max($hi, [lindex $s 1])}]
         area metal2 $lo [expr {$bus - 0.25}] $hi [expr {$bus + 0.25}]
-        area via2 [lindex $s 0] [expr {$bus - 0.25}] [lindex $s 1] [expr {$bus + 0.25}]
+        area via2 [expr {[lindex $s 0] + 0.1}] [expr {$bus - 0.25}] [expr {[lindex $s 1] - 0.1}] [expr {$bus + 0.25}]
     }
+    # Metal 3 must reach 0.025 um past a via 2 as drawn
     set bottom_bus [expr {$first_row - 3.045}]
     set top_bus [expr {$first_row + ($rows - 0.5) * 6.09}]
-    set strap_y1 [expr {$bottom_bus - 0.25}]
-    set strap_y2 [expr {$top_bus + 0.25}]
+    set strap_y1 [expr {$bottom_bus - 0.35}]
+    set strap_y2 [expr {$top_bus + 0.35}]
     area metal3 {*}[lindex $a_strap 0] $strap_y1 [lindex $a_strap 1] $strap_y2
     area metal3 {*}[lindex $b_strap 0] $strap_y1 [lindex $b_strap 1] $strap_y2
 
@@ -389,14 +390,14 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
             } else {
                 area metal1 $hx1 [lindex $vss_bus 0] $hx2 $b_end
                 area via1 $hx1 [lindex $vss_bus 0] $hx2 [lindex $vss_bus 1]
-                area via2 $hx1 [lindex $vss_bus 0] $hx2 [lindex $vss_bus 1]
+                area via2 $hx1 [expr {[lindex $vss_bus 0] + 0.1 * $direction}] $hx2 [expr {[lindex $vss_bus 1] - 0.1 * $direction}]
             }
             set tx1 [expr {$hx2 + 0.25}]
             set tx2 [expr {$hx2 + 0.55}]
             area mcon [expr {$tx1 + 0.065}] [expr {$guard - 0.085}] [expr {$tx2 - 0.065}] [expr {$guard + 0.085}]
             area metal1 $tx1 [lindex $vss_bus 0] $tx2 [expr {$guard + 0.145 * $direction}]
             area via1 $tx1 [lindex $vss_bus 0] $tx2 [lindex $vss_bus 1]
-            area via2 $tx1 [lindex $vss_bus 0] $tx2 [lindex $vss_bus 1]
+            area via2 $tx1 [expr {[lindex $vss_bus 0] + 0.1 * $direction}] $tx2 [expr {[lindex $vss_bus 1] - 0.1 * $direction}]
             set x [expr {$x + $rw + $gap}]
         }
         river $routes [expr {$channel + 0.3 * $direction}] 0.7 $direction

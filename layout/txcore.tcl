@@ -13,7 +13,7 @@ set feed 107
 set line_cap 13.1
 set unit_cap 4.3
 set units {2 1 2 0 2 1 2}
-set unit_pitch 6.6
+set unit_pitch 7.8
 set j_bar 3.0
 
 source [file join [file dirname [info script]] stack4.tcl]
