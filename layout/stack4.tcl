@@ -293,6 +293,9 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
     # Well
     set well_w [expr {2 * $iw + 9.0}]
     set well_h [expr {2 * $ih + 9.0}]
+    puts [format "stack %s: island %.2f x %.2f um, %.1f um2, %.2f um; deep n-well %.2f x %.2f um, %.1f um2, %.2f um" \
+        $cell $iw $ih [expr {$iw * $ih}] [expr {2 * ($iw + $ih)}] \
+        $well_w $well_h [expr {$well_w * $well_h}] [expr {2 * ($well_w + $well_h)}]]
     area dnwell 0 0 $well_w $well_h
     area nwell -0.4 -0.4 [expr {$well_w + 0.4}] [expr {$well_h + 0.4}]
     ring nsd locali nsc 1.2 1.2 [expr {$well_w - 1.2}] [expr {$well_h - 1.2}]

@@ -4,10 +4,12 @@
 # metal 4
 set series {w 800 nf 160 lg 53 lb 53 rows 4 side 4.0 strap 10.0}
 set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0}
+# Trim switches in their order from J, the one unit's switch nearest, since
+# its line's wiring is the largest share of its branch
 set switches {
-    2 {w 160 nf 32 lg 200 lb 200 rows 2 side 1.5 strap 4.0}
     0 {w 40 nf 8 lg 200 lb 200 rows 1 side 1.5 strap 4.0}
     1 {w 80 nf 16 lg 200 lb 200 rows 1 side 1.5 strap 4.0}
+    2 {w 160 nf 32 lg 200 lb 200 rows 2 side 1.5 strap 4.0}
 }
 set feed 107
 set line_cap 13.1
