@@ -111,9 +111,13 @@ proc head_contact {head} {
 # DEVICE
 # One device of the stack in its own p-well island. The generator draws
 # rows of 5 um fingers at a 0.48 um pitch, 6.09 um a row, each finger's
-# gate contact alternating above and below. Via 1 and a metal 2 strip rise
-# from every drain and source strip to horizontal buses between the rows,
-# terminal a (even strips) and b (odd strips) on alternate buses. The buses
+# gate contact alternating above and below. Via 1 and a short metal 2 stub
+# at one end of every drain and source strip reach horizontal buses between
+# the rows, terminal a (even strips) and b (odd strips) on alternate buses.
+# The stubs sit at opposite ends for the two terminals, so no metal 2 runs
+# along the fingers. Metal 2 over the whole of every strip gave 211 fF of
+# drain to source coupling on each 800 um device against 134 fF with stubs
+# (signoff extract of the transmit core, extracted layout). The buses
 # end on metal 3 straps at the sides, and a metal 1 bar in every gap joins
 # the gates to a strap on the gate side.
 
@@ -134,12 +138,15 @@ proc draw_device {x y fingers rows a_side gate_side strap exit} {
         set above [expr {$centre + 3.045}]
         for {set k 0} {$k <= $fingers} {incr k} {
             set sx [expr {$x1 + 0.145 + $k * 0.48}]
-            area via1 [expr {$sx - 0.13}] [expr {$centre - 2.4}] [expr {$sx + 0.13}] [expr {$centre + 2.4}]
             # Even strips meet even buses
             if {($k % 2) == (($r + 1) % 2)} {
-                area metal2 [expr {$sx - 0.13}] [expr {$centre - 2.4}] [expr {$sx + 0.13}] [expr {$above + 0.25}]
+                area metal1 [expr {$sx - 0.13}] [expr {$centre + 1.7}] [expr {$sx + 0.13}] [expr {$centre + 2.5}]
+                area via1 [expr {$sx - 0.13}] [expr {$centre + 1.8}] [expr {$sx + 0.13}] [expr {$centre + 2.4}]
+                area metal2 [expr {$sx - 0.13}] [expr {$centre + 1.7}] [expr {$sx + 0.13}] [expr {$above + 0.25}]
             } else {
-                area metal2 [expr {$sx - 0.13}] [expr {$below - 0.25}] [expr {$sx + 0.13}] [expr {$centre + 2.4}]
+                area metal1 [expr {$sx - 0.13}] [expr {$centre - 2.5}] [expr {$sx + 0.13}] [expr {$centre - 1.7}]
+                area via1 [expr {$sx - 0.13}] [expr {$centre - 2.4}] [expr {$sx + 0.13}] [expr {$centre - 1.8}]
+                area metal2 [expr {$sx - 0.13}] [expr {$below - 0.25}] [expr {$sx + 0.13}] [expr {$centre - 1.7}]
             }
         }
     }
@@ -415,15 +422,16 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
     area metal3 $vss_x [lindex $bus(bottom) 0 1] [expr {$vss_x + 1.0}] [lindex $bus(top) 0 1]
     lappend pins [list vss metal3 $vss_x [lindex $bus(bottom) 0 1] [expr {$vss_x + 1.0}] [lindex $bus(top) 0 1]]
 
-    # Top and bottom on metal 4
+    # Top and bottom on metal 4, outward from the side straps so that
+    # neither covers an island
     lassign [dict get $m1 a_strap] x1 y1 x2 y2
     area via3 $x1 $y1 $x2 $y2
-    area metal4 $x1 $y1 [expr {$x1 + $strap}] $top_y
-    lappend pins [list top metal4 $x1 [expr {$top_y - 1.0}] [expr {$x1 + $strap}] $top_y]
+    area metal4 [expr {$x2 - $strap}] $y1 $x2 $top_y
+    lappend pins [list top metal4 [expr {$x2 - $strap}] [expr {$top_y - 1.0}] $x2 $top_y]
     lassign [dict get $m4 b_strap] x1 y1 x2 y2
     area via3 $x1 $y1 $x2 $y2
-    area metal4 $x1 $bottom_y [expr {$x1 + $strap}] $y2
-    lappend pins [list bottom metal4 $x1 $bottom_y [expr {$x1 + $strap}] [expr {$bottom_y + 1.0}]]
+    area metal4 [expr {$x2 - $strap}] $bottom_y $x2 $y2
+    lappend pins [list bottom metal4 [expr {$x2 - $strap}] $bottom_y $x2 [expr {$bottom_y + 1.0}]]
 
     # Feed resistor from vdd to the well, vdd on a metal 2 line down the
     # cell's left edge, clear of the resistor rows' buses
