@@ -38,22 +38,14 @@ proc place {cell x y {orient 0}} {
     return [getcell $cell $orient]
 }
 
-proc instance_box {instance} {
-    select cell $instance
-    units internal
-    set values [box values]
-    select clear
-    return [lmap v $values {expr {$v / 200.0}}]
-}
-
 # RESISTORS
 # A snake of an even number of segments keeps both heads at one end. The
 # heads are 0.35 um by 2.16 um, 0.565 um in from the fixed box, and
 # (nx - 1) * 0.415 um either side of its centre.
 
+# Segments of at most 30 um keep the rows of resistors low
 proc resistor_segments {length} {
-    set segments [expr {2 * int(ceil($length / 60.0))}]
-    return $segments
+    return [expr {2 * int(ceil($length / 60.0))}]
 }
 
 # Sign-off's extraction of a generated snake finds 4.29 um less than the
@@ -116,7 +108,7 @@ proc head_contact {head} {
 # the rows, terminal a (even strips) and b (odd strips) on alternate buses.
 # The stubs sit at opposite ends for the two terminals, so no metal 2 runs
 # along the fingers. Metal 2 over the whole of every strip gave 211 fF of
-# drain to source coupling on each 800 um device against 134 fF with stubs
+# drain to source coupling on each 800 um device against 133 fF with stubs
 # (signoff extract of the transmit core, extracted layout). The buses
 # end on metal 3 straps at the sides, and a metal 1 bar in every gap joins
 # the gates to a strap on the gate side.
@@ -172,16 +164,16 @@ proc draw_device {x y fingers rows a_side gate_side strap exit} {
         }
         set lo [expr {min($lo, [lindex $s 0])}]
         set hi [expr {max($hi, [lindex $s 1])}]
+        # Metal 3 must reach 0.025 um past a via 2 as drawn
         area metal2 $lo [expr {$bus - 0.25}] $hi [expr {$bus + 0.25}]
         area via2 [expr {[lindex $s 0] + 0.1}] [expr {$bus - 0.25}] [expr {[lindex $s 1] - 0.1}] [expr {$bus + 0.25}]
     }
-    # Metal 3 must reach 0.025 um past a via 2 as drawn
     set bottom_bus [expr {$first_row - 3.045}]
     set top_bus [expr {$first_row + ($rows - 0.5) * 6.09}]
     set strap_y1 [expr {$bottom_bus - 0.35}]
     set strap_y2 [expr {$top_bus + 0.35}]
-    area metal3 {*}[lindex $a_strap 0] $strap_y1 [lindex $a_strap 1] $strap_y2
-    area metal3 {*}[lindex $b_strap 0] $strap_y1 [lindex $b_strap 1] $strap_y2
+    area metal3 [lindex $a_strap 0] $strap_y1 [lindex $a_strap 1] $strap_y2
+    area metal3 [lindex $b_strap 0] $strap_y1 [lindex $b_strap 1] $strap_y2
 
     # Gates
     if {$gate_side eq "left"} {

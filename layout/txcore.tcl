@@ -94,7 +94,7 @@ set core_bottom [expr {$low - 10.0}]
 lassign [shifted [pin_of $pins(series) bottom] $dx(series) $dy(series)] t1x1 - t1x2 t1y2
 area metal4 $t1x1 $core_bottom $t1x2 $t1y2
 pin t1 metal4 $t1x1 $core_bottom $t1x2 [expr {$core_bottom + 1.0}]
-area metal4 [expr {$t1x2 + 3.0}] {*}[lindex $vss_y 0] $right [lindex $vss_y 1]
+area metal4 [expr {$t1x2 + 3.0}] [lindex $vss_y 0] $right [lindex $vss_y 1]
 pin vss metal4 [expr {$t1x2 + 3.0}] [lindex $vss_y 0] $right [lindex $vss_y 1]
 set vdd_left $right
 foreach {key cell} $order {

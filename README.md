@@ -85,6 +85,11 @@ signoff/pending.
 
 ## Use
 
+`make all` draws the transmit core in Magic from the kit's device generators
+(layout/txcore.tcl, with the stack cell in layout/stack4.tcl) and writes
+build/layout/txcore.gds. Every size of the core is set at the top of
+layout/txcore.tcl.
+
 `make run` simulates the switch at tt, bench by bench, and prints its figures.
 `make test` runs the unit tests of the production trim and the bench
 measurements, then `signoff run` on every configuration in signoff/. This is
@@ -113,6 +118,7 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 | cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, inductor and the top level urbswt |
 | benches | the ngspice decks, the trim bench command and the Tcl measurements they share |
 | trim | the production trim |
+| layout | the Magic Tcl that draws the transmit core |
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review table and the design notes |
