@@ -50,8 +50,9 @@ proc resistor_segments {length} {
 
 # Sign-off's extraction makes a generated snake 4.29 um shorter than the sum
 # of its segments, plus 0.13 um a segment, so the segments are drawn longer
-# by that share and LVS sees the schematic's length (within 0.03 um from 40
-# to 250 um). Segments off a 10 nm step extract a little off this line.
+# by that share and LVS sees the schematic's length. Lengths of 40 to 250 um
+# came out within 0.03 um (Magic's extraction of the flattened GDS, as
+# sign-off runs it). Segments off a 10 nm step extract a little off this line.
 proc resistor_segment {length} {
     set segments [resistor_segments $length]
     return [expr {round(($length + 4.29 - 0.13 * $segments) / $segments * 100.0) / 100.0}]
