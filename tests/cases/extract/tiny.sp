@@ -1,0 +1,3 @@
+.subckt tiny d g g2
++ b1 b2 well vss
+.ends tiny
