@@ -1,0 +1,301 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root layout extract.tcl]
+set cases [file join $here cases extract]
+source $script
+
+# Keep scratch files out of the work tree, and out of tcltest's own folder,
+# which would report them as left behind.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] extract-test-[pid]]
+file mkdir [file join $scratch tcltest]
+configure -tmpdir [file join $scratch tcltest]
+
+# HELPERS
+
+proc case {args} {
+    file join $::cases {*}$args
+}
+
+# A copy of a case file with some text replaced, in the scratch folder
+proc variant {name map} {
+    set channel [open [case $name] r]
+    set text [read $channel]
+    close $channel
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "variant of $name changes nothing"
+    }
+    set path [file join $::scratch [incr ::variants]-$name]
+    set channel [open $path w]
+    puts -nonewline $channel $changed
+    close $channel
+    return $path
+}
+set variants 0
+
+# Error code of a script, or ok
+proc error_code {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [lrange [dict get $options -errorcode] 0 1]
+    }
+    return ok
+}
+
+proc near {tolerance expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected have $actual {
+        if {![string is double -strict $have] || abs($want - $have) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch attofarad [list near 1e-21]
+customMatch close [list near 1e-9]
+
+proc rewrite_case {{ext cell_flat.ext} {spice cell_flat.spice} {schematic cell.sp} {technology plates.tech}} {
+    foreach name {ext spice schematic technology} {
+        if {[file pathtype [set $name]] ne "absolute"} {
+            set $name [case [set $name]]
+        }
+    }
+    ::extract::rewrite [::extract::read_ext $ext] [::extract::read_technology $technology] \
+        [::extract::read_netlist $spice] [::extract::read_ports $schematic cell] cell
+}
+
+proc lines_matching {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+# MERGE
+
+test extract-1.1 {three fingers, one of them turned round, become one device} -body {
+    lines_matching [dict get [rewrite_case] text] {^xm.* g x1_s b1 }
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7}}
+
+test extract-1.2 {devices with another gate or another body stay apart} -body {
+    lines_matching [dict get [rewrite_case] text] {^xm}
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7} {xm2 d x1_r x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.2 as=0.2 pd=1.4 ps=1.4}}
+
+test extract-1.3 {device counts before and after merging} -body {
+    set result [rewrite_case]
+    list [dict get $result devices_magic] [dict get $result devices]
+} -result {7 5}
+
+test extract-1.4 {a finger of another length stays apart} -body {
+    set spice [variant cell_flat.spice {{ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.15} {ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.18}}]
+    lines_matching [dict get [rewrite_case cell_flat.ext $spice] text] {^xm.* g x1_s b1 }
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.35 as=0.675 pd=2.7 ps=4.35} {xm2 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.18 w=1 nf=1 ad=0.35 as=0.175 pd=2.7 ps=1.35}}
+
+test extract-1.5 {resistors and MIM capacitors keep their own lines, top plate first} -body {
+    lines_matching [dict get [rewrite_case] text] {^x[rc]}
+} -result {{xr1 d g vss sky130_fd_pr__res_high_po_0p35 l=5} {xc1 d vss sky130_fd_pr__cap_mim_m3_1 l=4 w=4}}
+
+test extract-1.6 {no device carries m} -body {
+    lines_matching [dict get [rewrite_case] text] {\mm=}
+} -result {}
+
+test extract-1.7 {a finger with m other than 1 fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=2.45 w=1} {ps=2.45 w=1 m=2}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-1.8 {a finger without a width fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=1.4 w=1 l=0.15} {ps=1.4 l=0.15}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-1.9 {a finger with nf fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=1.4 w=1} {ps=1.4 w=1 nf=2}}]}
+} -result {EXTRACT GARBLED}
+
+# CAPACITORS
+
+test extract-2.1 {the island and deep n-well plates are dropped} -body {
+    set result [rewrite_case]
+    list [dict get $result island_plates] [dict get $result well_plates]
+} -match attofarad -result {3.44e-15 11.6e-15}
+
+test extract-2.2 {Magic's total and the capacitance kept} -body {
+    set result [rewrite_case]
+    list [dict get $result magic] [dict get $result kept]
+} -match attofarad -result {15.332e-15 0.292e-15}
+
+test extract-2.3 {wiring stays, and so does the rest of each plate's capacitor} -body {
+    lines_matching [dict get [rewrite_case] text] {^c}
+} -result {{c1 d g 0.15f} {c2 d x1_s 0.03f} {c3 b1 well 0.012f} {c4 b2 w2 0.003f} {c5 b2 well 0.004f} {c6 a_5_5 g 0.001f} {c7 vss well 0.05f} {c8 vss w2 0.007f} {c9 d vss 0.01f} {c10 g vss 0.02f} {c11 vss x1_s 0.005f}}
+
+test extract-2.4 {the plates come from the technology's default variant} -body {
+    set technology [::extract::read_technology [case plates.tech]]
+    dict map {key value} $technology {set value}
+} -result {pwell_class 0 pwell_sheet 4400000 pwell_plate 80.0 dnwell_class 1 dnwell_sheet 2200000 dnwell_plate 100.0 classes 3}
+
+test extract-2.5 {the kit's technology gives 120 aF/um2 for both plates} -body {
+    set technology [::extract::read_technology [::extract::default_technology]]
+    list [dict get $technology pwell_plate] [dict get $technology dnwell_plate] \
+        [dict get $technology pwell_class] [dict get $technology dnwell_class]
+} -result {120.0 120.0 0 1}
+
+test extract-2.6 {an island's capacitor under its plate, in no well, fails} -body {
+    error_code {rewrite_case [variant cell_flat.ext {{"b1" "well" 2652} {"b1" "well" 2000}}] \
+        [variant cell_flat.spice {{b1 well 2.652f} {b1 well 2.0f}}]}
+} -result {EXTRACT PLATE}
+
+test extract-2.7 {a well under its plate to the substrate fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{VSUBS 9.65f} {VSUBS 5f}}]}
+} -result {EXTRACT PLATE}
+
+test extract-2.8 {an island that two wells could hold fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{b2 well 0.004f} {b2 well 0.9f}}]}
+} -result {EXTRACT PLATE}
+
+test extract-2.9 {a technology without the plates fails} -body {
+    error_code {::extract::read_technology [variant plates.tech {{defaultoverlap     pwell well dnwell dwell 80} {}}]}
+} -result {EXTRACT TECHNOLOGY}
+
+test extract-2.10 {an extraction with other resistance classes than the technology fails} -body {
+    error_code {rewrite_case [variant cell_flat.ext {{resistclasses 4400000 2200000 12800} {resistclasses 4400000 2575000 12800}}]}
+} -result {EXTRACT TECHNOLOGY}
+
+# NAMES AND PORTS
+
+test extract-3.1 {the schematic's port order, its continuation line and parameter} -body {
+    ::extract::read_ports [case cell.sp] CELL
+} -result {g d vss well w2 b1 b2}
+
+test extract-3.2 {top labels, then the shallowest subcell label, then Magic's name} -body {
+    set names [dict get [rewrite_case] names]
+    lmap record {d x1.s a_10_n20# a_5_5# vss} {dict get $names $record}
+} -result {d x1_s x1_r a_5_5 vss}
+
+test extract-3.3 {names that ngspice must not see raw} -body {
+    lmap name {x1/n1 x1.x2.n x1[0]/n a_n275_n274# -a} {::extract::legal_name $name}
+} -result {x1_n1 x1_x2_n x1_0_n a_n275_n274 a}
+
+test extract-3.4 {two nets that would share a name stay apart, and none is called gnd} -body {
+    set ext [dict create path test nodes {x1.s {} x1/s {} gnd {} a {}} \
+        aliases {x1.s x1.s x1/s x1/s gnd gnd a {a A}}]
+    set names [dict get [::extract::net_names $ext {a}] names]
+    lmap record {a x1.s x1/s gnd} {dict get $names $record}
+} -result {a x1_s x1_s_ gnd_}
+
+test extract-3.5 {a port that no top label names fails} -body {
+    error_code {rewrite_case cell_flat.ext cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 t9}}]}
+} -result {EXTRACT PORTS}
+
+test extract-3.6 {a port named only inside a subcell fails} -body {
+    error_code {rewrite_case cell_flat.ext cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 s}}]}
+} -result {EXTRACT PORTS}
+
+test extract-3.7 {a schematic without the cell fails} -body {
+    error_code {::extract::read_ports [case cell.sp] txcore}
+} -result {EXTRACT PORTS}
+
+test extract-3.8 {the netlist text begins with the cell and its ports} -body {
+    lrange [split [dict get [rewrite_case] text] \n] 0 0
+} -result {{.subckt cell g d vss well w2 b1 b2}}
+
+# GARBLED OR MISSING INPUT
+
+test extract-4.1 {a missing .ext file fails} -body {
+    error_code {::extract::read_ext [file join $scratch none.ext]}
+} -result {EXTRACT MISSING}
+
+test extract-4.2 {a node record short of a field fails} -body {
+    error_code {::extract::read_ext [variant cell_flat.ext {{li 0 0 0 0 400 80} {li 0 0 0 0 400}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-4.3 {a hierarchical extraction fails} -body {
+    error_code {::extract::read_ext [variant cell_flat.ext {{node "d"} {use pair x1 1 0 0 0 1 0
+node "d"}}]}
+} -result {EXTRACT NOT_FLAT}
+
+test extract-4.4 {a net of Magic's netlist that the .ext lacks fails} -body {
+    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{C5 a_5_5# g} {C5 a_6_6# g}}]}
+} -result {EXTRACT NAMES}
+
+test extract-4.5 {an element that the extraction does not handle fails} -body {
+    error_code {::extract::read_netlist [variant cell_flat.spice {{C0 d g 0.15f} {R0 d g 12}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-4.6 {a capacitor value that is no number fails} -body {
+    error_code {::extract::read_netlist [variant cell_flat.spice {{C0 d g 0.15f} {C0 d g 0.15x}}]}
+} -result {EXTRACT NUMBER}
+
+test extract-4.7 {a continuation without a line before it fails} -body {
+    error_code {::extract::read_netlist [variant cell_flat.spice {{* NGSPICE} {+ w=1
+* NGSPICE}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-4.8 {an .ext without a scale line fails} -body {
+    error_code {::extract::read_ext [variant cell_flat.ext {{scale 1000 1 500000} {}}]}
+} -result {EXTRACT GARBLED}
+
+test extract-4.9 {the grid step from the .ext scale line} -body {
+    dict get [::extract::read_ext [case cell_flat.ext]] unit
+} -match close -result 0.005
+
+test extract-4.10 {the command fails with a message on a missing layout} -body {
+    set errors [file join $scratch errors.txt]
+    list [catch {exec [info nameofexecutable] $script -schematic [case cell.sp] \
+        [file join $scratch none.gds] cell [file join $scratch out.spice] 2> $errors}] [string match "extract: *none.gds: no such file*" [viewFile $errors]]
+} -result {1 1}
+
+test extract-4.11 {the command fails with its usage on too few arguments} -body {
+    set errors [file join $scratch errors.txt]
+    list [catch {exec [info nameofexecutable] $script cell 2> $errors}] [viewFile $errors]
+} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] GDS CELL OUTPUT}}
+
+# MAGIC
+# These tests run Magic on a tiny layout that it draws itself in under a second.
+
+proc draw {drawing gds} {
+    set wrapper [file join $::scratch draw.tcl]
+    set channel [open $wrapper w]
+    puts $channel [list set gds $gds]
+    puts $channel [list source $drawing]
+    close $channel
+    exec magic -dnull -noconsole -rcfile [::extract::magicrc] $wrapper < /dev/null > [file join $::scratch draw.log] 2>@1
+    if {![file exists $gds]} {
+        error "magic drew no $gds"
+    }
+}
+
+test extract-5.1 {a drawn cell, extracted by Magic and rewritten} -setup {
+    set gds [file join $scratch tiny.gds]
+    draw [case tiny.tcl] $gds
+    set output [file join $scratch tiny.spice]
+    set printed [exec [info nameofexecutable] $script -schematic [case tiny.sp] $gds tiny $output]
+    set text [viewFile $output]
+} -body {
+    list [lindex [split $printed \n] 0] \
+        [lines_matching $text {^(\.subckt|xm)}] \
+        [llength [lines_matching $text {^xr1 .* vss sky130_fd_pr__res_high_po_0p35 l=5$}]] \
+        [llength [lines_matching $text {^xc1 \S+ \S+ sky130_fd_pr__cap_mim_m3_1 l=4 w=4$}]]
+} -result {{devices: 6 from Magic, 4 after merging} {{.subckt tiny d g g2 b1 b2 well vss} {xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7} {xm2 d g2 x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45}} 1 1}
+
+test extract-5.2 {Magic's plates are 120 aF/um2 over the drawn islands and deep n-well} -setup {
+    set gds [file join $scratch tiny.gds]
+    draw [case tiny.tcl] $gds
+    set run [::extract::run_magic $gds tiny [file join $scratch tiny.magic]]
+    set ext [::extract::read_ext [dict get $run ext]]
+    set result [::extract::rewrite $ext [::extract::read_technology [::extract::default_technology]] \
+        [::extract::read_netlist [dict get $run spice]] [::extract::read_ports [case tiny.sp] tiny] tiny]
+} -body {
+    list [dict get $result island_plates] [dict get $result well_plates]
+} -match attofarad -result [list [expr {120e-18 * (5.5 * 6 + 3.2 * 6)}] [expr {120e-18 * 12 * 8}]]
+
+test extract-5.3 {Magic stops with a message on a cell that the layout lacks} -setup {
+    set gds [file join $scratch tiny.gds]
+    draw [case tiny.tcl] $gds
+} -body {
+    list [catch {::extract::run_magic $gds nokit [file join $scratch nokit.magic]} message] \
+        [string match "magic: the layout holds no cell nokit*" $message]
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch
