@@ -259,7 +259,13 @@ proc draw {drawing gds} {
     puts $channel [list set gds $gds]
     puts $channel [list source $drawing]
     close $channel
-    exec magic -dnull -noconsole -rcfile [::extract::magicrc] $wrapper < /dev/null > [file join $::scratch draw.log] 2>@1
+    set here [pwd]
+    cd $::scratch
+    try {
+        exec magic -dnull -noconsole -rcfile [::extract::magicrc] $wrapper < /dev/null > draw.log 2>@1
+    } finally {
+        cd $here
+    }
     if {![file exists $gds]} {
         error "magic drew no $gds"
     }

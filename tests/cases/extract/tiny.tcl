@@ -76,7 +76,6 @@ rect li 5.5 -0.1 6 0.3
 rect psubdiff 10 0 10.5 1
 rect psubdiffcont 10.15 0.4 10.32 0.57
 rect li 10 0.3 10.5 0.7
-save pair
 
 cellname create tiny
 load tiny
