@@ -3,9 +3,25 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 
-.PHONY: all run test unit signoff clean
+.PHONY: all run test unit signoff clean extracted
 
 all:
+
+# EXTRACTED CORE
+# The netlist and the junction file that the simulations use, both from the
+# drawn core's GDS. cells/junctions.sp is the committed copy of the latter.
+LAYOUT := build/layout
+
+extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/junctions.sp
+
+$(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl cells/txcore.sp
+	tclsh layout/extract.tcl $(LAYOUT)/txcore.gds txcore $@
+
+$(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
+	tclsh layout/junctions.tcl -ext $(LAYOUT)/txcore.magic/txcore_flat.ext $(LAYOUT)/txcore.gds txcore $@
+
+cells/junctions.sp: $(LAYOUT)/junctions.sp
+	cp $< $@
 
 # SIMULATION AT TT
 run:
