@@ -103,6 +103,7 @@ proc ::extract::read_ext {path} {
     set substrate {}
     set equivalents {}
     set capacitors {}
+    set joined {}
     set line_number 0
     foreach line [split [ReadFile $path] \n] {
         incr line_number
@@ -135,18 +136,24 @@ proc ::extract::read_ext {path} {
                     Fail GARBLED "$where: $keyword needs 6 fields and an area and a perimeter for each of [llength $classes] resistance classes"
                 }
                 set name [lindex $fields 1]
-                if {[dict exists $nodes $name]} {
-                    Fail GARBLED "$where: node $name is defined twice"
-                }
+                set capacitance [Number $where [lindex $fields 3]]
                 set areas {}
                 set perimeters {}
                 foreach {area perimeter} [lrange $fields 7 end] {
                     lappend areas [Number $where $area]
                     lappend perimeters [Number $where $perimeter]
                 }
+                # Magic gives each piece of a net its own record, and ext2spice
+                # joins pieces that carry the same label.
+                if {[dict exists $nodes $name]} {
+                    set old [dict get $nodes $name]
+                    set capacitance [expr {$capacitance + [dict get $old capacitance]}]
+                    set areas [lmap a $areas b [dict get $old areas] {expr {$a + $b}}]
+                    set perimeters [lmap a $perimeters b [dict get $old perimeters] {expr {$a + $b}}]
+                    lappend joined $name
+                }
                 dict set nodes $name [dict create \
-                    capacitance [Number $where [lindex $fields 3]] \
-                    areas $areas perimeters $perimeters]
+                    capacitance $capacitance areas $areas perimeters $perimeters]
                 if {$keyword eq "substrate"} {
                     set substrate $name
                 }
@@ -224,7 +231,7 @@ proc ::extract::read_ext {path} {
         lappend resolved [list [dict get $record_of $first] [dict get $record_of $second] $value]
     }
     dict create path $path unit $unit classes $classes nodes $nodes substrate $substrate \
-        record_of $record_of aliases $aliases capacitors $resolved
+        record_of $record_of aliases $aliases capacitors $resolved joined [lsort -unique $joined]
 }
 
 proc ::extract::Root {parent name} {
@@ -496,6 +503,10 @@ proc ::extract::net_names {ext ports} {
     }
     if {[llength $missing]} {
         Fail PORTS "[dict get $ext path]: no net is labelled [join $missing {, }]"
+    }
+
+    foreach name [expr {[dict exists $ext joined] ? [dict get $ext joined] : {}}] {
+        lappend notes "pieces labelled $name that the layout does not connect are joined by their label"
     }
 
     set taken {0 gnd}

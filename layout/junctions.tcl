@@ -45,6 +45,12 @@ proc ::junctions::measure {ext technology} {
         Fail LABEL "$path: no net is labelled [join $missing {, }]"
     }
 
+    dict for {port node} $node_of {
+        if {$node in [dict get $ext joined]} {
+            Fail SHORT "$path: $port labels pieces that the layout does not connect"
+        }
+    }
+
     set pwell [dict get $technology pwell_class]
     set dnwell [dict get $technology dnwell_class]
     set result [dict create]

@@ -235,6 +235,12 @@ test extract-4.8 {an .ext without a scale line fails} -body {
     error_code {::extract::read_ext [variant cell_flat.ext {{scale 1000 1 500000} {}}]}
 } -result {EXTRACT GARBLED}
 
+test extract-4.12 {two unconnected pieces with one label are joined, as ext2spice does, with a warning} -body {
+    set ext [::extract::read_ext [variant cell_flat.ext {{node "g" 10 20 0 100 li 0 0 0 0 8000 400} {node "g" 10 20 0 100 li 0 0 0 0 8000 400
+node "g" 10 7 0 900 li 0 0 0 0 4000 200}}]]
+    list [dict get $ext nodes g] [dict get [::extract::net_names $ext {g}] notes]
+} -result {{capacitance 27.0 areas {0.0 0.0 12000.0} perimeters {0.0 0.0 600.0}} {{pieces labelled g that the layout does not connect are joined by their label}}}
+
 test extract-4.9 {the grid step from the .ext scale line} -body {
     dict get [::extract::read_ext [case cell_flat.ext]] unit
 } -match close -result 0.005
