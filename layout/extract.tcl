@@ -486,7 +486,7 @@ proc ::extract::net_names {ext ports} {
         }
         set found [lsort -unique $found]
         if {[llength $found] > 1} {
-            lappend notes "the ports [join $found { and }] are one net"
+            Fail PORTS "[dict get $ext path]: the ports [join $found { and }] are one net"
         }
         if {[llength $found]} {
             set port [lindex [lmap port $ports {expr {$port in $found ? $port : [continue]}}] 0]
@@ -517,15 +517,11 @@ proc ::extract::net_names {ext ports} {
             if {$level != $rank} {
                 continue
             }
-            if {$rank > 0} {
-                while {[string tolower $word] in $taken} {
-                    append word _
-                }
-            } elseif {[string tolower $word] in $taken} {
-                lappend notes "the port $word names two nets"
-                while {[string tolower $word] in $taken} {
-                    append word _
-                }
+            if {$rank == 0 && [string tolower $word] in $taken} {
+                Fail PORTS "[dict get $ext path]: the port $word labels two nets that the layout does not connect"
+            }
+            while {[string tolower $word] in $taken} {
+                append word _
             }
             lappend taken [string tolower $word]
             dict set result $record $word

@@ -183,6 +183,16 @@ test extract-3.4 {two nets that would share a name stay apart, and none is calle
     lmap record {a x1.s x1/s gnd} {dict get $names $record}
 } -result {a x1_s x1_s_ gnd_}
 
+test extract-3.9 {two ports on one net fail} -body {
+    error_code {rewrite_case [variant cell_flat.ext {{equiv "d" "x1.n1"} {equiv "d" "x1.n1"
+equiv "d" "G"}}]}
+} -result {EXTRACT PORTS}
+
+test extract-3.10 {a port on two nets that the layout does not connect fails} -body {
+    error_code {rewrite_case [variant cell_flat.ext {{"x1.s"} {"D"}}] \
+        [variant cell_flat.spice {x1.s D}]}
+} -result {EXTRACT PORTS}
+
 test extract-3.5 {a port that no top label names fails} -body {
     error_code {rewrite_case cell_flat.ext cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 t9}}]}
 } -result {EXTRACT PORTS}
