@@ -3,7 +3,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
 
 namespace eval ::junctions {
-    namespace export measure write_file
+    namespace export measure text
 
     # Each stack cell's island diodes, by the transmit core's port that joins
     # each body and the cell's well
@@ -82,17 +82,23 @@ proc ::junctions::measure {ext technology} {
 # Records labelled with one of the ports in the top cell, spelled as the port
 proc ::junctions::Labels {ext ports} {
     set found [dict create]
+    set record_of_port [dict create]
     dict for {name record} [dict get $ext record_of] {
         if {[::extract::IsGenerated $name] || [::extract::Depth $name] > 1} {
             continue
         }
         foreach port $ports {
-            if {[string equal -nocase $name $port]} {
-                if {[dict exists $found $record] && [dict get $found $record] ne $port} {
-                    Fail SHORT "[dict get $ext path]: [dict get $found $record] and $port are one net"
-                }
-                dict set found $record $port
+            if {![string equal -nocase $name $port]} {
+                continue
             }
+            if {[dict exists $found $record] && [dict get $found $record] ne $port} {
+                Fail SHORT "[dict get $ext path]: [dict get $found $record] and $port are one net"
+            }
+            if {[dict exists $record_of_port $port] && [dict get $record_of_port $port] ne $record} {
+                Fail SHORT "[dict get $ext path]: $port labels two nets that the layout does not connect"
+            }
+            dict set found $record $port
+            dict set record_of_port $port $record
         }
     }
     return $found
