@@ -90,8 +90,15 @@ signoff/pending.
 measurements, then `signoff run` on every configuration in signoff/. This is
 the project's test command, and CI runs it through .ci/run.
 
+Once build/layout/txcore.gds exists, `make extracted` extracts the drawn core
+flat in Magic and writes the project's netlist of it, build/layout/txcore.spice,
+with each device's fingers merged into one instance and without the well plates
+that the island diodes replace. It also measures each island and deep n-well
+and writes the junction file build/layout/junctions.sp, whose committed copy is
+cells/junctions.sp (`make cells/junctions.sp`).
+
 The sign-off command `signoff` is a tool that the project needs, together with
-ngspice, tclsh with tcltest and the SKY130 kit under `$PDK_ROOT`. Its last line
+ngspice, Magic, tclsh with tcltest and the SKY130 kit under `$PDK_ROOT`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 all that failed is on the pending list.
 
@@ -115,4 +122,5 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 | trim | the production trim |
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the extraction of the drawn transmit core and its junction file |
 | doc | the design review table and the design notes |
