@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff clean
+.PHONY: all layout run test unit signoff clean extracted
 
 all: layout
 
@@ -20,6 +20,22 @@ build/layout/txcore.gds: layout/txcore.tcl layout/stack4.tcl
 		grep "^Error" build/layout/txcore.log; echo "layout: no GDS written" >&2; exit 1; \
 	fi
 	@grep "^txcore bounding box" build/layout/txcore.log
+
+# EXTRACTED CORE
+# The netlist and the junction file that the simulations use, both from the
+# drawn core's GDS. cells/junctions.sp is the committed copy of the latter.
+LAYOUT := build/layout
+
+extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/junctions.sp
+
+$(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl cells/txcore.sp
+	tclsh layout/extract.tcl $(LAYOUT)/txcore.gds txcore $@
+
+$(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
+	tclsh layout/junctions.tcl -ext $(LAYOUT)/txcore.magic/txcore_flat.ext $(LAYOUT)/txcore.gds txcore $@
+
+cells/junctions.sp: $(LAYOUT)/junctions.sp
+	cp $< $@
 
 # SIMULATION AT TT
 run:
