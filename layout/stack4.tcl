@@ -114,7 +114,7 @@ proc head_contact {head} {
 # end on metal 3 straps at the sides, and a metal 1 bar in every gap joins
 # the gates to a strap on the gate side.
 
-proc draw_device {x y fingers rows a_side gate_side strap exit} {
+proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
     set width [expr {$fingers * 0.48 + 0.29}]
     set height [expr {$rows * 6.09 - 0.21}]
     place [generated sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers m $rows guard 0] $x $y
@@ -192,10 +192,10 @@ proc draw_device {x y fingers rows a_side gate_side strap exit} {
     }
 
     # Island and its tap ring
-    set i1 [expr {$x1 - 1.0}]
-    set j1 [expr {$y1 - 1.0}]
-    set i2 [expr {$x2 + 1.0}]
-    set j2 [expr {$y2 + 1.0}]
+    set i1 [expr {$x1 - $margin}]
+    set j1 [expr {$y1 - $margin}]
+    set i2 [expr {$x2 + $margin}]
+    set j2 [expr {$y2 + $margin}]
     area pwell $i1 $j1 $i2 $j2
     ring psd locali psc [expr {$i1 + 0.15}] [expr {$j1 + 0.15}] [expr {$i2 - 0.15}] [expr {$j2 - 0.15}]
 
@@ -274,10 +274,12 @@ proc river {lines base step direction} {
 # Four devices in series, two by two in one deep n-well: m1 top left and
 # m2 top right, m3 bottom right and m4 bottom left, so top and bottom leave
 # on the left at opposite ends. Gate and body resistors sit in a row above
-# and a row below the well, the well's feed resistor to its left. Returns
-# the pins, each as name layer x1 y1 x2 y2.
+# and a row below the well, the well's feed resistor to its left. Each
+# island reaches margin beyond its device, and the n-well ring is ring wide
+# around and between the islands. Returns the pins, each as name layer x1 y1
+# x2 y2.
 
-proc draw_stack {cell w nf lg lb rows side strap feed} {
+proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0}} {
     set fingers [expr {$nf / $rows}]
     if {$fingers * $rows != $nf} {
         error "stack $cell: $nf fingers do not split into $rows rows"
@@ -285,14 +287,23 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
     if {abs(double($w) / $nf - 5.0) > 1e-6} {
         error "stack $cell: fingers must be 5 um wide, not [expr {double($w) / $nf}] um"
     }
+    # The tap ring needs 0.76 um beside the device, the n-well tap 1.8 um
+    # inside the deep n-well, and the side straps of neighbouring devices
+    # must clear each other's strips.
+    if {$margin < 0.76 || $ring < 1.8} {
+        error "stack $cell: island margin $margin um or n-well ring $ring um too small"
+    }
+    if {$side > 2 * $margin + $ring - 0.255} {
+        error "stack $cell: side straps of $side um do not fit between the islands"
+    }
     load $cell
     set pins {}
-    set iw [expr {$fingers * 0.48 + 0.29 + 2.0}]
-    set ih [expr {$rows * 6.09 - 0.21 + 2.0}]
+    set iw [expr {$fingers * 0.48 + 0.29 + 2 * $margin}]
+    set ih [expr {$rows * 6.09 - 0.21 + 2 * $margin}]
 
     # Well
-    set well_w [expr {2 * $iw + 9.0}]
-    set well_h [expr {2 * $ih + 9.0}]
+    set well_w [expr {2 * $iw + 3 * $ring}]
+    set well_h [expr {2 * $ih + 3 * $ring}]
     puts [format "stack %s: island %.2f x %.2f um, %.1f um2, %.2f um; deep n-well %.2f x %.2f um, %.1f um2, %.2f um" \
         $cell $iw $ih [expr {$iw * $ih}] [expr {2 * ($iw + $ih)}] \
         $well_w $well_h [expr {$well_w * $well_h}] [expr {2 * ($well_w + $well_h)}]]
@@ -304,14 +315,14 @@ proc draw_stack {cell w nf lg lb rows side strap feed} {
     lappend pins [list well metal1 1.2 1.2 1.54 [expr {$well_h - 1.2}]]
 
     # Devices
-    set xl 4.0
-    set xr [expr {$iw + 7.0}]
-    set yb 4.0
-    set yt [expr {$ih + 7.0}]
-    set m1 [draw_device $xl $yt $fingers $rows left left $side up]
-    set m2 [draw_device $xr $yt $fingers $rows left right $side up]
-    set m3 [draw_device $xr $yb $fingers $rows right right $side down]
-    set m4 [draw_device $xl $yb $fingers $rows right left $side down]
+    set xl [expr {$ring + $margin}]
+    set xr [expr {2 * $ring + $iw + $margin}]
+    set yb [expr {$ring + $margin}]
+    set yt [expr {2 * $ring + $ih + $margin}]
+    set m1 [draw_device $xl $yt $fingers $rows left left $side up $margin]
+    set m2 [draw_device $xr $yt $fingers $rows left right $side up $margin]
+    set m3 [draw_device $xr $yb $fingers $rows right right $side down $margin]
+    set m4 [draw_device $xl $yb $fingers $rows right left $side down $margin]
 
     # Inner nodes
     lassign [dict get $m1 b_strap] x1 y1

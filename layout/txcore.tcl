@@ -12,6 +12,10 @@ set switches {
     2 {w 160 nf 32 lg 200 lb 200 rows 2 side 1.5 strap 4.0}
 }
 set feed 107
+# Island margin beyond each device and n-well ring around and between the
+# islands, as the planned floorplan of the island junctions has them
+set margin 1.0
+set ring 3.0
 set line_cap 13.1
 set unit_cap 4.3
 set units {2 1 2 0 2 1 2}
@@ -20,9 +24,10 @@ set j_bar 3.0
 
 source [file join [file dirname [info script]] stack4.tcl]
 
-proc stack {cell sizes feed} {
+proc stack {cell sizes} {
+    global feed margin ring
     dict with sizes {
-        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed]
+        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed $margin $ring]
     }
 }
 
@@ -50,10 +55,10 @@ proc shifted {rect dx dy} {
 }
 
 # CELLS
-set pins(series) [stack txcore_series $series $feed]
-set pins(shunt) [stack txcore_shunt $shunt $feed]
+set pins(series) [stack txcore_series $series]
+set pins(shunt) [stack txcore_shunt $shunt]
 foreach {k sizes} $switches {
-    set pins(s$k) [stack txcore_switch$k $sizes $feed]
+    set pins(s$k) [stack txcore_switch$k $sizes]
 }
 set names(series) {top j bottom t1 n1 s1 n2 s2 n3 s3 gate ctx b1 ps1 b2 ps2 b3 ps3 b4 ps4 well ds}
 set names(shunt) {top t2 bottom vss n1 h1 n2 h2 n3 h3 gate crx b1 ph1 b2 ph2 b3 ph3 b4 ph4 well dh}
