@@ -115,4 +115,16 @@ test stack-fingers {fingers other than 5 um fail} -body {
     draw_stack bad 800 100 53 53 4 3.0 10.0 107
 } -returnCodes error -result {stack bad: fingers must be 5 um wide, not 8.0 um}
 
+test stack-margin {an island margin too small for the tap ring fails} -body {
+    draw_stack bad 800 160 53 53 4 3.0 10.0 107 0.5 3.0
+} -returnCodes error -result {stack bad: island margin 0.5 um or n-well ring 3.0 um too small}
+
+test stack-ring {an n-well ring too small for its tap fails} -body {
+    draw_stack bad 800 160 53 53 4 3.0 10.0 107 1.0 1.5
+} -returnCodes error -result {stack bad: island margin 1.0 um or n-well ring 1.5 um too small}
+
+test stack-side {side straps wider than the gap between islands fail} -body {
+    draw_stack bad 800 160 53 53 4 5.0 10.0 107 1.0 3.0
+} -returnCodes error -result {stack bad: side straps of 5.0 um do not fit between the islands}
+
 cleanupTests
