@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all layout run test unit signoff clean extracted
 
-all: layout
+all: layout extracted
 
 # LAYOUT
 # Magic exits 0 after an error in its script, so the log and the GDS decide

@@ -59,7 +59,7 @@ proc near {tolerance expected actual} {
 customMatch attofarad [list near 1e-21]
 customMatch close [list near 1e-9]
 
-proc rewrite_case {{ext cell_flat.ext} {spice cell_flat.spice} {schematic cell.sp} {technology plates.tech}} {
+proc rewrite_case {{ext cell_flat_ext.txt} {spice cell_flat.spice} {schematic cell.sp} {technology plates.tech}} {
     foreach name {ext spice schematic technology} {
         if {[file pathtype [set $name]] ne "absolute"} {
             set $name [case [set $name]]
@@ -90,7 +90,7 @@ test extract-1.3 {device counts before and after merging} -body {
 
 test extract-1.4 {a finger of another length stays apart} -body {
     set spice [variant cell_flat.spice {{ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.15} {ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.18}}]
-    lines_matching [dict get [rewrite_case cell_flat.ext $spice] text] {^xm.* g x1_s b1 }
+    lines_matching [dict get [rewrite_case cell_flat_ext.txt $spice] text] {^xm.* g x1_s b1 }
 } -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.35 as=0.675 pd=2.7 ps=4.35} {xm2 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.18 w=1 nf=1 ad=0.35 as=0.175 pd=2.7 ps=1.35}}
 
 test extract-1.5 {resistors and MIM capacitors keep their own lines, top plate first} -body {
@@ -102,15 +102,15 @@ test extract-1.6 {no device carries m} -body {
 } -result {}
 
 test extract-1.7 {a finger with m other than 1 fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=2.45 w=1} {ps=2.45 w=1 m=2}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{ps=2.45 w=1} {ps=2.45 w=1 m=2}}]}
 } -result {EXTRACT GARBLED}
 
 test extract-1.8 {a finger without a width fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=1.4 w=1 l=0.15} {ps=1.4 l=0.15}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{ps=1.4 w=1 l=0.15} {ps=1.4 l=0.15}}]}
 } -result {EXTRACT GARBLED}
 
 test extract-1.9 {a finger with nf fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{ps=1.4 w=1} {ps=1.4 w=1 nf=2}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{ps=1.4 w=1} {ps=1.4 w=1 nf=2}}]}
 } -result {EXTRACT GARBLED}
 
 # CAPACITORS
@@ -141,16 +141,16 @@ test extract-2.5 {the kit's technology gives 120 aF/um2 for both plates} -body {
 } -result {120.0 120.0 0 1}
 
 test extract-2.6 {an island's capacitor under its plate, in no well, fails} -body {
-    error_code {rewrite_case [variant cell_flat.ext {{"b1" "well" 2652} {"b1" "well" 2000}}] \
+    error_code {rewrite_case [variant cell_flat_ext.txt {{"b1" "well" 2652} {"b1" "well" 2000}}] \
         [variant cell_flat.spice {{b1 well 2.652f} {b1 well 2.0f}}]}
 } -result {EXTRACT PLATE}
 
 test extract-2.7 {a well under its plate to the substrate fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{VSUBS 9.65f} {VSUBS 5f}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{VSUBS 9.65f} {VSUBS 5f}}]}
 } -result {EXTRACT PLATE}
 
 test extract-2.8 {an island that two wells could hold fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{b2 well 0.004f} {b2 well 0.9f}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{b2 well 0.004f} {b2 well 0.9f}}]}
 } -result {EXTRACT PLATE}
 
 test extract-2.9 {a technology without the plates fails} -body {
@@ -158,7 +158,7 @@ test extract-2.9 {a technology without the plates fails} -body {
 } -result {EXTRACT TECHNOLOGY}
 
 test extract-2.10 {an extraction with other resistance classes than the technology fails} -body {
-    error_code {rewrite_case [variant cell_flat.ext {{resistclasses 4400000 2200000 12800} {resistclasses 4400000 2575000 12800}}]}
+    error_code {rewrite_case [variant cell_flat_ext.txt {{resistclasses 4400000 2200000 12800} {resistclasses 4400000 2575000 12800}}]}
 } -result {EXTRACT TECHNOLOGY}
 
 # NAMES AND PORTS
@@ -184,21 +184,21 @@ test extract-3.4 {two nets that would share a name stay apart, and none is calle
 } -result {a x1_s x1_s_ gnd_}
 
 test extract-3.9 {two ports on one net fail} -body {
-    error_code {rewrite_case [variant cell_flat.ext {{equiv "d" "x1.n1"} {equiv "d" "x1.n1"
+    error_code {rewrite_case [variant cell_flat_ext.txt {{equiv "d" "x1.n1"} {equiv "d" "x1.n1"
 equiv "d" "G"}}]}
 } -result {EXTRACT PORTS}
 
 test extract-3.10 {a port on two nets that the layout does not connect fails} -body {
-    error_code {rewrite_case [variant cell_flat.ext {{"x1.s"} {"D"}}] \
+    error_code {rewrite_case [variant cell_flat_ext.txt {{"x1.s"} {"D"}}] \
         [variant cell_flat.spice {x1.s D}]}
 } -result {EXTRACT PORTS}
 
 test extract-3.5 {a port that no top label names fails} -body {
-    error_code {rewrite_case cell_flat.ext cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 t9}}]}
+    error_code {rewrite_case cell_flat_ext.txt cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 t9}}]}
 } -result {EXTRACT PORTS}
 
 test extract-3.6 {a port named only inside a subcell fails} -body {
-    error_code {rewrite_case cell_flat.ext cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 s}}]}
+    error_code {rewrite_case cell_flat_ext.txt cell_flat.spice [variant cell.sp {{b1 b2} {b1 b2 s}}]}
 } -result {EXTRACT PORTS}
 
 test extract-3.7 {a schematic without the cell fails} -body {
@@ -216,16 +216,16 @@ test extract-4.1 {a missing .ext file fails} -body {
 } -result {EXTRACT MISSING}
 
 test extract-4.2 {a node record short of a field fails} -body {
-    error_code {::extract::read_ext [variant cell_flat.ext {{li 0 0 0 0 400 80} {li 0 0 0 0 400}}]}
+    error_code {::extract::read_ext [variant cell_flat_ext.txt {{li 0 0 0 0 400 80} {li 0 0 0 0 400}}]}
 } -result {EXTRACT GARBLED}
 
 test extract-4.3 {a hierarchical extraction fails} -body {
-    error_code {::extract::read_ext [variant cell_flat.ext {{node "d"} {use pair x1 1 0 0 0 1 0
+    error_code {::extract::read_ext [variant cell_flat_ext.txt {{node "d"} {use pair x1 1 0 0 0 1 0
 node "d"}}]}
 } -result {EXTRACT NOT_FLAT}
 
 test extract-4.4 {a net of Magic's netlist that the .ext lacks fails} -body {
-    error_code {rewrite_case cell_flat.ext [variant cell_flat.spice {{C5 a_5_5# g} {C5 a_6_6# g}}]}
+    error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{C5 a_5_5# g} {C5 a_6_6# g}}]}
 } -result {EXTRACT NAMES}
 
 test extract-4.5 {an element that the extraction does not handle fails} -body {
@@ -242,17 +242,17 @@ test extract-4.7 {a continuation without a line before it fails} -body {
 } -result {EXTRACT GARBLED}
 
 test extract-4.8 {an .ext without a scale line fails} -body {
-    error_code {::extract::read_ext [variant cell_flat.ext {{scale 1000 1 500000} {}}]}
+    error_code {::extract::read_ext [variant cell_flat_ext.txt {{scale 1000 1 500000} {}}]}
 } -result {EXTRACT GARBLED}
 
 test extract-4.12 {two unconnected pieces with one label are joined, as ext2spice does, with a warning} -body {
-    set ext [::extract::read_ext [variant cell_flat.ext {{node "g" 10 20 0 100 li 0 0 0 0 8000 400} {node "g" 10 20 0 100 li 0 0 0 0 8000 400
+    set ext [::extract::read_ext [variant cell_flat_ext.txt {{node "g" 10 20 0 100 li 0 0 0 0 8000 400} {node "g" 10 20 0 100 li 0 0 0 0 8000 400
 node "g" 10 7 0 900 li 0 0 0 0 4000 200}}]]
     list [dict get $ext nodes g] [dict get [::extract::net_names $ext {g}] notes]
 } -result {{capacitance 27.0 areas {0.0 0.0 12000.0} perimeters {0.0 0.0 600.0}} {{pieces labelled g that the layout does not connect are joined by their label}}}
 
 test extract-4.9 {the grid step from the .ext scale line} -body {
-    dict get [::extract::read_ext [case cell_flat.ext]] unit
+    dict get [::extract::read_ext [case cell_flat_ext.txt]] unit
 } -match close -result 0.005
 
 test extract-4.10 {the command fails with a message on a missing layout} -body {

@@ -476,13 +476,22 @@ test capacitance-zero-frequency {zero frequency fails} -body {
     measure::capacitance 0 1e-3
 } -returnCodes error -match glob -result {*not positive*}
 
-test post-jnode-missing {jnode.tcl fails without its data} -setup {
+test post-jnode-missing {jnode.tcl fails without its netlist} -setup {
     set directory [makeDirectory empty-jnode]
 } -body {
-    lassign [run_post jnode.tcl $directory] status output
-    list $status [string match "jnode: *no such file*" $output]
+    set command [list env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $directory header.spice] \
+        SIGNOFF_NETLIST=[file join $directory cells.spice] [info nameofexecutable] [file join $::root benches jnode.tcl]]
+    set status [catch {exec {*}$command 2>@1} output]
+    list $status [string match "jnode: *cells.spice: no such file*" $output]
 } -cleanup {
     removeDirectory empty-jnode
+} -result {1 1}
+
+test post-jnode-unset {jnode.tcl fails without its environment} -body {
+    lassign [run_post jnode.tcl [makeDirectory unset-jnode]] status output
+    list $status [string match "jnode: SIGNOFF_HEADER is not set*" $output]
+} -cleanup {
+    removeDirectory unset-jnode
 } -result {1 1}
 
 cleanupTests
