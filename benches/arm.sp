@@ -1,6 +1,7 @@
 * transmit arm
 .include cells/inductor.sp
 .include cells/wells.sp
+.include cells/junctions.sp
 
 * ARM
 * The core alone with its line inductors, as in the top level, in transmit
@@ -13,11 +14,11 @@ xltx1 t1 t2 inductor l=1.5n
 xltx2 t2 tx inductor l=0.75n
 
 * ISLAND JUNCTIONS
-xwts ps1 ps2 ps3 ps4 ds 0 islands4 w=800
-xwth ph1 ph2 ph3 ph4 dh 0 islands4 w=500
-xwt0 p0_1 p0_2 p0_3 p0_4 d0 0 islands4 w=40
-xwt1 p1_1 p1_2 p1_3 p1_4 d1 0 islands4 w=80
-xwt2 p2_1 p2_2 p2_3 p2_4 d2 0 islands4 w=160
+xwts ps1 ps2 ps3 ps4 ds 0 junctions_series
+xwth ph1 ph2 ph3 ph4 dh 0 junctions_shunt
+xwt0 p0_1 p0_2 p0_3 p0_4 d0 0 junctions_trim0
+xwt1 p1_1 p1_2 p1_3 p1_4 d1 0 junctions_trim1
+xwt2 p2_1 p2_2 p2_3 p2_4 d2 0 junctions_trim2
 
 * J BLEED
 xbleed j 0 0 sky130_fd_pr__res_high_po_0p35 l=120

@@ -6,7 +6,7 @@ source [file join $root benches netlist.tcl]
 
 # ESTIMATED WIRING AT J
 # J's wiring outside the core, to the receive arm and the antenna inductor
-set wiring 40e-15
+set wiring 20e-15
 
 set schematic_files {cells/txcore.sp cells/trimbank.sp cells/stack4.sp}
 
@@ -51,6 +51,7 @@ proc main {} {
     set schematic [file join $folder txcore_schematic.sp]
     set channel [open $schematic w]
     puts $channel [netlist::renamed $files txcore txcore_schematic $skip]
+    puts $channel [netlist::renamed [list $netlist] txcore txcore_devices $skip 1]
     close $channel
 
     # SIMULATE
@@ -72,7 +73,7 @@ proc main {} {
     # CAPACITANCES
     set table [measure::read_table [file join $folder jnode_susceptance]]
     set frequency [lindex [measure::column $table frequency] 0]
-    foreach name {core code0 code7 bare tied receive schematic coupling coupling_schematic} {
+    foreach name {core code0 code7 bare tied receive schematic devices coupling coupling_schematic} {
         set capacitance($name) [measure::capacitance $frequency [lindex [measure::column $table $name] 0]]
     }
     foreach name {core code0 code7 bare tied receive} {
@@ -81,11 +82,12 @@ proc main {} {
     measure::figure c_j_ff [expr {($capacitance(core) + $capacitance(receive) + $wiring) * 1e15}]
 
     # SUPPLIED AGAINST SCHEMATIC
-    # The difference at J must be the wiring drawn on J, which is every plain
-    # capacitor on j in the supplied core (none in a schematic core).
+    # The supplied core less its plain capacitors must equal the schematic,
+    # so that all that the extracted core adds at J is its drawn wiring.
     measure::figure c_core_schematic_ff [expr {$capacitance(schematic) * 1e15}]
-    measure::figure c_core_added_ff [expr {($capacitance(core) - $capacitance(schematic)) * 1e15}]
-    measure::figure c_j_drawn_ff [expr {[netlist::node_capacitance $netlist txcore j] * 1e15}]
+    measure::figure c_core_devices_ff [expr {$capacitance(devices) * 1e15}]
+    measure::figure c_core_wiring_ff [expr {($capacitance(core) - $capacitance(devices)) * 1e15}]
+    measure::figure c_core_unexplained_ff [expr {($capacitance(devices) - $capacitance(schematic)) * 1e15}]
     measure::figure c_j_t1_ff [expr {$capacitance(coupling) * 1e15}]
     measure::figure c_j_t1_schematic_ff [expr {$capacitance(coupling_schematic) * 1e15}]
 }

@@ -1,5 +1,6 @@
 .include inductor.sp
 .include wells.sp
+.include junctions.sp
 
 .subckt urbswt ant tx rx txrx trim0 trim1 trim2 vdd vss
 
@@ -21,24 +22,24 @@ xrx j r1 r2 ctx crx vdd vss qs1 qs2 qs3 qs4 es qh1 qh2 qh3 qh4 eh rxarm
 xbuf txrx ctx crx vdd vss ctlbuf
 
 * ISLAND JUNCTIONS
-xwts ps1 ps2 ps3 ps4 ds vss islands4 w=800
-xwth ph1 ph2 ph3 ph4 dh vss islands4 w=500
-xwt0 p0_1 p0_2 p0_3 p0_4 d0 vss islands4 w=40
-xwt1 p1_1 p1_2 p1_3 p1_4 d1 vss islands4 w=80
-xwt2 p2_1 p2_2 p2_3 p2_4 d2 vss islands4 w=160
-xwrs qs1 qs2 qs3 qs4 es vss islands4 w=800
-xwrh qh1 qh2 qh3 qh4 eh vss islands4 w=500
+* Measured on the drawn core. The receive arm's cells are drawn as the
+* transmit core's, so they take the same junctions.
+xwts ps1 ps2 ps3 ps4 ds vss junctions_series
+xwth ph1 ph2 ph3 ph4 dh vss junctions_shunt
+xwt0 p0_1 p0_2 p0_3 p0_4 d0 vss junctions_trim0
+xwt1 p1_1 p1_2 p1_3 p1_4 d1 vss junctions_trim1
+xwt2 p2_1 p2_2 p2_3 p2_4 d2 vss junctions_trim2
+xwrs qs1 qs2 qs3 qs4 es vss junctions_series
+xwrh qh1 qh2 qh3 qh4 eh vss junctions_shunt
 
 * J BLEED
 * About 110 kohm holds the lines at VSS when every port is AC coupled
 xbleed j vss vss sky130_fd_pr__res_high_po_0p35 l=120
 
 * ESTIMATED WIRE LOADS
-* J joins both series cells, the trim bank and the antenna inductor, so it
-* carries twice the wiring of the other line nodes
-cwj j vss 40f
-cwt1 t1 vss 20f
-cwt2 t2 vss 20f
+* The core's own wiring is extracted. J still runs outside it to the receive
+* arm and the antenna inductor, and the receive arm is not drawn.
+cwj j vss 20f
 cwr1 r1 vss 20f
 cwr2 r2 vss 20f
 .ends urbswt

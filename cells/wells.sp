@@ -1,21 +1,3 @@
-.subckt islands4 b1 b2 b3 b4 dnw vss w=100
-
-* PLANNED FLOORPLAN
-* Each device's 5 um fingers sit at a 0.46 um pitch in a square island with a
-* 1 um margin, and the four islands sit 2 by 2 in the deep n-well with 3 um of
-* n-well ring between them.
-
-* ISLAND JUNCTIONS
-* Magic extracts none of these, so they stay outside the drawn core
-d1 b1 dnw island_pw2dn area={(sqrt(0.46*w)+2)**2} pj={4*sqrt(0.46*w)+8}
-d2 b2 dnw island_pw2dn area={(sqrt(0.46*w)+2)**2} pj={4*sqrt(0.46*w)+8}
-d3 b3 dnw island_pw2dn area={(sqrt(0.46*w)+2)**2} pj={4*sqrt(0.46*w)+8}
-d4 b4 dnw island_pw2dn area={(sqrt(0.46*w)+2)**2} pj={4*sqrt(0.46*w)+8}
-
-* DEEP N-WELL TO SUBSTRATE
-d5 vss dnw well_ps2dn area={(2*sqrt(0.46*w)+13)**2} pj={8*sqrt(0.46*w)+52}
-.ends islands4
-
 * JUNCTION MODELS
 * These are the kit's pw2dn and ps2dn cards without rs. The kit gives rs as
 * 9e-10 ohm, which ngspice does not scale by area, so each junction gets an

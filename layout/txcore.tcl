@@ -2,7 +2,7 @@
 # Stack cells: width and fingers a device, gate and body resistor lengths,
 # finger rows, side strap width on metal 3, top and bottom strap width on
 # metal 4
-set series {w 800 nf 160 lg 53 lb 53 rows 4 side 4.0 strap 10.0}
+set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0}
 set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0}
 # Trim switches in their order from J, the one unit's switch nearest, since
 # its line's wiring is the largest share of its branch
@@ -14,8 +14,8 @@ set switches {
 set feed 107
 # Island margin beyond each device and n-well ring around and between the
 # islands, as the planned floorplan of the island junctions has them
-set margin 1.0
-set ring 3.0
+set margin 0.8
+set ring 2.0
 set line_cap 13.1
 set unit_cap 4.3
 set units {2 1 2 0 2 1 2}

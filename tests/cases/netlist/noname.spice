@@ -1,0 +1,3 @@
+.subckt
+r1 a b 1k
+.ends

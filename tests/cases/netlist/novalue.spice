@@ -1,3 +1,0 @@
-.subckt txcore j vss
-C0 j vss
-.ends txcore
