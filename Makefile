@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff clean extracted
+.PHONY: all layout run test unit signoff clean extracted picture
 
 all: layout extracted
 
@@ -36,6 +36,11 @@ $(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
 
 cells/junctions.sp: $(LAYOUT)/junctions.sp
 	cp $< $@
+
+# PICTURE OF THE CORE
+# doc/txcore.png is committed. CI does not remake it.
+picture: $(LAYOUT)/txcore.gds layout/picture.py
+	klayout -zz -rd gds=$(LAYOUT)/txcore.gds -rd png=doc/txcore.png -r layout/picture.py
 
 # SIMULATION AT TT
 run:
