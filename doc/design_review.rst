@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second set of cases
-was worked through it later. Each finding below names its failing case, how
+The plan was reviewed before any circuit was drawn, a second set of cases was
+worked through it later, and the layout plan was reviewed before the core was
+drawn. Each finding below names its failing case, how
 serious it is, what we changed, and the test or run that covers it. Figures come
 from schematic runs of the benches named, at the corner given.
 
@@ -24,20 +25,21 @@ Findings on the plan
        capacitance and gives S11 of -6 to -8 dB at ss_hot.
      - Blocks return loss and insertion loss.
      - No shunt at t1 or r1. J is the first line node and the arm inductors are
-       set from it. J carries 520 fF at tt (jnode bench), against the 600 fF
-       the 1.5 nH line was drawn for.
-     - trim bench at every corner (return loss -18.8 dB or better after trim),
-       and the jnode bench's table of J by contributor.
+       set from it. J carries 655 fF at tt on the extracted core (jnode
+       bench), against the 600 fF that the 1.5 nH line was drawn for.
+     - trim bench at every corner (return loss -17.5 dB or better after trim,
+       extracted core), and the jnode bench's table of J by contributor.
    * - R2
      - The body islands' junctions to the deep n-well are in no netlist, so
        every bench would pass while silicon misses S11.
      - Blocks return loss in silicon.
-     - cells/wells.sp hangs one pw2dn junction on every body pin and one
-       ps2dn junction on every deep n-well, in every run. Each cell's deep
-       n-well is fed from VDD through 100 kohm inside the core, which puts the
-       small well to substrate junction in series with the islands.
-     - Every bench. The jnode bench gives the transmit core at J as 185 fF
-       without the junctions, 345 fF with the resistor-fed well and 651 fF
+     - cells/junctions.sp hangs one pw2dn junction on every body pin and one
+       ps2dn junction on every deep n-well, in every run, at the areas
+       measured on the drawn core. Each cell's deep n-well is fed from VDD
+       through 100 kohm inside the core, which puts the small well to
+       substrate junction in series with the islands.
+     - Every bench. The jnode bench gives the extracted core at J as 293 fF
+       without the junctions, 459 fF with the resistor-fed well and 856 fF
        with the well tied to VDD (tt).
    * - R3
      - Off stacks divide the swing unevenly once the island capacitance is
@@ -89,34 +91,40 @@ Findings on the plan
    * - R9
      - An extracted core with a device per finger is too slow to simulate.
      - Risks CI time once the core is drawn.
-     - Fingers are merged in extraction.
-     - Not run yet. The run comes with the layout, which is not drawn.
+     - Fingers are merged in extraction (see L4).
+     - The CPU budget in the design notes.
 
 J by contributor
 ----------------
 
 The jnode bench drives J of the transmit core and of the receive arm alone at
-2.4 GHz and reads their capacitance (schematic, tt, transmit state).
+2.4 GHz and reads their capacitance (``signoff sim signoff/urbswt.toml jnode
+--corner tt``, transmit state). The transmit core is the extracted one unless
+the row says schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Contributor
      - Capacitance
-   * - transmit core at trim code 4 (on series cell and trim bank)
-     - 345 fF
+   * - transmit core at trim code 4 (on series cell, trim bank and drawn wiring)
+     - 459 fF
    * - the same at code 0 and code 7
-     - 218 fF and 435 fF
+     - 342 fF and 534 fF
    * - the same without island junctions
-     - 185 fF
+     - 293 fF
    * - the same with every deep n-well tied to VDD
-     - 651 fF
-   * - receive arm, series cell off
-     - 135 fF
-   * - estimated wiring
-     - 40 fF
+     - 856 fF
+   * - the schematic core at code 4
+     - 357 fF
+   * - the extracted core at code 4 without its wiring capacitors
+     - 358 fF
+   * - receive arm, series cell off (schematic, with the finger estimate)
+     - 175 fF
+   * - estimated wiring outside the core
+     - 20 fF
    * - J in all, code 4
-     - 520 fF
+     - 655 fF
 
 Cases from the second review
 ----------------------------
@@ -144,14 +152,87 @@ Cases from the second review
      - The deep n-wells had no core pin, so a layout could tie them to VDD
        while the schematic carried a feed resistor, and no check would see it.
      - Mistunes the line in silicon.
-     - Each cell's deep n-well is a core pin, its 100 kohm feed sits inside
-       the core, and wells.sp hangs on those pins. The layout check from each
-       well ring to its net comes with the layout.
-     - Schematic pins are in place. The layout check is on the pending list.
+     - Each cell's deep n-well is a core pin, its 100 kohm feed is drawn in
+       the core, and each well ring is labelled with its own net, so LVS sees
+       each ring as its own node joined to its feed resistor.
+     - LVS of the drawn core (``signoff run signoff/txcore.toml``), and the
+       planted layout fault, which hooks every vdd line to the ring end of its
+       feed resistor. LVS reports vdd shorted to ds, dh, d0, d1 and d2.
    * - S3
      - The island areas in wells.sp are typed in, so the layout can drift from
        them unnoticed.
      - Mistunes the line in silicon.
-     - wells.sp computes the areas from the planned floorplan for now.
-       Generating them from the drawn layout comes with the layout.
-     - On the pending list.
+     - layout/junctions.tcl measures every island and deep n-well on the drawn
+       core and writes cells/junctions.sp, which every run uses.
+     - The rebuilt check of ``signoff run signoff/urbswt.toml`` holds the
+       committed file equal to the one built from the layout.
+
+Cases from the review of the layout plan
+----------------------------------------
+
+Figures in this table come from the extracted core unless they say
+otherwise. The jnode and trim figures are from ``signoff sim
+signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drain and source finger metal couples across every device by
+       about 0.15 fF per um of width, which costs about 3 dB of isolation at
+       ss_hot.
+     - Fails isolation once the core is drawn.
+     - The shunt cells are 500 um a device, twice the width that the line
+       needs, and the line capacitors shrink by the added off capacitance.
+       The receive arm carries the coupling as an estimate beside each stack.
+       The drawn series device couples by 133 fF (0.166 fF/um), against
+       123 fF estimated.
+     - Trim bench at every corner (isolation 29.2 dB at ss_hot). The jnode
+       bench gives the J to t1 coupling across the off series cell as 108 fF
+       extracted against 70 fF on the schematic (tt).
+   * - L2
+     - A single finger row makes the islands and the deep n-well too large,
+       which pushes J past its budget and the trim to code 0.
+     - No trim range left.
+     - Each device is drawn in 1 to 4 rows in its own island, the islands two
+       by two in one deep n-well with a 0.8 um island margin and a 2 um ring.
+       The series island measures 543 um2 and 93.7 um, and its deep n-well
+       2770 um2 and 211 um (planned 449 um2, 85 um, 2638 um2 and 206 um),
+       since the generator adds gate contacts above and below each row.
+     - J is 655 fF at tt. The trim still picks code 0 at tt and at both ss
+       corners, so the trim range stays open on the pending list (trim-range).
+       S11 after trim is -17.5 dB or better at every corner.
+   * - L3
+     - Magic writes the p-well to deep n-well overlap and the deep n-well area
+       as plate capacitors, so a netlist with the junction diodes as well
+       counts them twice.
+     - Binding rows fail for a reason that is not physical.
+     - layout/extract.tcl drops exactly those plates (547 fF island to well
+       and 769 fF well to substrate) and keeps the rest of Magic's
+       capacitance, 64% of it.
+     - jnode bench. The extracted core less its wiring capacitors gives
+       358 fF at J against 357 fF for the schematic core, so the 101 fF that
+       extraction adds at J is the drawn wiring (tt).
+   * - L4
+     - Magic writes a device for each finger, which slows every transient
+       about fifty times.
+     - CPU budget.
+     - layout/extract.tcl merges the fingers of each device into one instance
+       with its whole width and nf, never m. Magic's 1317 devices become 73
+       (20 transistors, 45 resistors and 8 capacitors).
+     - The CPU budget in the design notes, with each bench's time on the
+       extracted core.
+   * - L5
+     - Probes that name nets inside a stack cell do not exist in a flat
+       extraction.
+     - Voids the power bench.
+     - The stack's inner nodes are ports, so every probed net is a net of the
+       core itself (s1 to s3, h1 to h3, m0 to m2_3), and the layout labels
+       them with those names.
+     - Power bench on the extracted core at every corner.
