@@ -74,3 +74,72 @@ The power bench holds each level for 960 cycles. A one-off run at tt with 1920
 cycles gave 0.217 dB of gain drop at 20 dBm against 0.215 dB, and a worst off
 device swing at 12 dBm of 0.785 V against 0.795 V. The P1dB lower bound stayed
 at 20 dBm, so 960 cycles are enough.
+
+Magic's box units changed under the layout script
+-------------------------------------------------
+
+The first core drawn by layout/txcore.tcl came out at twice its size after the
+first device. Magic's box values start in lambda, and the first call of the
+kit's device generator leaves them in internal units, so every later rectangle
+was painted at twice the size meant. Each drawing procedure now sets
+``units internal`` itself before it reads or sets the box.
+
+Generated resistors extracted short
+-----------------------------------
+
+The first stack cells failed LVS on every resistor. Two faults added up. Tcl
+reads ``53 / 2`` as integer division, which lost half a micron on each odd
+length, and the extraction measures a generated snake 4.29 um shorter than the
+sum of its segments, less 0.13 um more for each segment. The layout now draws
+each snake that much longer, and lengths from 40 to 250 um extract within
+0.03 um of the schematic.
+
+Via and capacitor spacing
+-------------------------
+
+Magic's full rules flagged a via 2 flush with the metal 3 edge (met3.4), short
+via 1 stubs (via.5a and met2.5), and MIM units at a 6.6 um pitch, which leaves
+less than the 1.34 um that capm.11 asks between a capacitor and unrelated
+metal 3. The vias are now inset with the metal extended by 0.1 um, and the
+units sit at a 7.8 um pitch.
+
+Trim off centre on the drawn core
+---------------------------------
+
+With the islands and the deep n-wells measured on the drawn core, J came to
+655 fF at tt against 520 fF on the schematic with the planned floorplan
+(jnode bench). The generator puts gate contacts above and below every finger
+row, which the planned island sizes left out, and the core's wiring adds
+101 fF at J. The trim then picks code 0 at tt and at both ss corners, where
+code 4 is meant to be the centre. Every row is still met (trim bench,
+extracted core): S11 after trim is -17.5 dB or better at every corner, and the
+worst insertion loss is 1.77 dB at ss_hot.
+
+We made three attempts to re-centre it, each run with ``signoff sim
+signoff/urbswt.toml trim`` at tt, ss_hot and ff_hot on the extracted core.
+
+- Tighter islands. An island margin of 0.8 um and an n-well ring of 2 um in
+  place of 1 and 3 um cut the series deep n-well from 3186 to 2770 um2 and J
+  from 671 to 655 fF. The trim stayed at code 0 at tt, and S11 at code 4 went
+  from -14.4 to -15.0 dB. We kept this change.
+- Inductors from the new J. Z0 squared times 655 fF is 1.64 nH. With 0.82 and
+  1.64 nH and the t2 capacitor grown to 15, 15.6 and 16.2 um to match, the
+  trim picked codes 2, 1 and 0 at tt, and the 5 GHz loss at ss_hot rose to
+  1.93, 2.00 and 2.09 dB against 1.77 dB.
+- A larger t2 at 1.5 nH. Capacitors of 14.4, 15 and 15.6 um left the trim at
+  code 0 at tt and raised the ss_hot loss to 1.84, 1.89 and 1.97 dB.
+
+The ladder ends in half sections, whose image impedance falls towards the
+cutoff, so the best node capacitance at 5 GHz lies below Z0 squared times
+C. Centring code 4 would need about 110 fF less fixed capacitance at J, which
+only a smaller series cell could give, at a cost in loss. We kept 1.5 nH and
+the 13.1 um capacitor, which give the least loss, and the trim range stays on
+the pending list.
+
+Receive shunt fault no longer applied
+-------------------------------------
+
+Widening the shunt cells to 500 um left the planted receive shunt fault with a
+hunk that no longer matched, and ``signoff run`` reported it as an error
+rather than a catch. The patch was made again against the wider cell, with the
+same slip of one dropped zero (500 to 50 um).
