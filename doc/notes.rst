@@ -143,3 +143,36 @@ Widening the shunt cells to 500 um left the planted receive shunt fault with a
 hunk that no longer matched, and ``signoff run`` reported it as an error
 rather than a catch. The patch was made again against the wider cell, with the
 same slip of one dropped zero (500 to 50 um).
+
+CPU budget on the extracted core
+--------------------------------
+
+Magic writes 1317 devices for the drawn core, one for each finger: 1264
+transistor fingers, 45 resistors and 8 MIM capacitors. layout/extract.tcl
+merges the fingers into 20 transistors, so the extracted core has 73 devices
+against 73 in the schematic, and 475 wiring capacitors. Each bench's time for
+one run at tt, from ``signoff sim signoff/urbswt.toml BENCH --corner tt
+--samples 0`` on one ngspice thread, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Extracted core
+     - Schematic core
+   * - trim (16 sweeps of 50 points)
+     - 7.7 s
+     - 1.5 s
+   * - sequence (1.5 us at 32 points a cycle)
+     - 47 s
+     - 33 s
+   * - quiescent (4 us)
+     - 7.6 s
+     - 1.9 s
+   * - power (8 levels of 960 cycles)
+     - 92 s
+     - 83 s
+
+A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes about 110 s for
+its rows and 140 s for the planted receive shunt fault, and ``signoff run
+signoff/txcore.toml`` takes about 15 s with DRC, LVS and the layout fault.
