@@ -33,10 +33,30 @@ TRIM[2:0] o------------> trim switch gate resistors
 ```
 
 The on series cell is a few ohms, so J and the inner end of the on arm form
-one line node. J carries 520 fF at tt (jnode bench, schematic), and the line is
-built around it with 0.75 nH half sections at the ports and 1.5 nH between J
-and the shunt node of each arm. The inductors are lumped models with Q = 12 at
-5 GHz and lie outside the drawn core.
+one line node. J carries 655 fF at tt on the extracted core (jnode bench), and
+the line is built around it with 0.75 nH half sections at the ports and 1.5 nH
+between J and the shunt node of each arm. The inductors are lumped models with
+Q = 12 at 5 GHz and lie outside the drawn core.
+
+## Drawn core
+
+The transmit core (S_tx, the TX shunt cell with its line capacitor, the trim
+bank, and every gate, body and well-feed resistor) is drawn in Magic Tcl from
+the kit's device generators. Each device sits in its own p-well island, the
+four islands of a cell two by two in one deep n-well, and each well ring
+reaches VDD only through its own feed resistor. J, t1 and t2 are 10 um straps
+on metal 4, and the seven identical trim units sit in one row, grouped
+2 1 2 0 2 1 2. The core is 276 by 162 um (44,762 um2, `signoff run
+signoff/txcore.toml`). The picture shows the wells, metals and MIM layers of
+the built GDS (`make picture`), with S_tx on the left, the trim switches 0, 1
+and 2 in the middle under the unit row, and the shunt cell with its line
+capacitor on the right.
+
+![transmit core](doc/txcore.png)
+
+The receive arm and the buffer pair stay schematic. The receive arm's cells are
+drawn as the transmit core's would be, so they take the same measured junctions
+and carry the finger metal as an estimate.
 
 ## Pins
 
@@ -85,27 +105,26 @@ signoff/pending.
 
 ## Use
 
-`make all` draws the transmit core in Magic from the kit's device generators
-(layout/txcore.tcl, with the stack cell in layout/stack4.tcl) and writes
-build/layout/txcore.gds. Every size of the core is set at the top of
+`make all` draws the transmit core in Magic (layout/txcore.tcl, with the stack
+cell in layout/stack4.tcl) and writes build/layout/txcore.gds. It then extracts
+the core flat in Magic and writes the project's netlist of it,
+build/layout/txcore.spice, with each device's fingers merged into one instance
+and without the well plates that the island diodes replace. Last, it measures
+each island and deep n-well on the layout and writes the junction file
+build/layout/junctions.sp, whose committed copy is cells/junctions.sp
+(`make cells/junctions.sp`). Every size of the core is set at the top of
 layout/txcore.tcl.
 
 `make run` simulates the switch at tt, bench by bench, and prints its figures.
-`make test` runs the unit tests of the production trim and the bench
-measurements, then `signoff run` on every configuration in signoff/. This is
-the project's test command, and CI runs it through .ci/run.
-
-Once build/layout/txcore.gds exists, `make extracted` extracts the drawn core
-flat in Magic and writes the project's netlist of it, build/layout/txcore.spice,
-with each device's fingers merged into one instance and without the well plates
-that the island diodes replace. It also measures each island and deep n-well
-and writes the junction file build/layout/junctions.sp, whose committed copy is
-cells/junctions.sp (`make cells/junctions.sp`).
+`make test` runs the unit tests of the production trim, the bench
+measurements and the layout scripts, then `signoff run` on every configuration
+in signoff/. This is the project's test command, and CI runs it through
+.ci/run.
 
 The sign-off command `signoff` is a tool that the project needs, together with
-ngspice, Magic, tclsh with tcltest and the SKY130 kit under `$PDK_ROOT`. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-all that failed is on the pending list.
+ngspice, Magic, netgen, KLayout, tclsh with tcltest and the SKY130 kit under
+`$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## Production trim
 
@@ -122,10 +141,10 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, inductor and the top level urbswt |
+| cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, inductor and the top level urbswt, and the generated junction file |
 | benches | the ngspice decks, the trim bench command and the Tcl measurements they share |
 | trim | the production trim |
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| layout | the Magic Tcl that draws the transmit core, its extraction and its junction file |
+| layout | the Magic Tcl that draws the transmit core, its extraction, its junction file and its picture |
 | doc | the design review table and the design notes |
