@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_table column tone crossings segments settling_time \
-        gain_db available_dbm p1db peak_difference average maximum capacitance figure
+        gain_db available_dbm p1db rated_level peak_difference average maximum capacitance figure
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -377,6 +377,52 @@ proc ::measure::p1db {levels gains} {
         set previous_gain $gain
     }
     dict create dbm $previous_level compressed 0
+}
+
+# Highest level at which a stress stays within limit, interpolated in dB of
+# the stress between the last level within and the first beyond. The result
+# is a dict with dbm and bound: none when interpolated, lower when no level
+# goes beyond (dbm is then the highest level), upper when even the lowest
+# level is beyond (dbm is then the lowest level).
+proc ::measure::rated_level {levels stresses limit} {
+    CheckNumbers levels $levels
+    CheckNumbers stresses $stresses
+    CheckNumbers limit [list $limit]
+    if {[llength $levels] != [llength $stresses]} {
+        Fail LENGTH "[llength $levels] levels against [llength $stresses] stresses"
+    }
+    if {![llength $levels]} {
+        Fail EMPTY "no levels"
+    }
+    if {$limit <= 0} {
+        Fail AMPLITUDE "limit $limit must be positive"
+    }
+    foreach stress $stresses {
+        if {$stress <= 0} {
+            Fail AMPLITUDE "stress $stress must be positive"
+        }
+    }
+    set pairs [lsort -real -index 0 [lmap level $levels stress $stresses {list $level $stress}]]
+    for {set i 1} {$i < [llength $pairs]} {incr i} {
+        if {[lindex $pairs $i 0] == [lindex $pairs $i-1 0]} {
+            Fail LEVELS "level [lindex $pairs $i 0] repeats"
+        }
+    }
+    lassign [lindex $pairs 0] previous_level previous_stress
+    if {$previous_stress > $limit} {
+        return [dict create dbm $previous_level bound upper]
+    }
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair level stress
+        if {$stress > $limit} {
+            set rise [expr {20.0 * log10($stress / $previous_stress)}]
+            set dbm [expr {$previous_level + 20.0 * log10($limit / $previous_stress) / $rise * ($level - $previous_level)}]
+            return [dict create dbm $dbm bound none]
+        }
+        set previous_level $level
+        set previous_stress $stress
+    }
+    dict create dbm $previous_level bound lower
 }
 
 # WAVEFORMS

@@ -4,6 +4,8 @@
 xdut ant tx rx txrx trim0 trim1 trim2 vdd 0 urbswt
 
 * SUPPLY AND CONTROLS
+* Transmit state at trim code 0, where all three trim switches are off and
+* switch 2 carries four unit capacitors, so the off stacks are stressed most
 vdd vdd 0 {vdd}
 vcontrol control 0 {vdd}
 rcontrol control txrx 1k
@@ -11,7 +13,7 @@ vtrim0 trim0_drive 0 0
 rtrim0 trim0_drive trim0 1k
 vtrim1 trim1_drive 0 0
 rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 {vdd}
+vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trim2 1k
 
 * PORTS
@@ -26,21 +28,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* INTEGRATION
+* Gear integration with an absolute tolerance of 0.1 nA and 10 uV carries the
+* levels up to 27 dBm. With the default trapezoidal rule and tolerances the
+* transient stops with "timestep too small" at the body of the off receive
+* series cell's top device from 26 dBm at tt, where its drain junction is
+* forward-biased on the negative peaks.
+option method=gear abstol=1e-10 vntol=1e-5
+
 * LEVELS
 * Available power in dBm. Each level runs 960 cycles from the operating point,
 * five times the slowest gate or body time constant at ss_hot, and keeps its
-* last 24 cycles at 32 points a cycle. The top level is 20 dBm because at
-* 21 dBm the transient stops on a too small step at a body island node.
-set levels = ( 0 6 10 12 14 16 18 20 )
+* last 24 cycles at 32 points a cycle.
+set levels = ( 0 12 16 20 22 24 26 27 )
 
 * PROBES
-* The source, the antenna and every node of the off devices in transmit state,
-* the receive series cell, the transmit shunt cell and trim switches 0 and 1
+* The source, the antenna and every node of the off stacks in transmit state:
+* the receive series cell, the transmit shunt cell and the three trim switches
 set probes = ( v(source) v(ant)
 + v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)
 + v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3)
 + v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3)
-+ v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) )
++ v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3)
++ v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3) )
 save $probes
 
 foreach level $levels

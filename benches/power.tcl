@@ -5,12 +5,16 @@ set hold_cycles 960
 set measured_cycles 20
 set stress_level 12
 
-# Off devices in transmit state, each a chain of nodes from top to bottom
+# The kit rates nfet_01v8 at 1.8 V across any two terminals
+set rated_vds 1.8
+
+# Off stacks in transmit state, each a chain of nodes from top to bottom
 set chains {
     {v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)}
     {v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3) 0}
     {v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3) 0}
     {v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) 0}
+    {v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3) 0}
 }
 
 proc read_levels {path} {
@@ -38,8 +42,21 @@ proc node {table name} {
     measure::column $table $name
 }
 
+# Worst peak drain-source swing over every off device
+proc worst_off_peak {table from to} {
+    global chains
+    set times [measure::column $table time]
+    set peaks {}
+    foreach chain $chains {
+        foreach top [lrange $chain 0 end-1] bottom [lrange $chain 1 end] {
+            lappend peaks [measure::peak_difference $times [node $table $top] [node $table $bottom] $from $to]
+        }
+    }
+    measure::maximum $peaks
+}
+
 proc main {} {
-    global env frequency hold_cycles measured_cycles stress_level chains
+    global env frequency hold_cycles measured_cycles stress_level rated_vds
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
@@ -52,8 +69,9 @@ proc main {} {
     set to [expr {$hold_cycles * $period}]
     set from [expr {$to - $measured_cycles * $period}]
 
-    # GAIN
+    # GAIN AND STRESS
     set gains {}
+    set stresses {}
     foreach level $levels {
         set path [file join $directory power_$level]
         set table [measure::read_table $path]
@@ -68,26 +86,34 @@ proc main {} {
             error "$path: source gives [format %.3f $available] dBm, not $level"
         }
         lappend gains [measure::gain_db $output $source]
-
-        # OFF DEVICE STRESS
+        set stress [worst_off_peak $table $from $to]
+        lappend stresses $stress
         if {$level == $stress_level} {
-            set peaks {}
-            foreach chain $chains {
-                foreach top [lrange $chain 0 end-1] bottom [lrange $chain 1 end] {
-                    lappend peaks [measure::peak_difference $times [node $table $top] [node $table $bottom] $from $to]
-                }
-            }
-            set vds_off_peak [measure::maximum $peaks]
+            set vds_off_peak $stress
         }
     }
 
+    # COMPRESSION
     set result [measure::p1db $levels $gains]
     if {![dict get $result compressed]} {
         puts stderr "power: the gain never drops 1 dB up to [dict get $result dbm] dBm, so p1db_dbm is a lower bound"
     }
+
+    # RATED INPUT
+    set rated [measure::rated_level $levels $stresses $rated_vds]
+    switch [dict get $rated bound] {
+        lower {
+            puts stderr "power: every off device stays within $rated_vds V up to [dict get $rated dbm] dBm, so rated_input_dbm is a lower bound"
+        }
+        upper {
+            puts stderr "power: an off device exceeds $rated_vds V already at [dict get $rated dbm] dBm, so rated_input_dbm is an upper bound"
+        }
+    }
+
     measure::figure p1db_dbm [dict get $result dbm]
     measure::figure compression_top_db [expr {[lindex $gains 0] - [lindex $gains end]}]
     measure::figure vds_off_peak_v $vds_off_peak
+    measure::figure rated_input_dbm [dict get $rated dbm]
 }
 
 if {[catch {main} message]} {

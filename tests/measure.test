@@ -359,6 +359,57 @@ test p1db-9 {one level fails} -body {
     error_code {measure::p1db {0} {-1.0}}
 } -result {MEASURE EMPTY}
 
+test rated_level-1 {a stress that reaches the limit at 19 dBm, interpolated in dB} -body {
+    set levels {0 12 16 18 20 22}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    set result [measure::rated_level $levels $stresses 1.8]
+    list [dict get $result bound] [format %.6f [dict get $result dbm]]
+} -result {none 19.000000}
+
+test rated_level-2 {levels in any order} -body {
+    set levels {22 0 18 12 20 16}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    dict get [measure::rated_level $levels $stresses 1.8] dbm
+} -match close -result 19.0
+
+test rated_level-3 {a quarter of the way in dB between two levels} -body {
+    dict get [measure::rated_level {10 20} [list 1.0 [expr {1.0 * 10.0 ** (4.0 / 20.0)}]] [expr {10.0 ** (1.0 / 20.0)}]] dbm
+} -match close -result 12.5
+
+test rated_level-4 {the first level beyond counts} -body {
+    dict get [measure::rated_level {0 10 20 30} {0.5 2.0 1.0 3.0} 1.0] dbm
+} -match close -result 5.0
+
+test rated_level-5 {no level beyond gives the highest level as a lower bound} -body {
+    set result [measure::rated_level {0 12 20} {0.2 0.8 1.5} 1.8]
+    list [dict get $result bound] [dict get $result dbm]
+} -result {lower 20}
+
+test rated_level-6 {the lowest level beyond gives it as an upper bound} -body {
+    set result [measure::rated_level {12 0 20} {2.0 1.9 3.0} 1.8]
+    list [dict get $result bound] [dict get $result dbm]
+} -result {upper 0}
+
+test rated_level-7 {a repeated level fails} -body {
+    error_code {measure::rated_level {0 12 12} {0.1 0.5 0.6} 1.8}
+} -result {MEASURE LEVELS}
+
+test rated_level-8 {unequal lengths fail} -body {
+    error_code {measure::rated_level {0 12 20} {0.1 0.5} 1.8}
+} -result {MEASURE LENGTH}
+
+test rated_level-9 {a stress that is not a number fails} -body {
+    error_code {measure::rated_level {0 12} {0.1 x} 1.8}
+} -result {MEASURE NUMBER}
+
+test rated_level-10 {a stress of zero fails} -body {
+    error_code {measure::rated_level {0 12} {0.0 0.5} 1.8}
+} -result {MEASURE AMPLITUDE}
+
+test rated_level-11 {no levels fail} -body {
+    error_code {measure::rated_level {} {} 1.8}
+} -result {MEASURE EMPTY}
+
 # WAVEFORMS
 
 test peak_difference-1 {peak across a device whose ends swing in opposite phase} -body {
