@@ -29,18 +29,19 @@ set wr_singlescale
 set wr_vecnames
 
 * INTEGRATION
-* Gear integration with an absolute tolerance of 0.1 nA and 10 uV carries the
-* levels up to 27 dBm. With the default trapezoidal rule and tolerances the
-* transient stops with "timestep too small" at the body of the off receive
-* series cell's top device from 26 dBm at tt, where its drain junction is
-* forward-biased on the negative peaks.
-option method=gear abstol=1e-10 vntol=1e-5
+* Gear integration with absolute tolerances of 0.1 nA and 10 uV carries every
+* corner to 24 dBm. With the default trapezoidal rule the transient stops with
+* "timestep too small" at the body of an off series cell's top device, whose
+* drain junction is forward-biased on the negative peaks.
+option method=gear abstol=1e-10 vntol=1e-5 reltol=3e-4
 
 * LEVELS
 * Available power in dBm. Each level runs 960 cycles from the operating point,
 * five times the slowest gate or body time constant at ss_hot, and keeps its
-* last 24 cycles at 32 points a cycle.
-set levels = ( 0 12 16 20 22 24 26 27 )
+* last 24 cycles at 32 points a cycle. The top level is 24 dBm, because from
+* 25 dBm the transient stops at some corners, where the series cells' bodies
+* forward-bias their junctions on every peak.
+set levels = ( 0 12 16 18 20 22 23 24 )
 
 * PROBES
 * The source, the antenna and every node of the off stacks in transmit state:

@@ -1,17 +1,18 @@
 .include inductor.sp
 .include wells.sp
 
-.subckt urbswt ant tx rx txrx trim0 trim1 trim2 vdd vss
+.subckt urbswt ant tx rx txrx trim0 trim1 trim2 vdd vss lscale=1
 
 * LINE
 * Half sections at the ports and one full section an arm, all set from J.
 * 1.5 nH is Z0 squared times 600 fF, the node budget, which puts the line's
 * cutoff near 10 GHz. J came to 520 fF, which the trim and S11 absorb.
-xlant ant j inductor l=0.75n
-xltx1 t1 t2 inductor l=1.5n
-xltx2 t2 tx inductor l=0.75n
-xlrx1 r1 r2 inductor l=1.5n
-xlrx2 r2 rx inductor l=0.75n
+* lscale moves every line inductor together for the crossing runs.
+xlant ant j inductor l={0.75n*lscale}
+xltx1 t1 t2 inductor l={1.5n*lscale}
+xltx2 t2 tx inductor l={0.75n*lscale}
+xlrx1 r1 r2 inductor l={1.5n*lscale}
+xlrx2 r2 rx inductor l={0.75n*lscale}
 
 * BLOCKS
 xcore j t1 t2 ctx crx trim0 trim1 trim2 vdd vss
