@@ -6,7 +6,8 @@
 * LINE
 * Half sections at the ports and one full section an arm, all set from J.
 * 1.5 nH is Z0 squared times 600 fF, the node budget, which puts the line's
-* cutoff near 10 GHz. J came to 520 fF, which the trim and S11 absorb.
+* cutoff near 10 GHz. J came to 560 fF at tt with the finger estimate
+* (jnode bench, schematic), which the trim and S11 absorb.
 * lscale moves every line inductor together for the crossing runs.
 xlant ant j inductor l={0.75n*lscale}
 xltx1 t1 t2 inductor l={1.5n*lscale}

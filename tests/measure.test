@@ -505,6 +505,106 @@ test post-sequence-ac {sequence.tcl fails on a garbled .ac file} -setup {
     removeDirectory garbled-sequence
 } -result {1 1}
 
+# POWER BENCH
+
+# A power run folder with levels in dBm. The gain is -1 dB up to 20 dBm and
+# falls 0.25 dB a dB above, so it is 1 dB down at 24 dBm. One off device of
+# the worst node swings 1.8 V at 21 dBm, and one of the other node half as
+# much. Every other node stays at 0 V.
+set power_nodes {
+    v(source) v(ant)
+    v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)
+    v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3)
+    v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3)
+    v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3)
+    v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3)
+}
+
+proc write_power_run {directory levels worst other} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    set end [expr {960 * $::period}]
+    set step [expr {$::period / 32}]
+    set times {}
+    for {set k 0} {$k <= 24 * 32} {incr k} {
+        lappend times [expr {$end - (24 * 32 - $k) * $step}]
+    }
+    foreach level $levels {
+        set source [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
+        set gain [expr {$level > 20 ? -1.0 - 0.25 * ($level - 20) : -1.0}]
+        set output [expr {0.5 * $source * 10.0 ** ($gain / 20.0)}]
+        set stress [expr {1.8 * 10.0 ** (($level - 21.0) / 20.0)}]
+        set lines [list " time [join $::power_nodes { }]"]
+        foreach t $times {
+            set phase [expr {$omega * $t}]
+            set row [list [format %.12e $t] [format %.9e [expr {$source * sin($phase)}]] [format %.9e [expr {$output * sin($phase + 0.3)}]]]
+            foreach node [lrange $::power_nodes 2 end] {
+                set amplitude [expr {$node eq $worst ? $stress : ($node eq $other ? 0.5 * $stress : 0.0)}]
+                lappend row [format %.9e [expr {$amplitude * sin($phase - 0.2)}]]
+            }
+            lappend lines " [join $row { }]"
+        }
+        write_file [file join $directory power_$level] [join $lines \n]\n
+    }
+    write_file [file join $directory power_levels] "[join $levels { }]\n"
+}
+
+# Figures that a post script printed, as a dict
+proc figures {output} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+set power_levels {0 12 16 20 22 24 26 27}
+
+test post-power-known {known compression, worst swing and rated input} -setup {
+    set directory [makeDirectory known-power]
+    write_power_run $directory $power_levels v(xdut.xcore.m2) v(xdut.j)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    set result [figures $output]
+    list $status [format %.3f [dict get $result p1db_dbm]] [format %.4f [dict get $result vds_off_peak_v]] \
+        [format %.3f [dict get $result rated_input_dbm]] [format %.3f [dict get $result compression_top_db]]
+} -cleanup {
+    removeDirectory known-power
+} -result [list 0 24.000 [format %.4f [expr {1.8 * 10.0 ** (-9.0 / 20.0)}]] 21.000 1.750]
+
+test post-power-other-order {the worst off device counts wherever it sits} -setup {
+    set directory [makeDirectory swapped-power]
+    write_power_run $directory $power_levels v(xdut.j) v(xdut.xcore.m2)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    set result [figures $output]
+    list $status [format %.4f [dict get $result vds_off_peak_v]] [format %.3f [dict get $result rated_input_dbm]]
+} -cleanup {
+    removeDirectory swapped-power
+} -result [list 0 [format %.4f [expr {1.8 * 10.0 ** (-9.0 / 20.0)}]] 21.000]
+
+test post-power-bound {a rated input beyond the top level is printed as a lower bound} -setup {
+    set directory [makeDirectory bound-power]
+    write_power_run $directory {0 12 16 20} v(xdut.xcore.m0) v(xdut.t2)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    list $status [dict get [figures $output] rated_input_dbm] [string match "*rated_input_dbm is a lower bound*" $output]
+} -cleanup {
+    removeDirectory bound-power
+} -result {0 20 1}
+
+test post-power-missing-node {a run without the last trim switch fails} -setup {
+    set directory [makeDirectory short-power]
+    set saved $power_nodes
+    set power_nodes [lrange $power_nodes 0 end-4]
+    write_power_run $directory $power_levels v(xdut.j) v(xdut.t2)
+    set power_nodes $saved
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    list $status [string match "power: *no column v(xdut.xcore.m2)*" $output]
+} -cleanup {
+    removeDirectory short-power
+} -result {1 1}
+
 # CAPACITANCE
 
 test capacitance-known {1 pF at 1 GHz} -body {
