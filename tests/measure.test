@@ -359,6 +359,57 @@ test p1db-9 {one level fails} -body {
     error_code {measure::p1db {0} {-1.0}}
 } -result {MEASURE EMPTY}
 
+test rated_level-1 {a stress that reaches the limit at 19 dBm, interpolated in dB} -body {
+    set levels {0 12 16 18 20 22}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    set result [measure::rated_level $levels $stresses 1.8]
+    list [dict get $result bound] [format %.6f [dict get $result dbm]]
+} -result {none 19.000000}
+
+test rated_level-2 {levels in any order} -body {
+    set levels {22 0 18 12 20 16}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    dict get [measure::rated_level $levels $stresses 1.8] dbm
+} -match close -result 19.0
+
+test rated_level-3 {a quarter of the way in dB between two levels} -body {
+    dict get [measure::rated_level {10 20} [list 1.0 [expr {1.0 * 10.0 ** (4.0 / 20.0)}]] [expr {10.0 ** (1.0 / 20.0)}]] dbm
+} -match close -result 12.5
+
+test rated_level-4 {the first level beyond counts} -body {
+    dict get [measure::rated_level {0 10 20 30} {0.5 2.0 1.0 3.0} 1.0] dbm
+} -match close -result 5.0
+
+test rated_level-5 {no level beyond gives the highest level as a lower bound} -body {
+    set result [measure::rated_level {0 12 20} {0.2 0.8 1.5} 1.8]
+    list [dict get $result bound] [dict get $result dbm]
+} -result {lower 20}
+
+test rated_level-6 {the lowest level beyond gives it as an upper bound} -body {
+    set result [measure::rated_level {12 0 20} {2.0 1.9 3.0} 1.8]
+    list [dict get $result bound] [dict get $result dbm]
+} -result {upper 0}
+
+test rated_level-7 {a repeated level fails} -body {
+    error_code {measure::rated_level {0 12 12} {0.1 0.5 0.6} 1.8}
+} -result {MEASURE LEVELS}
+
+test rated_level-8 {unequal lengths fail} -body {
+    error_code {measure::rated_level {0 12 20} {0.1 0.5} 1.8}
+} -result {MEASURE LENGTH}
+
+test rated_level-9 {a stress that is not a number fails} -body {
+    error_code {measure::rated_level {0 12} {0.1 x} 1.8}
+} -result {MEASURE NUMBER}
+
+test rated_level-10 {a stress of zero fails} -body {
+    error_code {measure::rated_level {0 12} {0.0 0.5} 1.8}
+} -result {MEASURE AMPLITUDE}
+
+test rated_level-11 {no levels fail} -body {
+    error_code {measure::rated_level {} {} 1.8}
+} -result {MEASURE EMPTY}
+
 # WAVEFORMS
 
 test peak_difference-1 {peak across a device whose ends swing in opposite phase} -body {
@@ -452,6 +503,106 @@ test post-sequence-ac {sequence.tcl fails on a garbled .ac file} -setup {
     list $status [string match "sequence: *values, need 4*" $output]
 } -cleanup {
     removeDirectory garbled-sequence
+} -result {1 1}
+
+# POWER BENCH
+
+# A power run folder with levels in dBm. The gain is -1 dB up to 20 dBm and
+# falls 0.25 dB a dB above, so it is 1 dB down at 24 dBm. One off device of
+# the worst node swings 1.8 V at 21 dBm, and one of the other node half as
+# much. Every other node stays at 0 V.
+set power_nodes {
+    v(source) v(ant)
+    v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)
+    v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3)
+    v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3)
+    v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3)
+    v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3)
+}
+
+proc write_power_run {directory levels worst other} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    set end [expr {960 * $::period}]
+    set step [expr {$::period / 32}]
+    set times {}
+    for {set k 0} {$k <= 24 * 32} {incr k} {
+        lappend times [expr {$end - (24 * 32 - $k) * $step}]
+    }
+    foreach level $levels {
+        set source [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
+        set gain [expr {$level > 20 ? -1.0 - 0.25 * ($level - 20) : -1.0}]
+        set output [expr {0.5 * $source * 10.0 ** ($gain / 20.0)}]
+        set stress [expr {1.8 * 10.0 ** (($level - 21.0) / 20.0)}]
+        set lines [list " time [join $::power_nodes { }]"]
+        foreach t $times {
+            set phase [expr {$omega * $t}]
+            set row [list [format %.12e $t] [format %.9e [expr {$source * sin($phase)}]] [format %.9e [expr {$output * sin($phase + 0.3)}]]]
+            foreach node [lrange $::power_nodes 2 end] {
+                set amplitude [expr {$node eq $worst ? $stress : ($node eq $other ? 0.5 * $stress : 0.0)}]
+                lappend row [format %.9e [expr {$amplitude * sin($phase - 0.2)}]]
+            }
+            lappend lines " [join $row { }]"
+        }
+        write_file [file join $directory power_$level] [join $lines \n]\n
+    }
+    write_file [file join $directory power_levels] "[join $levels { }]\n"
+}
+
+# Figures that a post script printed, as a dict
+proc figures {output} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+set power_levels {0 12 16 20 22 24 26 27}
+
+test post-power-known {known compression, worst swing and rated input} -setup {
+    set directory [makeDirectory known-power]
+    write_power_run $directory $power_levels v(xdut.xcore.m2) v(xdut.j)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    set result [figures $output]
+    list $status [format %.3f [dict get $result p1db_dbm]] [format %.4f [dict get $result vds_off_peak_v]] \
+        [format %.3f [dict get $result rated_input_dbm]] [format %.3f [dict get $result compression_top_db]]
+} -cleanup {
+    removeDirectory known-power
+} -result [list 0 24.000 [format %.4f [expr {1.8 * 10.0 ** (-9.0 / 20.0)}]] 21.000 1.750]
+
+test post-power-other-order {the worst off device counts wherever it sits} -setup {
+    set directory [makeDirectory swapped-power]
+    write_power_run $directory $power_levels v(xdut.j) v(xdut.xcore.m2)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    set result [figures $output]
+    list $status [format %.4f [dict get $result vds_off_peak_v]] [format %.3f [dict get $result rated_input_dbm]]
+} -cleanup {
+    removeDirectory swapped-power
+} -result [list 0 [format %.4f [expr {1.8 * 10.0 ** (-9.0 / 20.0)}]] 21.000]
+
+test post-power-bound {a rated input beyond the top level is printed as a lower bound} -setup {
+    set directory [makeDirectory bound-power]
+    write_power_run $directory {0 12 16 20} v(xdut.xcore.m0) v(xdut.t2)
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    list $status [dict get [figures $output] rated_input_dbm] [string match "*rated_input_dbm is a lower bound*" $output]
+} -cleanup {
+    removeDirectory bound-power
+} -result {0 20 1}
+
+test post-power-missing-node {a run without the last trim switch fails} -setup {
+    set directory [makeDirectory short-power]
+    set saved $power_nodes
+    set power_nodes [lrange $power_nodes 0 end-4]
+    write_power_run $directory $power_levels v(xdut.j) v(xdut.t2)
+    set power_nodes $saved
+} -body {
+    lassign [run_post power.tcl $directory] status output
+    list $status [string match "power: *no column v(xdut.xcore.m2)*" $output]
+} -cleanup {
+    removeDirectory short-power
 } -result {1 1}
 
 # CAPACITANCE
