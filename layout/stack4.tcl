@@ -152,6 +152,7 @@ proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
     }
     set last_a [expr {$fingers - ($fingers % 2)}]
     set last_b [expr {$fingers - 1 + ($fingers % 2)}]
+    set b_vias {}
     for {set k 0} {$k <= $rows} {incr k} {
         set bus [expr {$first_row + ($k - 0.5) * 6.09}]
         if {$k % 2 == 0} {
@@ -167,7 +168,11 @@ proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
         set hi [expr {max($hi, [lindex $s 1])}]
         # Metal 3 must reach 0.025 um past a via 2 as drawn
         area metal2 $lo [expr {$bus - 0.25}] $hi [expr {$bus + 0.25}]
-        area via2 [expr {[lindex $s 0] + 0.1}] [expr {$bus - 0.25}] [expr {[lindex $s 1] - 0.1}] [expr {$bus + 0.25}]
+        set via [list [expr {[lindex $s 0] + 0.1}] [expr {$bus - 0.25}] [expr {[lindex $s 1] - 0.1}] [expr {$bus + 0.25}]]
+        area via2 {*}$via
+        if {$k % 2 == 1} {
+            lappend b_vias $via
+        }
     }
     set bottom_bus [expr {$first_row - 3.045}]
     set top_bus [expr {$first_row + ($rows - 0.5) * 6.09}]
@@ -216,7 +221,7 @@ proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
     return [dict create island [list $i1 $j1 $i2 $j2] device [list $x1 $y1 $x2 $y2] \
         a_strap [list [lindex $a_strap 0] $strap_y1 [lindex $a_strap 1] $strap_y2] \
         b_strap [list [lindex $b_strap 0] $strap_y1 [lindex $b_strap 1] $strap_y2] \
-        gate $gx body $bx]
+        b_vias $b_vias gate $gx body $bx]
 }
 
 # A tap ring 0.34 um wide with contacts along each side
@@ -270,16 +275,75 @@ proc river {lines base step direction} {
     }
 }
 
+# DIVISION CAPACITORS
+# A MIM capacitor across each upper device lies over that device, its top
+# plate toward the a strap and its bottom plate's metal 3 reaching the b
+# strap, which carries the lower node. It keeps 1.34 um from metal 3 of
+# another net (capm.11), 0.1 um from the b strap's via 2 where it runs over
+# the strap (capm.8), and its top plate 0.5 um from n2's metal 4 on the
+# second device's b strap. The generator draws the capacitor 0.2 um inside
+# its fixed box, the top plate 0.195 um inside the capacitor, and the bottom
+# plate's contact as a metal 4 stripe 1.16 to 1.64 um right of it, on metal 3
+# that reaches 1.66 um right of it.
+#
+# Returns the two capacitors' rectangles and two metal 4 links: the first
+# top plate to the top strap, the second top plate to the first bottom
+# plate's stripe.
+
+proc division_capacitors {m1 m2 sizes} {
+    if {[llength $sizes] != 2} {
+        error "division capacitors: two sizes needed, not \"$sizes\""
+    }
+    foreach size $sizes {
+        if {![string is double -strict $size] || $size < 2.0 || $size > 30.0} {
+            error "division capacitors: $size is not a size of 2 to 30 um"
+        }
+    }
+    set capacitors {}
+    set clear [lindex [dict get $m1 a_strap] 2]
+    foreach device [list $m1 $m2] size $sizes name {m1 m2} {
+        lassign [dict get $device device] x1 y1 x2 y2
+        lassign [dict get $device island] - j1 - j2
+        lassign [dict get $device b_strap] b1 - b2
+        # Over n1's strap no metal 4 lies, over n2's the strap on metal 4 does
+        set reach [expr {$name eq "m1" ? $b2 : $b1 - 0.305}]
+        set left [expr {max($clear + 1.34, $b1 - 0.305 - $size)}]
+        set right [expr {$left + $size}]
+        set bottom [expr {($y1 + $y2 - $size) / 2.0}]
+        set top [expr {$bottom + $size}]
+        if {$right > $reach + 1e-6 || $bottom < $j1 - 1e-6 || $top > $j2 + 1e-6} {
+            error "division capacitors: $size um does not fit over $name"
+        }
+        foreach via [dict get $device b_vias] {
+            lassign $via vx1 vy1 vx2 vy2
+            if {max($vx1 - $right, $left - $vx2, $vy1 - $top, $bottom - $vy2) < 0.1 - 1e-6} {
+                error "division capacitors: $size um over $name meets its b strap's via 2"
+            }
+        }
+        lappend capacitors [list $left $bottom $right $top]
+        set clear [expr {max([lindex [dict get $m2 a_strap] 2], $right + 1.66)}]
+    }
+    lassign $capacitors first second
+    set y1 [expr {([lindex $first 1] + [lindex $first 3]) / 2.0 - 0.5}]
+    set y2 [expr {$y1 + 1.0}]
+    set top_link [list [expr {[lindex [dict get $m1 a_strap] 2] - 0.5}] $y1 [expr {[lindex $first 0] + 0.695}] $y2]
+    set y1 [expr {([lindex $second 1] + [lindex $second 3]) / 2.0 - 0.5}]
+    set y2 [expr {$y1 + 1.0}]
+    set n1_link [list [expr {[lindex $first 2] + 1.16}] $y1 [expr {[lindex $second 0] + 0.695}] $y2]
+    return [list $capacitors [list $top_link $n1_link]]
+}
+
 # STACK CELL
 # Four devices in series, two by two in one deep n-well: m1 top left and
 # m2 top right, m3 bottom right and m4 bottom left, so top and bottom leave
 # on the left at opposite ends. Gate and body resistors sit in a row above
 # and a row below the well, the well's feed resistor to its left. Each
 # island reaches margin beyond its device, and the n-well ring is ring wide
-# around and between the islands. Returns the pins, each as name layer x1 y1
-# x2 y2.
+# around and between the islands. Division, if given, holds the sizes of
+# the capacitors across m1 and m2. Returns the pins, each as name layer x1
+# y1 x2 y2.
 
-proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0}} {
+proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {division {}}} {
     set fingers [expr {$nf / $rows}]
     if {$fingers * $rows != $nf} {
         error "stack $cell: $nf fingers do not split into $rows rows"
@@ -325,6 +389,10 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0}} {
     set m4 [draw_device $xl $yb $fingers $rows right left $side down $margin]
 
     # Inner nodes
+    set capacitors {}
+    if {[llength $division]} {
+        lassign [division_capacitors $m1 $m2 $division] capacitors links
+    }
     lassign [dict get $m1 b_strap] x1 y1
     lassign [dict get $m2 a_strap] - - x2 y2
     area metal3 $x1 $y1 $x2 $y2
@@ -332,9 +400,23 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0}} {
     lassign [dict get $m3 a_strap] x1 y1
     lassign [dict get $m2 b_strap] - - x2 y2
     area metal3 $x1 $y1 $x2 $y2
-    area via3 $x1 $y1 $x2 $y2
     area metal4 $x1 $y1 $x2 $y2
     lappend pins [list n2 metal3 $x1 $y1 $x2 $y2]
+    # Via 3 stops short of the second division capacitor's bottom contacts,
+    # whose own cuts would crowd the strap's (via3.2 in KLayout). Each piece
+    # lies 0.01 um inside the metal, since Magic centres the cuts in it and a
+    # piece flush with the metal 4 can leave a cut 0.06 um from its edge
+    # (m4.3 asks 0.065 um).
+    set cuts [list $y1 $y2]
+    if {[llength $capacitors]} {
+        lassign [lindex $capacitors 1] - cy1 - cy2
+        set cuts [list $y1 [expr {$cy1 - 0.6}] [expr {$cy2 + 0.6}] $y2]
+    }
+    foreach {a b} $cuts {
+        if {$b - $a > 0.5} {
+            area via3 [expr {$x1 + 0.01}] [expr {$a + 0.01}] [expr {$x2 - 0.01}] [expr {$b - 0.01}]
+        }
+    }
     lassign [dict get $m4 a_strap] x1 y1
     lassign [dict get $m3 b_strap] - - x2 y2
     area metal3 $x1 $y1 $x2 $y2
@@ -454,6 +536,17 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0}} {
         area metal2 $vx [expr {$hy1 + 0.2}] $hx2 [expr {$hy2 - 0.2}]
         area metal2 $vx $bottom_y [expr {$vx + 0.6}] $top_y
         lappend pins [list vdd metal2 $vx $bottom_y [expr {$vx + 0.6}] $top_y]
+    }
+
+    # Division capacitors across m1 and m2
+    if {[llength $capacitors]} {
+        foreach size $division rect $capacitors {
+            lassign $rect x1 y1
+            place [generated sky130_fd_pr__cap_mim_m3_1 w $size l $size] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+        }
+        foreach link $links {
+            area metal4 {*}$link
+        }
     }
     return $pins
 }

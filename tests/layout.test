@@ -127,4 +127,55 @@ test stack-side {side straps wider than the gap between islands fail} -body {
     draw_stack bad 800 160 53 53 4 5.0 10.0 107 1.0 3.0
 } -returnCodes error -result {stack bad: side straps of 5.0 um do not fit between the islands}
 
+# DIVISION CAPACITORS
+# The upper devices of a trim switch as the core draws them, with a margin of
+# 0.8 um, a ring of 2.0 um and side straps of 1.5 um. Placing is recorded
+# like paint.
+
+proc generated {device args} {
+    return $device
+}
+
+proc place {cell x y {orient 0}} {
+    return $cell
+}
+
+proc upper_devices {fingers rows} {
+    set ::painted {}
+    set width [expr {$fingers * 0.48 + 0.29 + 1.6}]
+    set y [expr {4.0 + $rows * 6.09 - 0.21 + 1.6 + 0.8}]
+    list [draw_device 2.8 $y $fingers $rows left left 1.5 up 0.8] \
+        [draw_device [expr {4.0 + $width + 0.8}] $y $fingers $rows left right 1.5 up 0.8]
+}
+
+proc flat {nested} {
+    concat {*}[concat {*}$nested]
+}
+
+test division-switch0 {switch 0's capacitors over its upper devices and their links} -body {
+    flat [division_capacitors {*}[upper_devices 8 1] {3.3 2.3}]
+} -match near -result {4.04 13.57 7.34 16.87 12.155 14.07 14.455 16.37
+    2.2 14.72 4.735 15.72 8.5 14.72 12.85 15.72}
+
+test division-switch2 {switch 2's capacitors keep clear of the via 2 in n1's strap} -body {
+    flat [division_capacitors {*}[upper_devices 16 2] {6.8 4.8}]
+} -match near -result {4.04 20.955 10.84 27.755 17.335 21.955 22.135 26.755
+    2.2 23.855 4.735 24.855 12.0 23.855 18.03 24.855}
+
+test division-swapped {switch 0's sizes in the other order do not fit} -body {
+    division_capacitors {*}[upper_devices 8 1] {2.3 3.3}
+} -returnCodes error -result {division capacitors: 3.3 um does not fit over m2}
+
+test division-via {a capacitor over n1's strap that meets its via 2 fails} -body {
+    division_capacitors {*}[upper_devices 16 2] {7.3 4.8}
+} -returnCodes error -result {division capacitors: 7.3 um over m1 meets its b strap's via 2}
+
+test division-one {one size fails} -body {
+    division_capacitors {*}[upper_devices 8 1] {3.3}
+} -returnCodes error -result {division capacitors: two sizes needed, not "3.3"}
+
+test division-garbled {a size that is not a number fails} -body {
+    division_capacitors {*}[upper_devices 8 1] {3.3 big}
+} -returnCodes error -result {division capacitors: big is not a size of 2 to 30 um}
+
 cleanupTests
