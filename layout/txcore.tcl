@@ -5,11 +5,12 @@
 set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0}
 set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0}
 # Trim switches in their order from J, the one unit's switch nearest, since
-# its line's wiring is the largest share of its branch
+# its line's wiring is the largest share of its branch, each with the sides
+# of its division capacitors across the first and second devices
 set switches {
-    0 {w 40 nf 8 lg 200 lb 200 rows 1 side 1.5 strap 4.0}
-    1 {w 80 nf 16 lg 200 lb 200 rows 1 side 1.5 strap 4.0}
-    2 {w 160 nf 32 lg 200 lb 200 rows 2 side 1.5 strap 4.0}
+    0 {w 40 nf 8 lg 200 lb 200 rows 1 side 1.5 strap 4.0 division {3.3 2.3}}
+    1 {w 80 nf 16 lg 200 lb 200 rows 1 side 1.5 strap 4.0 division {4.8 3.3}}
+    2 {w 160 nf 32 lg 200 lb 200 rows 2 side 1.5 strap 4.0 division {6.8 4.8}}
 }
 set feed 107
 # Island margin beyond each device and n-well ring around and between the
@@ -26,8 +27,9 @@ source [file join [file dirname [info script]] stack4.tcl]
 
 proc stack {cell sizes} {
     global feed margin ring
+    set division {}
     dict with sizes {
-        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed $margin $ring]
+        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed $margin $ring $division]
     }
 }
 
