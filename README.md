@@ -33,7 +33,7 @@ TRIM[2:0] o------------> trim switch gate resistors
 ```
 
 The on series cell is a few ohms, so J and the inner end of the on arm form
-one line node. J carries 655 fF at tt on the extracted core (jnode bench), and
+one line node. J carries 661 fF at tt on the extracted core (jnode bench), and
 the line is built around it with 0.75 nH half sections at the ports and 1.5 nH
 between J and the shunt node of each arm. The inductors are lumped models with
 Q = 12 at 5 GHz and lie outside the drawn core.
@@ -46,11 +46,12 @@ the kit's device generators. Each device sits in its own p-well island, the
 four islands of a cell two by two in one deep n-well, and each well ring
 reaches VDD only through its own feed resistor. J, t1 and t2 are 10 um straps
 on metal 4, and the seven identical trim units sit in one row, grouped
-2 1 2 0 2 1 2. The core is 276 by 162 um (44,762 um2, `signoff run
-signoff/txcore.toml`). The picture shows the wells, metals and MIM layers of
-the built GDS (`make picture`), with S_tx on the left, the trim switches 0, 1
-and 2 in the middle under the unit row, and the shunt cell with its line
-capacitor on the right.
+2 1 2 0 2 1 2. Each trim switch carries its two division capacitors over its
+two upper devices, so their wiring stays inside the switch. The core is 276
+by 162 um (44,762 um2, `signoff run signoff/txcore.toml`). The picture shows
+the wells, metals and MIM layers of the built GDS (`make picture`), with S_tx
+on the left, the trim switches 0, 1 and 2 in the middle under the unit row,
+and the shunt cell with its line capacitor on the right.
 
 ![transmit core](doc/txcore.png)
 
