@@ -25,7 +25,7 @@ Findings on the plan
        capacitance and gives S11 of -6 to -8 dB at ss_hot.
      - Blocks return loss and insertion loss.
      - No shunt at t1 or r1. J is the first line node and the arm inductors are
-       set from it. J carries 655 fF at tt on the extracted core (jnode
+       set from it. J carries 661 fF at tt on the extracted core (jnode
        bench), against the 600 fF that the 1.5 nH line was drawn for.
      - trim bench at every corner (return loss -17.5 dB or better after trim,
        extracted core), and the jnode bench's table of J by contributor.
@@ -38,8 +38,8 @@ Findings on the plan
        measured on the drawn core. Each cell's deep n-well is fed from VDD
        through 100 kohm inside the core, which puts the small well to
        substrate junction in series with the islands.
-     - Every bench. The jnode bench gives the extracted core at J as 293 fF
-       without the junctions, 459 fF with the resistor-fed well and 856 fF
+     - Every bench. The jnode bench gives the extracted core at J as 298 fF
+       without the junctions, 465 fF with the resistor-fed well and 863 fF
        with the well tied to VDD (tt).
    * - R3
      - Off stacks divide the swing unevenly once the island capacitance is
@@ -108,23 +108,23 @@ the row says schematic.
    * - Contributor
      - Capacitance
    * - transmit core at trim code 4 (on series cell, trim bank and drawn wiring)
-     - 459 fF
+     - 465 fF
    * - the same at code 0 and code 7
-     - 342 fF and 534 fF
+     - 356 fF and 534 fF
    * - the same without island junctions
-     - 293 fF
+     - 298 fF
    * - the same with every deep n-well tied to VDD
-     - 856 fF
+     - 863 fF
    * - the schematic core at code 4
-     - 357 fF
+     - 366 fF
    * - the extracted core at code 4 without its wiring capacitors
-     - 358 fF
+     - 367 fF
    * - receive arm, series cell off (schematic, with the finger estimate)
      - 175 fF
    * - estimated wiring outside the core
      - 20 fF
    * - J in all, code 4
-     - 655 fF
+     - 661 fF
 
 Cases from the second review
 ----------------------------
@@ -205,7 +205,7 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        The series island measures 543 um2 and 93.7 um, and its deep n-well
        2770 um2 and 211 um (planned 449 um2, 85 um, 2638 um2 and 206 um),
        since the generator adds gate contacts above and below each row.
-     - J is 655 fF at tt. The trim still picks code 0 at tt and at both ss
+     - J is 661 fF at tt. The trim still picks code 0 at tt and at both ss
        corners, so the trim range stays open on the pending list (trim-range).
        S11 after trim is -17.5 dB or better at every corner.
    * - L3
@@ -215,17 +215,17 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
      - Binding rows fail for a reason that is not physical.
      - layout/extract.tcl drops exactly those plates (547 fF island to well
        and 769 fF well to substrate) and keeps the rest of Magic's
-       capacitance, 64% of it.
+       capacitance, 64.5% of it.
      - jnode bench. The extracted core less its wiring capacitors gives
-       358 fF at J against 357 fF for the schematic core, so the 101 fF that
+       367 fF at J against 366 fF for the schematic core, so the 99 fF that
        extraction adds at J is the drawn wiring (tt).
    * - L4
      - Magic writes a device for each finger, which slows every transient
        about fifty times.
      - CPU budget.
      - layout/extract.tcl merges the fingers of each device into one instance
-       with its whole width and nf, never m. Magic's 1317 devices become 73
-       (20 transistors, 45 resistors and 8 capacitors).
+       with its whole width and nf, never m. Magic's 1323 devices become 79
+       (20 transistors, 45 resistors and 14 capacitors).
      - The CPU budget in the design notes, with each bench's time on the
        extracted core.
    * - L5

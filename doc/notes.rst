@@ -113,7 +113,8 @@ row, which the planned island sizes left out, and the core's wiring adds
 101 fF at J. The trim then picks code 0 at tt and at both ss corners, where
 code 4 is meant to be the centre. Every row is still met (trim bench,
 extracted core): S11 after trim is -17.5 dB or better at every corner, and the
-worst insertion loss is 1.77 dB at ss_hot.
+worst insertion loss is 1.77 dB at ss_hot. The trim switches' division
+capacitors, added later, moved J to 661 fF and that loss to 1.79 dB.
 
 We made three attempts to re-centre it, each run with ``signoff sim
 signoff/urbswt.toml trim`` at tt, ss_hot and ff_hot on the extracted core.
@@ -147,10 +148,10 @@ same slip of one dropped zero (500 to 50 um).
 CPU budget on the extracted core
 --------------------------------
 
-Magic writes 1317 devices for the drawn core, one for each finger: 1264
-transistor fingers, 45 resistors and 8 MIM capacitors. layout/extract.tcl
-merges the fingers into 20 transistors, so the extracted core has 73 devices
-against 73 in the schematic, and 475 wiring capacitors. Each bench's time for
+Magic writes 1323 devices for the drawn core, one for each finger: 1264
+transistor fingers, 45 resistors and 14 MIM capacitors. layout/extract.tcl
+merges the fingers into 20 transistors, so the extracted core has 79 devices,
+as many as the schematic, and about 480 wiring capacitors. Each bench's time for
 one run at tt, from ``signoff sim signoff/urbswt.toml BENCH --corner tt
 --samples 0`` on one ngspice thread, is below.
 
