@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 
-.PHONY: all run test unit signoff clean
+.PHONY: all run test unit signoff crossings clean
 
 all:
 
@@ -23,6 +23,43 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# Run once outside CI. Each run's output goes to build/crossings, a failed run
+# is kept and counted, and doc/crossings.rst records the results.
+CROSSINGS := build/crossings
+CROSSING_BENCHES := jnode trim sequence quiescent power
+INDUCTOR_BENCHES := trim sequence
+INDUCTOR_SCALES := 0.9 1.1
+
+crossings:
+	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS); failed=0; \
+	for crossing in ss_cold:1.98 ff_hot:1.62; do \
+		corner=$${crossing%%:*}; vdd=$${crossing#*:}; \
+		for bench in $(CROSSING_BENCHES); do \
+			log=$(CROSSINGS)/$${corner}_vdd$${vdd}_$$bench.log; \
+			echo "$(SIGNOFF) sim signoff/urbswt.toml $$bench --corner $$corner --at vdd=$$vdd --samples 0" | tee $$log; \
+			$(SIGNOFF) sim signoff/urbswt.toml $$bench --corner $$corner --at vdd=$$vdd --samples 0 \
+				--out $(CROSSINGS)/$${corner}_vdd$${vdd}_$$bench >> $$log 2>&1 || failed=$$((failed + 1)); \
+			grep "^$$bench \|^row" $$log || true; \
+		done; \
+	done; \
+	for scale in $(INDUCTOR_SCALES); do \
+		root=$(CROSSINGS)/inductors_$$scale; \
+		mkdir -p $$root/cells $$root/benches; \
+		for file in cells/* benches/*; do ln -s $(CURDIR)/$$file $$root/$$file; done; \
+		for folder in trim signoff tests; do ln -s $(CURDIR)/$$folder $$root/$$folder; done; \
+		rm $$root/cells/urbswt.sp; \
+		sed 's/^\(\.subckt urbswt .*\) lscale=1$$/\1 lscale='$$scale'/' cells/urbswt.sp > $$root/cells/urbswt.sp; \
+		grep -q "lscale=$$scale$$" $$root/cells/urbswt.sp || { echo "cells/urbswt.sp has no lscale=1 default"; exit 1; }; \
+		for bench in $(INDUCTOR_BENCHES); do \
+			log=$(CURDIR)/$(CROSSINGS)/tt_inductors$${scale}_$$bench.log; \
+			echo "cd $$root && $(SIGNOFF) sim signoff/urbswt.toml $$bench --corner tt --samples 0" | tee $$log; \
+			(cd $$root && $(SIGNOFF) sim signoff/urbswt.toml $$bench --corner tt --samples 0) >> $$log 2>&1 || failed=$$((failed + 1)); \
+			grep "^$$bench \|^row" $$log || true; \
+		done; \
+	done; \
+	echo "crossings: $$failed runs failed"; test $$failed -eq 0
 
 clean:
 	rm -rf build

@@ -29,19 +29,21 @@ set wr_singlescale
 set wr_vecnames
 
 * INTEGRATION
-* Gear integration with absolute tolerances of 0.1 nA and 10 uV carries every
-* corner to 24 dBm. With the default trapezoidal rule the transient stops with
-* "timestep too small" at the body of an off series cell's top device, whose
-* drain junction is forward-biased on the negative peaks.
-option method=gear abstol=1e-10 vntol=1e-5 reltol=3e-4
+* With the default trapezoidal rule the transient stops with "timestep too
+* small" at 26 dBm at tt, at the body of the off receive series cell's top
+* device, whose drain junction is forward-biased on the negative peaks. Gear
+* integration carries every corner to 24 dBm. Looser absolute tolerances
+* carry some corners further, but they move the slowly settling DC of the
+* off stacks' inner nodes and with it the peak swings.
+option method=gear
 
 * LEVELS
 * Available power in dBm. Each level runs 960 cycles from the operating point,
 * five times the slowest gate or body time constant at ss_hot, and keeps its
-* last 24 cycles at 32 points a cycle. The top level is 24 dBm, because from
-* 25 dBm the transient stops at some corners, where the series cells' bodies
-* forward-bias their junctions on every peak.
-set levels = ( 0 12 16 18 20 22 23 24 )
+* last 24 cycles at 32 points a cycle. The top level is 24 dBm, and 23 dBm is
+* left out, because the transient stops at some corners from 23 dBm on, where
+* the bodies of the off cells forward-bias their junctions on every peak.
+set levels = ( 0 12 16 18 20 22 24 )
 
 * PROBES
 * The source, the antenna and every node of the off stacks in transmit state:

@@ -74,3 +74,85 @@ The power bench holds each level for 960 cycles. A one-off run at tt with 1920
 cycles gave 0.217 dB of gain drop at 20 dBm against 0.215 dB, and a worst off
 device swing at 12 dBm of 0.785 V against 0.795 V. The P1dB lower bound stayed
 at 20 dBm, so 960 cycles are enough.
+
+Finger metal took the isolation margin
+--------------------------------------
+
+The drain and source finger strips of the kit's generated nfet couple across
+the device by about 0.154 fF per um of width, whatever the finger count. We
+added that coupling as four plain capacitors beside every stack, in the
+receive arm for good and in a scratch copy of the transmit core for the design
+runs, since the core's schematic is the one that LVS compares with the layout.
+With the estimate in both arms the trim bench gave 25.6 dB of isolation at
+ss_hot, against 28.9 dB without it. The off series cell's coupling from J to
+the inner end of its arm grows by a third, and isolation follows it.
+
+We doubled the shunt cells to 500 um a device, which halves their on
+resistance, and cut their gate and body resistors from 171 to 86 um, which
+keeps the gate time constant at 66 ns at tt and 73 ns at ss_hot (.ac of the
+gate pin). The wider off shunt adds 47 fF at t2 at tt, so the line capacitor
+went from 14 to 13.1 um square and t2 stays at 463 fF. With the estimate in
+both arms the trim bench now gives 30.3 dB of isolation, 1.68 dB of loss and
+-19.1 dB of S11 after trim at ss_hot, and the sequence bench gives 124.6 ns of
+switching time at ss_hot, the same as before.
+
+Trim switches took most of their swing in the top device
+--------------------------------------------------------
+
+At trim code 0 every trim switch is off, and its top node swings with J
+through its unit capacitors. The inner nodes of a small stack carry large
+island and junction capacitance next to its small off capacitance, so the top
+device of switch 0 took 58% of its stack's swing (.ac at tt, schematic with
+the finger estimate), and 2.15 V at 20 dBm. We put MIM capacitors across the
+two upper devices of each switch, about 24 and 12 fF a unit of the branch. The
+top device now takes 39%, the worst off device at 12 dBm fell from 0.73 to
+0.64 V at ss_hot, and the highest level at which every off device stays within
+1.8 V rose from 19.1 to 22.7 dBm at ss_hot (power bench). The capacitors raise
+the switches' off capacitance, so J at code 0 rose from 227 to 242 fF and the
+trim still lands on codes 1 to 5 over the corners.
+
+The transmit shunt cell and the receive series cell still put 36% and 35% of
+their swing on the top device. The shunt cell now sets the rated input. The
+same capacitors across the receive series cell would add to its off
+capacitance and cost isolation.
+
+Power bench carried to 24 dBm
+-----------------------------
+
+The power bench now runs at trim code 0, where all three trim switches are off,
+and probes every off stack. With the wider shunt cells the trapezoidal rule
+carried tt past 21 dBm, but stopped with "timestep too small" at 26 dBm, at the
+body of the off receive series cell's top device. Its drain junction is
+forward-biased on the negative peaks there, since J swings about 5 V.
+
+Gear integration carries every corner to 24 dBm, where the gain has dropped
+0.59 dB at ss_hot to 0.69 dB at ss_cold (power bench with the finger estimate
+in both arms, schematic). The bench therefore prints P1dB as a lower bound of
+24 dBm. Above 24 dBm no setting served every corner. A scratch copy of the
+bench with levels up to 26 dBm gave the following.
+
+- ss_hot compressed by 1 dB at 25.8 dBm (gear, absolute tolerances of 0.1 nA
+  and 10 uV, relative tolerance 3e-4).
+- tt reached 0.86 dB at 25 dBm and stopped at 26 dBm with the same settings.
+  With the default relative tolerance it ran to 26 dBm and compressed by 1 dB
+  at 25.4 dBm.
+- ff_hot compressed by 1 dB at 25.1 dBm with the looser absolute tolerances
+  and the default relative tolerance.
+- ss_cold stopped or stalled at 25 dBm with every setting tried, and with plain
+  gear it stopped at 23 dBm while 24 dBm ran.
+
+At 27 dBm at tt the bodies of trim switch 2 forward-bias their island
+junctions on the peaks and pump the deep n-well from 1.8 to 3 V within 4 ns,
+where the transient stops. The looser absolute tolerances also moved the
+slowly settling DC of the off stacks' inner nodes, and with it the worst off
+device's swing at 12 dBm at ss_cold by up to 13%, so the bench keeps the
+default tolerances. The real compression point is thus near 25 to 26 dBm at
+every corner that runs there, and the bench holds 24 dBm as its bound.
+
+Large-signal runs outside sign-off disagreed
+--------------------------------------------
+
+A power run made with plain ngspice on a copy of sign-off's deck gave 0.24 dB
+more compression at 24 dBm than the same deck under ``signoff sim``. Sign-off
+starts ngspice with ``ngbehavior=hsa`` in its own ``.spiceinit``, and the plain
+run had no compatibility mode. Copies of a run must take that file along.
