@@ -61,13 +61,15 @@ signoff:
 
 # CROSSINGS
 # Run once outside CI. Each run's output goes to build/crossings, a failed run
-# is kept and counted, and doc/crossings.rst records the results.
+# is kept and counted, and doc/crossings.rst records the results. The inductor
+# runs work in a copy of the project under build/crossings whose top level
+# sets lscale, with every other file linked to the original.
 CROSSINGS := build/crossings
 CROSSING_BENCHES := jnode trim sequence quiescent power
 INDUCTOR_BENCHES := trim sequence
 INDUCTOR_SCALES := 0.9 1.1
 
-crossings:
+crossings: extracted
 	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS); failed=0; \
 	for crossing in ss_cold:1.98 ff_hot:1.62; do \
 		corner=$${crossing%%:*}; vdd=$${crossing#*:}; \
@@ -81,9 +83,9 @@ crossings:
 	done; \
 	for scale in $(INDUCTOR_SCALES); do \
 		root=$(CROSSINGS)/inductors_$$scale; \
-		mkdir -p $$root/cells $$root/benches; \
+		mkdir -p $$root/cells $$root/benches $$root/build; \
 		for file in cells/* benches/*; do ln -s $(CURDIR)/$$file $$root/$$file; done; \
-		for folder in trim signoff tests; do ln -s $(CURDIR)/$$folder $$root/$$folder; done; \
+		for folder in trim signoff tests layout build/layout; do ln -s $(CURDIR)/$$folder $$root/$$folder; done; \
 		rm $$root/cells/urbswt.sp; \
 		sed 's/^\(\.subckt urbswt .*\) lscale=1$$/\1 lscale='$$scale'/' cells/urbswt.sp > $$root/cells/urbswt.sp; \
 		grep -q "lscale=$$scale$$" $$root/cells/urbswt.sp || { echo "cells/urbswt.sp has no lscale=1 default"; exit 1; }; \

@@ -4,9 +4,12 @@ Crossings
 The four corners of sign-off pair slow transistors with low supply and fast
 transistors with high supply. The specification's ranges also allow the
 crossings, so we ran each block's shortest bench once at each of them, outside
-CI, with ``make crossings``. The runs are on the schematic switch of this
-commit: the transmit core without its finger metal estimate, the receive arm
-with it, and the planned island junctions.
+CI, with ``make crossings``. The runs below were made on the schematic switch,
+before the drawn core's extraction and its measured junctions entered
+sign-off: the transmit core's schematic without its finger metal estimate, the
+receive arm with it, and the island junctions of the planned floorplan. They
+are to be made again on the extracted core once its layout carries the trim
+switches' division capacitors.
 
 Cases
 -----
