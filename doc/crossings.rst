@@ -4,12 +4,10 @@ Crossings
 The four corners of sign-off pair slow transistors with low supply and fast
 transistors with high supply. The specification's ranges also allow the
 crossings, so we ran each block's shortest bench once at each of them, outside
-CI, with ``make crossings``. The runs below were made on the schematic switch,
-before the drawn core's extraction and its measured junctions entered
-sign-off: the transmit core's schematic without its finger metal estimate, the
-receive arm with it, and the island junctions of the planned floorplan. They
-are to be made again on the extracted core once its layout carries the trim
-switches' division capacitors.
+CI, with ``make crossings``. The runs below were made on the extracted
+transmit core with the junctions measured on its layout and the trim
+switches' division capacitors drawn, and on the schematic receive arm and
+buffer pair.
 
 Cases
 -----
@@ -59,7 +57,7 @@ Commands
 --------
 
 Each run was made by ``make crossings``, which ran the commands below and
-wrote each one's output to build/crossings. The whole target took 4 min 42 s.
+wrote each one's output to build/crossings. The whole target took 7 min 9 s.
 
 ::
 
@@ -71,7 +69,8 @@ wrote each one's output to build/crossings. The whole target took 4 min 42 s.
 Results
 -------
 
-Every row that applies was met. The limits are the specification's.
+Every row that applies was met, except that the power bench stopped at the
+slow and cold crossing. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -84,106 +83,109 @@ Every row that applies was met. The limits are the specification's.
      - inductors 1.1
    * - insertion loss after trim (il_max_db)
      - at most 2.5 dB
-     - 1.41 dB
+     - 1.51 dB
+     - 1.53 dB
+     - 1.37 dB
      - 1.56 dB
-     - 1.29 dB
-     - 1.52 dB
    * - S11 after trim (s11_max_db)
      - at most -10 dB
-     - -20.6 dB
      - -18.3 dB
-     - -20.7 dB
-     - -18.5 dB
+     - -18.6 dB
+     - -19.0 dB
+     - -19.1 dB
    * - isolation (iso_min_db)
      - at least 25 dB
-     - 34.8 dB
-     - 30.7 dB
-     - 33.6 dB
-     - 32.8 dB
+     - 33.8 dB
+     - 29.8 dB
+     - 32.7 dB
+     - 31.7 dB
    * - insertion loss at 5 GHz (il_5ghz_db)
      - stretch, at most 1.8 dB
-     - 1.41 dB
+     - 1.51 dB
+     - 1.53 dB
+     - 1.37 dB
      - 1.56 dB
-     - 1.29 dB
-     - 1.52 dB
    * - trim code
      -
+     - 0
+     - 2
+     - 0
      - 1
-     - 5
-     - 1
-     - 3
    * - S11 before trim (s11_code4_db)
      -
-     - -15.6 dB
-     - -18.1 dB
-     - -16.9 dB
-     - -18.5 dB
+     - -13.1 dB
+     - -17.0 dB
+     - -14.0 dB
+     - -15.2 dB
    * - gain error of the sequence (gain_error_db)
      - at most 0.2 dB
      - 0.009 dB
      - 0.004 dB
+     - 0.007 dB
      - 0.006 dB
-     - 0.005 dB
    * - switching time (t_switch_ns)
      - at most 250 ns
-     - 84 ns
-     - 99 ns
      - 88 ns
-     - 87 ns
+     - 103 ns
+     - 92 ns
+     - 91 ns
    * - P1dB (p1db_dbm)
      - at least 12 dBm, stretch 15 dBm
-     - above 24 dBm
+     - no figure, the run stopped
      - above 24 dBm
      -
      -
    * - gain drop at 24 dBm (compression_top_db)
      -
-     - 0.65 dB
-     - 0.71 dB
+     -
+     - 0.81 dB
      -
      -
    * - worst off device at 12 dBm (vds_off_peak_v)
      -
-     - 0.73 V
-     - 0.65 V
+     -
+     - 0.62 V
      -
      -
    * - rated input, every off device within 1.8 V (rated_input_dbm)
      -
-     - 23.6 dBm
-     - above 24 dBm
+     -
+     - 23.8 dBm
      -
      -
    * - quiescent current (iq_max_ua)
      - at most 2 uA, at tt only
-     - 0.00057 uA, refused
+     - 0.00096 uA
      - 0.23 uA
      -
      -
    * - J at code 4 (c_j_ff)
      -
-     - 627 fF
-     - 491 fF
+     - 729 fF
+     - 585 fF
      -
      -
 
 Failures
 --------
 
-One run failed. At ss and -40 C the quiescent bench printed 0.00057 uA, and
-``signoff sim`` refused the figure because it seemed to lack its unit's
-prefix. The figure is the junction leakage at -40 C and is right. The
-quiescent row holds at tt only, so no row is missed. The bench would need
-``as_printed = ["iq_max_ua"]`` in its entry of the sign-off configuration for
-the run to pass there.
+At ss, 1.98 V and -40 C the power bench stopped at its 22 dBm level with
+"timestep too small" at the inner node of the antenna inductor, 29 ns into the
+level. The levels of 0 to 20 dBm and the 24 dBm level ran, but the bench gives
+no figure without every level. We ran that level alone five more times, with
+gear integration of order 2, with rshunt of 1e12 ohm, with gmin of 1e-11 S,
+with trapezoidal integration, and with gear at reltol 1e-3. Each stopped at
+the same node, between 12 and 29 ns into the level. The crossing stays open on
+the pending list.
 
 Notes
 -----
 
-- The worst off device at 12 dBm swings 0.73 V at ss, 1.98 V and -40 C, the
-  most of these runs, and the rated input there is 23.6 dBm.
-- The inductors move S11 after trim by less than 1.5 dB either way from the
-  -19.9 dB of nominal inductors at tt, and the trim takes up part of the change
-  (codes 1 and 3 against 3 at nominal).
-- The fast crossing at low supply switches in 99 ns, the slowest of these
+- The trim picks code 0 at the slow and cold crossing and with the inductors
+  10% low, as it does at tt on the drawn core (see the design notes, Trim off
+  centre on the drawn core). S11 after trim stays at -18.3 dB or better.
+- The fast crossing at low supply switches in 103 ns, the slowest of these
   runs and well inside 250 ns.
+- The quiescent current at the slow and cold crossing is the junction leakage
+  at -40 C, 0.96 nA. The bench's figure is taken as printed, since such a
+  small current is a true figure and not a missing unit prefix.
