@@ -912,23 +912,34 @@ proc ::extract::CheckUnit {ext unit} {
 
 # COMMAND
 
-proc ::extract::main {arguments} {
-    variable root
-    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] GDS CELL OUTPUT"
-    set schematic ""
-    set technology ""
+# Options given as -name value ahead of exactly three words, GDS CELL OUTPUT.
+# Returns the options as a dict over names, empty where not given, then the
+# three words.
+proc ::extract::arguments {arguments names usage} {
+    set options [dict create]
+    foreach name $names {
+        dict set options $name ""
+    }
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
-        switch -- $option {
-            -schematic {set schematic $value}
-            -technology {set technology $value}
-            default {Fail USAGE $usage}
+        set name [string range $option 1 end]
+        if {$name ni $names} {
+            Fail USAGE $usage
         }
+        dict set options $name $value
     }
     if {[llength $arguments] != 3} {
         Fail USAGE $usage
     }
-    lassign $arguments gds cell output
+    list $options {*}$arguments
+}
+
+proc ::extract::main {arguments} {
+    variable root
+    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] GDS CELL OUTPUT"
+    lassign [arguments $arguments {schematic technology} $usage] options gds cell output
+    set schematic [dict get $options schematic]
+    set technology [dict get $options technology]
     if {$schematic eq ""} {
         set schematic [file join $root cells $cell.sp]
     }

@@ -156,20 +156,9 @@ proc ::junctions::report {measured} {
 
 proc ::junctions::main {arguments} {
     set usage "usage: tclsh layout/junctions.tcl \[-ext FILE\] \[-technology FILE\] GDS CELL OUTPUT"
-    set ext_path ""
-    set technology ""
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments option value]
-        switch -- $option {
-            -ext {set ext_path $value}
-            -technology {set technology $value}
-            default {Fail USAGE $usage}
-        }
-    }
-    if {[llength $arguments] != 3} {
-        Fail USAGE $usage
-    }
-    lassign $arguments gds cell output
+    lassign [::extract::arguments $arguments {ext technology} $usage] options gds cell output
+    set ext_path [dict get $options ext]
+    set technology [dict get $options technology]
     if {$technology eq ""} {
         set technology [::extract::default_technology]
     }

@@ -266,6 +266,18 @@ test extract-4.11 {the command fails with its usage on too few arguments} -body 
     list [catch {exec [info nameofexecutable] $script cell 2> $errors}] [viewFile $errors]
 } -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] GDS CELL OUTPUT}}
 
+test extract-4.12 {options before the three words, the others empty} -body {
+    ::extract::arguments {-technology t.tech a.gds a out.spice} {schematic technology} usage
+} -result {{schematic {} technology t.tech} a.gds a out.spice}
+
+test extract-4.13 {an unknown option fails} -body {
+    error_code {::extract::arguments {-bogus x a.gds a out.spice} {schematic technology} usage}
+} -result {EXTRACT USAGE}
+
+test extract-4.14 {four words fail} -body {
+    error_code {::extract::arguments {a.gds a out.spice more} {schematic technology} usage}
+} -result {EXTRACT USAGE}
+
 # MAGIC
 # These tests run Magic on a tiny layout that it draws itself in under a second.
 
