@@ -27,7 +27,7 @@ Findings on the plan
      - No shunt at t1 or r1. J is the first line node and the arm inductors are
        set from it. J carries 661 fF at tt on the extracted core (jnode
        bench), against the 600 fF that the 1.5 nH line was drawn for.
-     - trim bench at every corner (return loss -17.5 dB or better after trim,
+     - trim bench at every corner (return loss -16.7 dB or better after trim,
        extracted core), and the jnode bench's table of J by contributor.
    * - R2
      - The body islands' junctions to the deep n-well are in no netlist, so
@@ -45,20 +45,25 @@ Findings on the plan
      - Off stacks divide the swing unevenly once the island capacitance is
        counted, so the top device compresses at 12 dBm.
      - Likely misses P1dB at ff_hot.
-     - Not fixed yet. The switch holds P1dB above 20 dBm at every corner, but
-       the top device of the off trim switch takes about 60% of its stack's
-       swing at 12 dBm and reaches 2.15 V at 20 dBm, above its 1.8 V rating
-       (a probe of the power bench at tt). Evening the division is
-       on the pending list.
-     - power bench at every corner (vds_off_peak_v, 0.85 V at ss_hot).
+     - The trim switches carry MIM capacitors across their two upper devices,
+       which cut the share of switch 0's top device from 58% to 39% of its
+       swing (schematic, tt). The TX shunt and the receive series cell still
+       put 36% and 35% on their top devices, so evening them stays on the
+       pending list. The power bench prints the rated input, the highest
+       level at which every off device stays within 1.8 V.
+     - power bench at every corner on the extracted core: the worst off
+       device swings 0.64 V at 12 dBm (ss_hot), and the rated input is
+       22.4 dBm at ss_hot and 23.4 dBm at tt.
    * - R4
      - Power levels of 50 cycles are shorter than one gate time constant, so
        each level reads the one before.
      - P1dB wrong in an unknown direction.
      - Each level is its own 960 cycle run, five of the slowest gate time
-       constants at ss_hot, measured over its last 20 cycles.
+       constants at ss_hot, measured over its last 20 cycles. The bench runs
+       at trim code 0 with gear integration, up to 24 dBm.
      - power bench. The one-off run with twice the hold is recorded in the
-       design notes.
+       design notes. P1dB is above 24 dBm at every corner, a lower bound,
+       since the gain has dropped 0.66 to 0.77 dB there.
    * - R5
      - The sequence bench's .ac sees an unpowered switch, because a PWL
        source with no DC value gives 0 V at the operating point.
@@ -207,7 +212,7 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        since the generator adds gate contacts above and below each row.
      - J is 661 fF at tt. The trim still picks code 0 at tt and at both ss
        corners, so the trim range stays open on the pending list (trim-range).
-       S11 after trim is -17.5 dB or better at every corner.
+       S11 after trim is -16.7 dB or better at every corner.
    * - L3
      - Magic writes the p-well to deep n-well overlap and the deep n-well area
        as plate capacitors, so a netlist with the junction diodes as well

@@ -114,7 +114,8 @@ row, which the planned island sizes left out, and the core's wiring adds
 code 4 is meant to be the centre. Every row is still met (trim bench,
 extracted core): S11 after trim is -17.5 dB or better at every corner, and the
 worst insertion loss is 1.77 dB at ss_hot. The trim switches' division
-capacitors, added later, moved J to 661 fF and that loss to 1.79 dB.
+capacitors, added later, moved J to 661 fF, that loss to 1.79 dB and the
+worst S11 after trim to -16.7 dB.
 
 We made three attempts to re-centre it, each run with ``signoff sim
 signoff/urbswt.toml trim`` at tt, ss_hot and ff_hot on the extracted core.

@@ -78,31 +78,51 @@ constant.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads and the island
-junctions, from `signoff run signoff/urbswt.toml` at the four corners (tt, ss_hot,
-ss_cold, ff_hot). The transmit core is not drawn yet, so no figure is from an
-extracted layout.
+Every figure below comes from `signoff run signoff/urbswt.toml` at the four
+corners (tt, ss_hot, ss_cold, ff_hot) with the transmit core extracted from its
+layout, its junctions measured on the drawn core, and the receive arm and the
+buffer pair as schematics. The receive arm carries its finger metal and its
+wiring as estimates. signoff's own table calls these rows met on the
+schematic, because not every listed cell is drawn.
 
 | row | limit | worst | corner | bench | netlist |
 |---|---|---|---|---|---|
-| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.62 dB | ss_hot | trim | schematic |
-| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -18.8 dB | ff_hot | trim | schematic |
-| isolation, 0.1 to 5 GHz | at least 25 dB | 28.9 dB | ss_hot | trim | schematic |
-| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.62 dB | ss_hot | trim | schematic |
-| isolation, 20 mismatch samples | at least 25 dB | 28.9 dB | ss_hot | trim | schematic |
-| input P1dB at 2.4 GHz | at least 12 dBm | above 20 dBm | every corner | power | schematic |
-| switching time | at most 250 ns | 124 ns | ss_hot | sequence | schematic |
-| quiescent current | at most 2 uA | 0.0024 uA | tt | quiescent | schematic |
-| TX-RX-TX gain error at tt | at most 0.2 dB | 0.004 dB | tt | sequence | schematic |
-| TX-RX-TX gain error | at most 0.2 dB | 0.007 dB | ss_cold | sequence | schematic |
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -16.7 dB | ss_hot | trim | extracted core |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core |
+| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core |
+| isolation, 20 mismatch samples | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core |
+| input P1dB at 2.4 GHz | at least 12 dBm | above 24 dBm | every corner | power | extracted core |
+| switching time | at most 250 ns | 130 ns | ss_hot | sequence | extracted core |
+| quiescent current | at most 2 uA | 0.0028 uA | tt | quiescent | extracted core |
+| TX-RX-TX gain error at tt | at most 0.2 dB | 0.007 dB | tt | sequence | extracted core |
+| TX-RX-TX gain error | at most 0.2 dB | 0.010 dB | ss_cold | sequence | extracted core |
 | model agreement at 2.4 GHz | at most 0.25 dB | not built | | model | none |
-| stretch: P1dB | at least 15 dBm | above 20 dBm | every corner | power | schematic |
-| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.62 dB | ss_hot | trim | schematic |
+| stretch: P1dB | at least 15 dBm | above 24 dBm | every corner | power | extracted core |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.79 dB | ss_hot | trim | extracted core |
 
-The power bench stops at 20 dBm, where the gain has dropped by about 0.2 dB, so
-its P1dB is a lower bound. The trim picks code 4 at tt, 2 at ss and 7 at ff, each
-at 27 C and 1.8 V. Open items, with their reasons, are listed in
-signoff/pending.
+`signoff run signoff/txcore.toml` holds the drawn core on its own: DRC in
+Magic and KLayout finds nothing, LVS matches, and the transmit arm alone
+(the core with its line inductors between 50 ohm ports, code 4) loses at most
+1.60 dB from 0.1 to 5 GHz, at ss_hot, against the 2.5 dB limit.
+
+The power bench runs at trim code 0, where every trim switch is off, and stops
+at 24 dBm, where the gain has dropped by 0.66 to 0.77 dB, so its P1dB is a
+lower bound. The rated input power, the highest level at which every off
+device stays within 1.8 V peak, is below. At 12 dBm the worst off device
+swings 0.53 to 0.64 V.
+
+| corner | rated input | worst off device at 12 dBm | trim code |
+|---|---|---|---|
+| tt | 23.4 dBm | 0.60 V | 0 |
+| ss_hot | 22.4 dBm | 0.64 V | 0 |
+| ss_cold | 23.6 dBm | 0.53 V | 0 |
+| ff_hot | at least 24 dBm | 0.61 V | 2 |
+
+The trim runs at 27 C and 1.8 V with the corner's process. It sits at code 0
+at tt and at both ss corners on the drawn core, so it has no step left below
+nominal there, although S11 after trim is -16.7 dB or better at every corner.
+Open items, with their reasons, are listed in signoff/pending.
 
 ## Use
 
