@@ -146,6 +146,17 @@ hunk that no longer matched, and ``signoff run`` reported it as an error
 rather than a catch. The patch was made again against the wider cell, with the
 same slip of one dropped zero (500 to 50 um).
 
+Stack cell defined twice
+------------------------
+
+Every run used to warn "redefinition of .subckt stack4, ignored", because
+sign-off gathers the files of both listed cells that use the stack, the
+transmit core and the receive arm, into one netlist. The transmit core now
+enters every sign-off run as its flat extracted netlist, which holds no stack
+cell, so only the receive arm brings stack4 and no run of ``signoff run
+signoff/urbswt.toml`` warns. A run with ``--schematic`` still gets both
+copies, and ngspice keeps the first, which is the same file.
+
 CPU budget on the extracted core
 --------------------------------
 
