@@ -241,3 +241,57 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        core itself (s1 to s3, h1 to h3, m0 to m2_3), and the layout labels
        them with those names.
      - Power bench on the extracted core at every corner.
+
+Cases from the review of the layout's changes
+---------------------------------------------
+
+The changes that drawing the core made to the plan (the wider shunt cells, the
+finger estimate in the receive arm, the trim switches' division capacitors,
+the measured islands, the line kept at 1.5 nH with J at 661 fF, and the power
+bench at code 0) were given with the requirements and the plan to one reviewer
+who had no part in them. The reviewer worked the cases by hand and with a
+small ladder calculation, and ran none of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The extracted core carries wiring capacitance but no wiring
+       resistance. The straps, links and via stacks in the RF path hold about
+       0.3 to 0.5 ohm by estimate, and each ohm in series adds about 0.09 dB,
+       which would put the 5 GHz loss at about 1.82 dB against the 1.8 dB
+       stretch limit. The binding 2.5 dB row would need about 8 ohm.
+     - Low. The stretch row gates nothing, but its printed figure rests on
+       it.
+     - Not fixed. Resistance of the RF nets in the extracted core (Magic's
+       extresist, or one resistor a strap from the drawn geometry) is on the
+       pending list as wire-resistance.
+     - Not run. The trim bench's il_5ghz_db at ss_hot on a core with wiring
+       resistance would show it.
+   * - C2
+     - P1dB is read at 24 dBm, beyond the rated input of 22.4 dBm at ss_hot,
+       where the worst off device sees about 2.2 V peak, above its 1.8 V
+       rating.
+     - Low. The P1dB rows hold either way.
+     - The README gives the rated input beside P1dB and says that the
+       compression figures above it lie outside the devices' rating.
+     - Power bench at every corner (rated_input_dbm).
+   * - C3
+     - The division capacitors enlarge every off trim branch, by about 22 fF
+       at J at code 0 and 10 fF at code 4, shrink the steps and push the
+       trim further towards code 0. They also over-correct switch 0, whose top
+       device now takes less of the swing than those of the TX shunt and the
+       receive series cell, which set the rated input.
+     - Low. S11 after trim is -16.7 dB or better, and -12.4 dB untrimmed.
+     - Not fixed. Smaller division capacitors, sized so that each switch's
+       top device takes about as much as the shunt's, would give back 10 to
+       20 fF at J. This stays with the trim-range and off-stack-division
+       items of the pending list.
+     - Trim bench (trim_code, s11_code4_db) and the jnode bench's table of J
+       by contributor.

@@ -110,7 +110,9 @@ The power bench runs at trim code 0, where every trim switch is off, and stops
 at 24 dBm, where the gain has dropped by 0.66 to 0.77 dB, so its P1dB is a
 lower bound. The rated input power, the highest level at which every off
 device stays within 1.8 V peak, is below. At 12 dBm the worst off device
-swings 0.53 to 0.64 V.
+swings 0.53 to 0.64 V. Above the rated input the off devices exceed their
+1.8 V rating, so the compression figures there describe the simulation and
+not a level at which the switch may be used.
 
 | corner | rated input | worst off device at 12 dBm | trim code |
 |---|---|---|---|
