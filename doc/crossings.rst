@@ -172,10 +172,12 @@ Failures
 At ss, 1.98 V and -40 C the power bench stopped at its 22 dBm level with
 "timestep too small" at the inner node of the antenna inductor, 29 ns into the
 level. The levels of 0 to 20 dBm and the 24 dBm level ran, but the bench gives
-no figure without every level. We ran that level alone five more times, with
-gear integration of order 2, with rshunt of 1e12 ohm, with gmin of 1e-11 S,
-with trapezoidal integration, and with gear at reltol 1e-3. Each stopped at
-the same node, between 12 and 29 ns into the level. The crossing stays open on
+no figure without every level. We ran that level alone six more times with
+``signoff sim`` on a scratch copy of the power deck, so that each run had
+sign-off's own models and start-up: with the bench's own gear integration, with
+gear of order 2, with rshunt of 1e12 ohm, with gmin of 1e-11 S, with gear at
+reltol 1e-3, and with trapezoidal integration. Each stopped at the same node,
+at 28.7 ns, or at 27.0 ns with the trapezoidal rule. The crossing stays open on
 the pending list.
 
 Notes

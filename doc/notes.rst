@@ -222,9 +222,12 @@ the finger estimate), and 2.15 V at 20 dBm. We put MIM capacitors across the
 two upper devices of each switch, about 24 and 12 fF a unit of the branch. The
 top device now takes 39%, the worst off device at 12 dBm fell from 0.73 to
 0.64 V at ss_hot, and the highest level at which every off device stays within
-1.8 V rose from 19.1 to 22.7 dBm at ss_hot (power bench). The capacitors raise
-the switches' off capacitance, so J at code 0 rose from 227 to 242 fF and the
-trim still lands on codes 1 to 5 over the corners.
+1.8 V rose from 19.1 to 22.7 dBm at ss_hot (power bench, schematic with the
+finger estimate). The capacitors raise the switches' off capacitance, so J at
+code 0 rose from 227 to 242 fF and the trim still landed on codes 1 to 5 over
+the corners (jnode and trim benches, the same schematic). On the extracted
+core the trim sits at code 0 at tt and ss (see Trim off centre on the drawn
+core).
 
 The transmit shunt cell and the receive series cell still put 36% and 35% of
 their swing on the top device. The shunt cell now sets the rated input. The
