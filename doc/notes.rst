@@ -274,3 +274,14 @@ A power run made with plain ngspice on a copy of sign-off's deck gave 0.24 dB
 more compression at 24 dBm than the same deck under ``signoff sim``. Sign-off
 starts ngspice with ``ngbehavior=hsa`` in its own ``.spiceinit``, and the plain
 run had no compatibility mode. Copies of a run must take that file along.
+
+Power bench stopped at the slow and cold crossing
+-------------------------------------------------
+
+On the extracted core, at ss, 1.98 V and -40 C, the power bench stopped at its
+22 dBm level with "timestep too small" at the inner node of the antenna
+inductor (``make crossings``). At that level the off receive series cell's
+bodies forward-bias their junctions on the peaks, as at 26 dBm at tt. The 20
+and 24 dBm levels ran. Six integration settings under ``signoff sim`` stopped
+at the same node, so there is no fix yet, and the crossing stays on the
+pending list. The crossings note gives the runs.
