@@ -1,0 +1,4 @@
+.model ladder urbswt_ladder
++ l_ant=7.5e-10
++ q=12
++ c_trim0=2.2923247e-14
