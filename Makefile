@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff crossings clean extracted picture
+.PHONY: all layout run test unit signoff crossings clean extracted picture model records
 
-all: layout extracted
+all: layout extracted model
 
 # LAYOUT
 # Magic exits 0 after an error in its script, so the log and the GDS decide
@@ -36,6 +36,16 @@ $(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
 
 cells/junctions.sp: $(LAYOUT)/junctions.sp
 	cp $< $@
+
+# BEHAVIOURAL MODEL
+# openvaf leaves the old file in place when it fails, so the rule removes it first
+model: build/model/urbswt.osdi
+
+build/model/urbswt.osdi: model/urbswt.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
 # PICTURE OF THE CORE
 # doc/txcore.png is committed. CI does not remake it.

@@ -1,0 +1,135 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// The logistic written with tanh, which cannot overflow for a narrow width
+`define LOGISTIC(v, centre, width) (0.5 * (1.0 + tanh(((v) - (centre)) / (2.0 * (width)))))
+`define BLEND(off, on, fraction) ((off) + ((on) - (off)) * (fraction))
+`define ADMITTANCE(a, b, g, c) I(a, b) <+ (g) * V(a, b) + ddt((c) * V(a, b))
+`define CELL(a, b, g_off, g_on, c_off, c_on, fraction) `ADMITTANCE(a, b, `BLEND(g_off, g_on, fraction), `BLEND(c_off, c_on, fraction))
+`define LINE(branch, l) V(branch) <+ (l) * ddt(I(branch)) + 2.0 * `M_PI * f_q * (l) / q * I(branch)
+
+// The buffer pair's two inverting stages switch sharply, so its logistic has
+// a fixed width of 20 mV.
+`define BUFFER_WIDTH 0.02
+
+module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
+    inout ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss;
+    electrical ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss;
+    electrical j, t1, t2, r1, r2, ctx, crx;
+
+    branch (ant, j) line_ant;
+    branch (t1, t2) line_tx1;
+    branch (t2, tx) line_tx2;
+    branch (r1, r2) line_rx1;
+    branch (r2, rx) line_rx2;
+
+    // DEFAULTS
+    // Design values at tt and 2.4 GHz: the cells' comments and the jnode
+    // bench's J by contributor (661 fF at J in transmit at code 4), with each
+    // block's load split between its nodes by an .ac of the extracted
+    // transmit core and the receive arm with their junctions.
+    parameter real l_ant           = 0.75e-9  from (0:inf);
+    parameter real l_tx1           = 1.5e-9   from (0:inf);
+    parameter real l_tx2           = 0.75e-9  from (0:inf);
+    parameter real l_rx1           = 1.5e-9   from (0:inf);
+    parameter real l_rx2           = 0.75e-9  from (0:inf);
+    parameter real q               = 12       from (0:inf);
+    parameter real f_q             = 5e9      from (0:inf);
+
+    parameter real g_series_tx_on  = 0.263    from [0:inf);
+    parameter real c_series_tx_on  = 112e-15  from [0:inf);
+    parameter real g_series_tx_off = 90e-6    from [0:inf);
+    parameter real c_series_tx_off = 108e-15  from [0:inf);
+    parameter real g_series_rx_on  = 0.263    from [0:inf);
+    parameter real c_series_rx_on  = 101e-15  from [0:inf);
+    parameter real g_series_rx_off = 77e-6    from [0:inf);
+    parameter real c_series_rx_off = 100e-15  from [0:inf);
+
+    parameter real g_j_tx_on       = 90e-6    from [0:inf);
+    parameter real c_j_tx_on       = 234e-15  from [0:inf);
+    parameter real g_j_tx_off      = 90e-6    from [0:inf);
+    parameter real c_j_tx_off      = 226e-15  from [0:inf);
+    parameter real g_t1_on         = 90e-6    from [0:inf);
+    parameter real c_t1_on         = 122e-15  from [0:inf);
+    parameter real g_t1_off        = 76e-6    from [0:inf);
+    parameter real c_t1_off        = 102e-15  from [0:inf);
+    parameter real g_t2_on         = 0.165    from [0:inf);
+    parameter real c_t2_on         = 524e-15  from [0:inf);
+    parameter real g_t2_off        = 76e-6    from [0:inf);
+    parameter real c_t2_off        = 514e-15  from [0:inf);
+
+    parameter real g_j_rx_on       = 90e-6    from [0:inf);
+    parameter real c_j_rx_on       = 90e-15   from [0:inf);
+    parameter real g_j_rx_off      = 74e-6    from [0:inf);
+    parameter real c_j_rx_off      = 75e-15   from [0:inf);
+    parameter real g_r1_on         = 90e-6    from [0:inf);
+    parameter real c_r1_on         = 80e-15   from [0:inf);
+    parameter real g_r1_off        = 74e-6    from [0:inf);
+    parameter real c_r1_off        = 75e-15   from [0:inf);
+    parameter real g_r2_on         = 0.165    from [0:inf);
+    parameter real c_r2_on         = 480e-15  from [0:inf);
+    parameter real g_r2_off        = 70e-6    from [0:inf);
+    parameter real c_r2_off        = 468e-15  from [0:inf);
+
+    parameter real g_wire_j        = 9.1e-6   from [0:inf);
+    parameter real c_wire_j        = 20e-15   from [0:inf);
+    parameter real c_wire_r1       = 20e-15   from [0:inf);
+    parameter real c_wire_r2       = 20e-15   from [0:inf);
+
+    parameter real g_trim0         = 30e-6    from [0:inf);
+    parameter real c_trim0         = 23e-15   from [0:inf);
+    parameter real g_trim1         = 66e-6    from [0:inf);
+    parameter real c_trim1         = 53e-15   from [0:inf);
+    parameter real g_trim2         = 120e-6   from [0:inf);
+    parameter real c_trim2         = 109e-15  from [0:inf);
+
+    parameter real v_on            = 0.9      from (-inf:inf);
+    parameter real v_width         = 0.05     from (0:inf);
+    parameter real tau_gate        = 60e-9    from (0:inf);
+
+    real supply, transmit, on_ctx, on_crx, on_trim0, on_trim1, on_trim2;
+
+    analog begin
+        // BUFFER PAIR
+        supply = V(vdd, vss);
+        transmit = `LOGISTIC(V(txrx, vss), supply / 2.0, `BUFFER_WIDTH);
+        I(ctx, vss) <+ V(ctx, vss) - supply * transmit + tau_gate * ddt(V(ctx, vss));
+        I(crx, vss) <+ V(crx, vss) - supply * (1.0 - transmit) + tau_gate * ddt(V(crx, vss));
+
+        // ON FRACTIONS
+        on_ctx = `LOGISTIC(V(ctx, vss), v_on, v_width);
+        on_crx = `LOGISTIC(V(crx, vss), v_on, v_width);
+        on_trim0 = `LOGISTIC(V(trim0, vss), v_on, v_width);
+        on_trim1 = `LOGISTIC(V(trim1, vss), v_on, v_width);
+        on_trim2 = `LOGISTIC(V(trim2, vss), v_on, v_width);
+
+        // LINE
+        `LINE(line_ant, l_ant);
+        `LINE(line_tx1, l_tx1);
+        `LINE(line_tx2, l_tx2);
+        `LINE(line_rx1, l_rx1);
+        `LINE(line_rx2, l_rx2);
+
+        // TRANSMIT CORE
+        `CELL(j, t1, g_series_tx_off, g_series_tx_on, c_series_tx_off, c_series_tx_on, on_ctx);
+        `CELL(j, vss, g_j_tx_off, g_j_tx_on, c_j_tx_off, c_j_tx_on, on_ctx);
+        `CELL(t1, vss, g_t1_off, g_t1_on, c_t1_off, c_t1_on, on_ctx);
+        `CELL(t2, vss, g_t2_off, g_t2_on, c_t2_off, c_t2_on, on_crx);
+
+        // TRIM BANK
+        `CELL(j, vss, 0.0, g_trim0, 0.0, c_trim0, on_trim0);
+        `CELL(j, vss, 0.0, g_trim1, 0.0, c_trim1, on_trim1);
+        `CELL(j, vss, 0.0, g_trim2, 0.0, c_trim2, on_trim2);
+
+        // RECEIVE ARM
+        `CELL(j, r1, g_series_rx_off, g_series_rx_on, c_series_rx_off, c_series_rx_on, on_crx);
+        `CELL(j, vss, g_j_rx_off, g_j_rx_on, c_j_rx_off, c_j_rx_on, on_crx);
+        `CELL(r1, vss, g_r1_off, g_r1_on, c_r1_off, c_r1_on, on_crx);
+        `CELL(r2, vss, g_r2_off, g_r2_on, c_r2_off, c_r2_on, on_ctx);
+
+        // TOP LEVEL
+        `ADMITTANCE(j, vss, g_wire_j, c_wire_j);
+        `ADMITTANCE(r1, vss, 0.0, c_wire_r1);
+        `ADMITTANCE(r2, vss, 0.0, c_wire_r2);
+    end
+endmodule
