@@ -8,7 +8,7 @@ namespace eval ::sweeps {
     variable trim_vdd 1.8
     variable sweep "sp lin 50 0.1g 5g"
     variable names {s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3}
-    variable failures {^\s*(error|fatal)\b|aborted|timestep too small|no such vector|unknown model type}
+    variable failures {^\s*(error|fatal)\b|aborted|timestep too small|no such vector|unknown model type|unrecognized parameter}
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
