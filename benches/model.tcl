@@ -5,6 +5,7 @@ source [file join $root trim trim.tcl]
 source [file join $root benches sparams.tcl]
 source [file join $root benches sweeps.tcl]
 source [file join $root benches admittance.tcl]
+source [file join $root benches measure.tcl]
 
 namespace eval ::model {
     variable root $::root
@@ -75,10 +76,6 @@ proc ::model::sources {block drive ports} {
     }
 }
 
-# Each cell is driven by its own control line with both lines equal, so
-# the blocks are measured as they are wired, and the ladder supplies the
-# design's wiring of controls to cells. A cell tied to the wrong control
-# then shows up as a disagreement between the ladder and the transistors.
 proc ::model::blocks_deck {header netlist top} {
     variable root
     variable transmit_ports
@@ -89,6 +86,10 @@ proc ::model::blocks_deck {header netlist top} {
     set currents {}
 
     # TRANSMIT CORE AND RECEIVE ARM
+    # Each cell is driven by its own control line with both lines equal, so
+    # the ladder alone holds the design's wiring of controls to cells, and a
+    # cell tied to the wrong control shows up as a disagreement between the
+    # ladder and the transistors.
     foreach {state control} {on vdd off 0} {
         foreach drive $transmit_ports {
             lappend lines [transmit_copy tx_$state $drive $control 0]
@@ -214,13 +215,6 @@ proc ::model::losses {folder code} {
     return $result
 }
 
-proc ::model::figure {name value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "figure $name is \"$value\""
-    }
-    puts [format "%s = %.6g" $name $value]
-}
-
 proc ::model::main {} {
     variable root
     variable card_names
@@ -274,21 +268,21 @@ proc ::model::main {} {
 
     # FIGURES
     puts "trim_code = $code"
-    figure il_error_db [admittance::il_error $model $transistors]
+    measure::figure il_error_db [admittance::il_error $model $transistors]
     foreach state {tx rx} {
-        figure il_model_${state}_db [dict get $model $state]
-        figure il_transistor_${state}_db [dict get $transistors $state]
+        measure::figure il_model_${state}_db [dict get $model $state]
+        measure::figure il_transistor_${state}_db [dict get $transistors $state]
     }
     dict with values {}
     foreach side {tx rx} {
-        figure ron_series_${side}_ohm [expr {1.0 / [set g_series_${side}_on]}]
-        figure coff_series_${side}_ff [expr {[set c_series_${side}_off] * 1e15}]
-        figure goff_series_${side}_us [expr {[set g_series_${side}_off] * 1e6}]
+        measure::figure ron_series_${side}_ohm [expr {1.0 / [set g_series_${side}_on]}]
+        measure::figure coff_series_${side}_ff [expr {[set c_series_${side}_off] * 1e15}]
+        measure::figure goff_series_${side}_us [expr {[set g_series_${side}_off] * 1e6}]
     }
-    figure ron_shunt_tx_ohm [expr {1.0 / $g_t2_on}]
-    figure c_t2_off_ff [expr {$c_t2_off * 1e15}]
-    figure ron_shunt_rx_ohm [expr {1.0 / $g_r2_on}]
-    figure c_r2_off_ff [expr {$c_r2_off * 1e15}]
+    measure::figure ron_shunt_tx_ohm [expr {1.0 / $g_t2_on}]
+    measure::figure c_t2_off_ff [expr {$c_t2_off * 1e15}]
+    measure::figure ron_shunt_rx_ohm [expr {1.0 / $g_r2_on}]
+    measure::figure c_r2_off_ff [expr {$c_r2_off * 1e15}]
 
     # J AS ONE NODE
     # As in the jnode bench: the on arm's inner end joins J, and the off
@@ -299,20 +293,20 @@ proc ::model::main {} {
             set trim [expr {$trim + [set c_trim$bit]}]
         }
     }
-    figure c_j_tx_ff [expr {($c_j_tx_on + $c_t1_on + $c_j_rx_off + $c_series_rx_off + $c_wire_j + $trim) * 1e15}]
-    figure c_j_rx_ff [expr {($c_j_rx_on + $c_r1_on + $c_j_tx_off + $c_series_tx_off + $c_wire_j + $trim) * 1e15}]
+    measure::figure c_j_tx_ff [expr {($c_j_tx_on + $c_t1_on + $c_j_rx_off + $c_series_rx_off + $c_wire_j + $trim) * 1e15}]
+    measure::figure c_j_rx_ff [expr {($c_j_rx_on + $c_r1_on + $c_j_tx_off + $c_series_tx_off + $c_wire_j + $trim) * 1e15}]
     foreach bit {0 1 2} {
-        figure c_trim${bit}_ff [expr {[set c_trim$bit] * 1e15}]
+        measure::figure c_trim${bit}_ff [expr {[set c_trim$bit] * 1e15}]
     }
     foreach name {l_ant l_tx1 l_tx2 l_rx1 l_rx2} {
-        figure ${name}_nh [expr {[set $name] * 1e9}]
+        measure::figure ${name}_nh [expr {[set $name] * 1e9}]
     }
-    figure q $q
+    measure::figure q $q
 
     # LEFT OUT OF THE LADDER
     # Each coupling's admittance as a capacitance, so that a conductance shows too
     dict for {name element} $couplings {
-        figure ${name}_ff [expr {hypot([dict get $element g], $omega * [dict get $element c]) / $omega * 1e15}]
+        measure::figure ${name}_ff [expr {hypot([dict get $element g], $omega * [dict get $element c]) / $omega * 1e15}]
     }
 }
 
