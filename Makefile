@@ -47,6 +47,13 @@ build/model/urbswt.osdi: model/urbswt.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
+# MODEL RECORDS
+# Run once outside CI. Each corner runs the model bench into build/records,
+# and model/records.tcl sweeps the ladder with the card that the bench leaves
+# and writes doc/records.rst. A corner without a card is written as failed.
+records: extracted model
+	SIGNOFF=$(SIGNOFF) tclsh model/records.tcl
+
 # PICTURE OF THE CORE
 # doc/txcore.png is committed. CI does not remake it.
 picture: $(LAYOUT)/txcore.gds layout/picture.py

@@ -83,7 +83,9 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
     parameter real g_trim2         = 120e-6   from [0:inf);
     parameter real c_trim2         = 109e-15  from [0:inf);
 
-    parameter real v_on            = 0.9      from (-inf:inf);
+    // v_on at half the nominal supply with a narrow width turns a cell fully
+    // on or off at every corner's supply.
+    parameter real v_on            = 0.9;
     parameter real v_width         = 0.05     from (0:inf);
     parameter real tau_gate        = 60e-9    from (0:inf);
 
@@ -91,6 +93,8 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
 
     analog begin
         // BUFFER PAIR
+        // Each control net is a first-order lag towards its target, written as
+        // the current balance of an internal node with a unit conductance.
         supply = V(vdd, vss);
         transmit = `LOGISTIC(V(txrx, vss), supply / 2.0, `BUFFER_WIDTH);
         I(ctx, vss) <+ V(ctx, vss) - supply * transmit + tau_gate * ddt(V(ctx, vss));

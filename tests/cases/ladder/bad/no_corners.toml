@@ -1,0 +1,5 @@
+kind = "models"
+
+[[spec]]
+name = "insertion_loss"
+max = 2.5

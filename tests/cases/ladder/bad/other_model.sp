@@ -1,0 +1,2 @@
+.model ladder nmos
++ l_ant=0.75e-9
