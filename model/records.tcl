@@ -319,6 +319,17 @@ one code: the highest insertion loss to the on port, the highest S11 at the
 antenna and the lowest isolation to the off port, all in dB. The band from 5
 to 10 GHz lies beyond the one the line was designed for and reaches its
 cutoff.
+
+The ladder holds each cell's conductance and capacitance at their 2.4 GHz
+values, where the model bench holds it to the transistors. The loss in the off
+cells' gate and body resistors grows with frequency, so the ladder's loss
+reads low above 2.4 GHz. At code 0 the worst loss from 0.1 to 5 GHz is
+1.43 dB at tt and 1.79 dB at ss_hot for the transistors on the extracted core
+(trim bench, ``signoff run signoff/urbswt.toml``), about 0.2 and 0.26 dB
+above the ladder's figures below. The trim bits are measured one at a time.
+On the extracted core code 7 adds 8 fF less at J than its three bits do
+alone (model bench at tt), so codes with more than one bit set carry a few
+femtofarads too many at J.
     }] \n] {}
     foreach {name result} $results {
         lappend lines $name [string repeat - [string length $name]] {}
