@@ -177,8 +177,23 @@ no figure without every level. We ran that level alone six more times with
 sign-off's own models and start-up: with the bench's own gear integration, with
 gear of order 2, with rshunt of 1e12 ohm, with gmin of 1e-11 S, with gear at
 reltol 1e-3, and with trapezoidal integration. Each stopped at the same node,
-at 28.7 ns, or at 27.0 ns with the trapezoidal rule. The crossing stays open on
-the pending list.
+at 28.7 ns, or at 27.0 ns with the trapezoidal rule.
+
+Four more runs of that level alone, made the same way, also stopped:
+
+- with the source's amplitude ramped up over 10 ns, at 20.8 ns
+- with 100 iterations a time point (itl4), at 28.7 ns
+- with gear of order 1, at 0.35 ns
+- with gear at trtol 1, at 0.38 ns, at a buffer transistor
+
+A run with itl4 = 100 that stops at 28.6 ns, short of the failure, shows what
+the switch does there. J swings from -3.6 to 3.6 V, the islands of the on
+series cell follow it, and their deep n-well is pumped from 1.98 V up to
+4.7 V and down to -0.34 V by its junctions. The rated input at ss_cold and
+1.62 V is 23.6 dBm, so the level lies inside the rating. These runs do not
+tell whether the stop comes from the switch or from the simulator. After ten
+recorded attempts the crossing stays on the pending list with its best
+figure: every level up to 20 dBm and the 24 dBm level ran.
 
 Notes
 -----

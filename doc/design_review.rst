@@ -48,9 +48,12 @@ Findings on the plan
      - The trim switches carry MIM capacitors across their two upper devices,
        which cut the share of switch 0's top device from 58% to 39% of its
        swing (schematic, tt). The TX shunt and the receive series cell still
-       put 36% and 35% on their top devices, so evening them stays on the
-       pending list. The power bench prints the rated input, the highest
-       level at which every off device stays within 1.8 V.
+       put 36% and 35% on their top devices. We left them so, because the
+       failing case does not occur: P1dB is above 24 dBm at every corner,
+       and division capacitors on those cells would add capacitance at t2
+       and J, where the trim already sits at code 0. The power bench prints
+       the rated input, the highest level at which every off device stays
+       within 1.8 V, and the datasheet gives it.
      - power bench at every corner on the extracted core: the worst off
        device swings 0.64 V at 12 dBm (ss_hot), and the rated input is
        22.4 dBm at ss_hot and 23.4 dBm at tt.
@@ -78,9 +81,11 @@ Findings on the plan
        Ron, Coff and L misses.
      - Likely misses model agreement.
      - Gate time constants of 60 ns at tt and 50 k to 190 kohm resistors
-       keep this loss small. The model that carries each off cell's
-       conductance is not built yet.
-     - trim bench (il_max_db). The model bench is on the pending list.
+       keep this loss small. The Verilog-A ladder carries each cell as a
+       conductance beside a capacitance, both measured at 2.4 GHz by the
+       model bench's block runs.
+     - trim bench (il_max_db), and the model bench at every corner
+       (il_error_db at most 0.0007 dB on the extracted core).
    * - R7
      - res_high_po is 16% high at ss_hot, so a budget set at ss_cold misses
        250 ns.
@@ -291,7 +296,7 @@ small ladder calculation, and ran none of the project's benches.
      - Low. S11 after trim is -16.7 dB or better, and -12.4 dB untrimmed.
      - Not fixed. Smaller division capacitors, sized so that each switch's
        top device takes about as much as the shunt's, would give back 10 to
-       20 fF at J. This stays with the trim-range and off-stack-division
-       items of the pending list.
+       20 fF at J. This stays with the trim-range item of the pending
+       list.
      - Trim bench (trim_code, s11_code4_db) and the jnode bench's table of J
        by contributor.

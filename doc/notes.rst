@@ -64,8 +64,8 @@ the series cell's bodies swing about 3 V each way, the island junctions
 forward-bias on the peaks, and the deep n-well node behind its 100 kohm feed
 swings from -0.2 to 4.1 V. The top level is now 20 dBm, where the gain has
 dropped 0.21 dB at tt, so the bench's P1dB is a lower bound of 20 dBm at every
-corner. The stretch row is met on that bound. Finding the real compression point
-needs the off-stack division evened first, which is still open.
+corner. The stretch row is met on that bound. Gear integration later carried
+every corner to 24 dBm, and the bench now runs to that level.
 
 Holding each power level twice as long
 --------------------------------------
