@@ -185,6 +185,9 @@ one run at tt, from ``signoff sim signoff/urbswt.toml BENCH --corner tt
    * - power (8 levels of 960 cycles)
      - 92 s
      - 83 s
+   * - model (the trim sweeps, one .ac of the blocks, one ladder run)
+     - 7.6 s
+     - 3.1 s
 
 A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes about 110 s for
 its rows and 140 s for the planted receive shunt fault, and ``signoff run
