@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::measure {
-    namespace export read_table column tone crossings segments settling_time \
+    namespace export read_table column tone crossings segments settling_time overlap \
         gain_db available_dbm p1db rated_level peak_difference average maximum capacitance figure
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -343,6 +343,58 @@ proc ::measure::settling_time {times values frequency edge end settled tolerance
         }
     }
     expr {($last_outside + 1) * $period}
+}
+
+# Time during which both outputs carry the tone above fraction of their own
+# settled on amplitudes. The amplitudes are taken cycle by cycle from edge up
+# to end, as in settling_time, and the lower of the two shares is
+# interpolated between the middles of the cycles. The result is a dict with
+# time and peak, the highest share that both reach in the same cycle. An
+# overlap in the first or the last cycle fails, because it runs past the
+# window.
+proc ::measure::overlap {times a b frequency edge end settled_a settled_b fraction} {
+    CheckSeries $times $a
+    CheckSeries $times $b
+    CheckNumbers "frequency, edge, end, settled amplitudes and fraction" \
+        [list $frequency $edge $end $settled_a $settled_b $fraction]
+    if {$frequency <= 0 || $settled_a <= 0 || $settled_b <= 0} {
+        Fail AMPLITUDE "frequency $frequency and settled amplitudes $settled_a and $settled_b must be positive"
+    }
+    if {$fraction <= 0 || $fraction >= 1} {
+        Fail AMPLITUDE "fraction $fraction must lie between 0 and 1"
+    }
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($end - $edge) / $period + 1e-9))}]
+    if {$count < 2} {
+        Fail WINDOW "less than two cycles from $edge to $end"
+    }
+    set shares {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$edge + $k * $period}]
+        set to [expr {$from + $period}]
+        set share_a [expr {[Fit $times $a $frequency $from $to] / $settled_a}]
+        set share_b [expr {[Fit $times $b $frequency $from $to] / $settled_b}]
+        lappend shares [expr {min($share_a, $share_b)}]
+    }
+    if {[lindex $shares 0] > $fraction} {
+        Fail OVERLAP "both outputs are above $fraction of their settled amplitudes in the first cycle after $edge"
+    }
+    if {[lindex $shares end] > $fraction} {
+        Fail OVERLAP "both outputs are still above $fraction of their settled amplitudes in the last cycle before $end"
+    }
+
+    # TIME ABOVE
+    set time 0.0
+    foreach this [lrange $shares 0 end-1] next [lrange $shares 1 end] {
+        set this [expr {$this - $fraction}]
+        set next [expr {$next - $fraction}]
+        if {$this > 0 && $next > 0} {
+            set time [expr {$time + $period}]
+        } elseif {$this > 0 || $next > 0} {
+            set time [expr {$time + $period * max($this, $next) / abs($next - $this)}]
+        }
+    }
+    dict create time $time peak [tcl::mathfunc::max {*}$shares]
 }
 
 # COMPRESSION

@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set frequency 2.4e9
 set settled_cycles 20
 set tolerance_db 0.1
+set overlap_fraction 0.5
 
 proc ac_gain {path port} {
     set table [measure::read_table $path]
@@ -15,7 +16,7 @@ proc ac_gain {path port} {
 }
 
 proc main {} {
-    global env frequency settled_cycles tolerance_db
+    global env frequency settled_cycles tolerance_db overlap_fraction
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -41,6 +42,7 @@ proc main {} {
     set period [expr {1.0 / $frequency}]
     set errors {}
     set switch_times {}
+    set amplitudes {}
     foreach segment $segments {
         dict with segment {}
         set values [measure::column $table v([dict get $port $state])]
@@ -49,13 +51,34 @@ proc main {} {
         set drive [measure::tone $times $source $frequency $from_settled $to]
         set gain [measure::gain_db $amplitude $drive]
         lappend errors [expr {abs($gain - [dict get $ac $state])}]
+        lappend amplitudes $amplitude
         if {$edge ne {}} {
             lappend switch_times [measure::settling_time $times $values $frequency $edge $to $amplitude $tolerance_db]
         }
     }
 
+    # THROW OVERLAP
+    # At each change of state the output that turns off is held against its
+    # settled amplitude before the edge and the one that turns on against its
+    # own after it. The longer overlap and the higher crossover are printed.
+    set overlaps {}
+    set peaks {}
+    for {set i 1} {$i < [llength $segments]} {incr i} {
+        set before [lindex $segments $i-1]
+        set after [lindex $segments $i]
+        set leaving [measure::column $table v([dict get $port [dict get $before state]])]
+        set arriving [measure::column $table v([dict get $port [dict get $after state]])]
+        set result [measure::overlap $times $leaving $arriving $frequency \
+            [dict get $after edge] [dict get $after to] \
+            [lindex $amplitudes $i-1] [lindex $amplitudes $i] $overlap_fraction]
+        lappend overlaps [dict get $result time]
+        lappend peaks [dict get $result peak]
+    }
+
     measure::figure gain_error_db [measure::maximum $errors]
     measure::figure t_switch_ns [expr {1e9 * [measure::maximum $switch_times]}]
+    measure::figure overlap_ns [expr {1e9 * [measure::maximum $overlaps]}]
+    measure::figure crossover_db [expr {20.0 * log10([measure::maximum $peaks])}]
 }
 
 if {[catch {main} message]} {

@@ -309,6 +309,112 @@ test settling_time-6 {less than a cycle to the end fails} -body {
     error_code {measure::settling_time $settle_times $values $frequency [expr {$settle_end - 0.5 * $period}] $settle_end 0.1 0.1}
 } -result {MEASURE WINDOW}
 
+# OVERLAP
+
+# A tone whose amplitude follows a piecewise linear envelope, given as a list
+# of time and amplitude pairs and held flat outside them
+proc envelope {points t} {
+    lassign [lindex $points 0] from_time from_amplitude
+    if {$t <= $from_time} {
+        return $from_amplitude
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point to_time to_amplitude
+        if {$t <= $to_time} {
+            return [expr {$from_amplitude + ($to_amplitude - $from_amplitude) * ($t - $from_time) / ($to_time - $from_time)}]
+        }
+        set from_time $to_time
+        set from_amplitude $to_amplitude
+    }
+    return $from_amplitude
+}
+
+proc ramp_values {times points phase} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    lmap t $times {
+        expr {[envelope $points $t] * sin($omega * $t + $phase)}
+    }
+}
+
+# Envelope points at offsets in ns from the edge
+proc ramp {edge args} {
+    lmap {offset amplitude} $args {
+        list [expr {$edge + $offset * 1e-9}] $amplitude
+    }
+}
+
+# The leaving output falls from 0.1 to 0 from 20 to 60 ns after the edge and
+# passes its half at 40 ns. The arriving one rises from 0 to 0.025 from 10 to
+# 30 ns and passes its half at 20 ns. Both are above half from 20 to 40 ns,
+# and their shares cross at 0.833, 26.7 ns after the edge.
+set overlap_times [uneven_times 0.0 240 32 21]
+set overlap_edge [expr {10 * $period + 0.123e-9}]
+set overlap_end [lindex $overlap_times end]
+set leaving [ramp_values $overlap_times [ramp $overlap_edge 20 0.1 60 0.0] 0.3]
+set arriving [ramp_values $overlap_times [ramp $overlap_edge 10 0.0 30 0.025] -1.1]
+
+customMatch nanosecond [list near 0.2e-9]
+customMatch share [list near 0.01]
+
+test overlap-1 {known overlap of 20 ns} -body {
+    dict get [measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge $overlap_end 0.1 0.025 0.5] time
+} -match nanosecond -result 20e-9
+
+test overlap-2 {known highest common share} -body {
+    dict get [measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge $overlap_end 0.1 0.025 0.5] peak
+} -match share -result 0.833
+
+test overlap-3 {the outputs in the other order give the same overlap} -body {
+    dict get [measure::overlap $overlap_times $arriving $leaving $frequency $overlap_edge $overlap_end 0.025 0.1 0.5] time
+} -match nanosecond -result 20e-9
+
+test overlap-4 {each output is judged against its own settled amplitude} -body {
+    dict get [measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge $overlap_end 0.025 0.1 0.5] time
+} -result 0.0
+
+test overlap-5 {a short overlap of 3 ns is not lost} -body {
+    set late_leaving [ramp_values $overlap_times [ramp $overlap_edge 23 0.1 43 0.0] 0.3]
+    set early_arriving [ramp_values $overlap_times [ramp $overlap_edge 20 0.0 40 0.025] -1.1]
+    dict get [measure::overlap $overlap_times $late_leaving $early_arriving $frequency $overlap_edge $overlap_end 0.1 0.025 0.5] time
+} -match nanosecond -result 3e-9
+
+# The leaving output passes its half at 20 ns and the arriving one at 40 ns,
+# so there is no overlap. Their shares cross at 0.167, 33.3 ns after the edge.
+test overlap-6 {outputs that are never above half together give zero} -body {
+    set early_leaving [ramp_values $overlap_times [ramp $overlap_edge 0 0.1 40 0.0] 0.3]
+    set late_arriving [ramp_values $overlap_times [ramp $overlap_edge 30 0.0 50 0.025] -1.1]
+    set result [measure::overlap $overlap_times $early_leaving $late_arriving $frequency $overlap_edge $overlap_end 0.1 0.025 0.5]
+    list [dict get $result time] [expr {abs([dict get $result peak] - 1.0 / 6.0) < 0.01}]
+} -result {0.0 1}
+
+test overlap-7 {an overlap that began before the edge fails} -body {
+    error_code {measure::overlap $overlap_times $leaving $arriving $frequency [expr {$overlap_edge + 25e-9}] $overlap_end 0.1 0.025 0.5}
+} -result {MEASURE OVERLAP}
+
+test overlap-8 {an overlap that outlasts the window fails} -body {
+    error_code {measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge [expr {$overlap_edge + 30e-9}] 0.1 0.025 0.5}
+} -result {MEASURE OVERLAP}
+
+test overlap-9 {a value that is not a number fails} -body {
+    error_code {measure::overlap $overlap_times $leaving [lreplace $arriving 7 7 1.0e-3x] $frequency $overlap_edge $overlap_end 0.1 0.025 0.5}
+} -result {MEASURE NUMBER}
+
+test overlap-10 {a truncated output fails} -body {
+    error_code {measure::overlap $overlap_times [lrange $leaving 0 end-1] $arriving $frequency $overlap_edge $overlap_end 0.1 0.025 0.5}
+} -result {MEASURE LENGTH}
+
+test overlap-11 {a settled amplitude of zero fails} -body {
+    error_code {measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge $overlap_end 0.1 0.0 0.5}
+} -result {MEASURE AMPLITUDE}
+
+test overlap-12 {a fraction of one or more fails} -body {
+    error_code {measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge $overlap_end 0.1 0.025 1.0}
+} -result {MEASURE AMPLITUDE}
+
+test overlap-13 {a window shorter than two cycles fails} -body {
+    error_code {measure::overlap $overlap_times $leaving $arriving $frequency $overlap_edge [expr {$overlap_edge + 1.5 * $period}] 0.1 0.025 0.5}
+} -result {MEASURE WINDOW}
+
 # COMPRESSION
 
 # The gain falls 0.1 dB a dB above 10 dBm, so it is 1 dB down at 20 dBm.
@@ -603,6 +709,102 @@ test post-power-missing-node {a run without the last trim switch fails} -setup {
     list $status [string match "power: *no column v(xdut.xcore.m2)*" $output]
 } -cleanup {
     removeDirectory short-power
+} -result {1 1}
+
+# SEQUENCE BENCH
+
+# A sequence run folder of 300 ns with TXRX falling at 60 ns and rising at
+# 180 ns. The outputs' envelopes ramp between 0 and their on amplitudes, 0.088
+# at TX and 0.087 at RX. first and second give, for each change of state,
+# the arriving output's ramp and then the leaving output's, in ns from the
+# edge.
+proc write_sequence_run {directory first second} {
+    set omega [expr {2.0 * $::pi * $::frequency}]
+    set edges {60e-9 180e-9}
+    set step [expr {$::period / 32}]
+    set count [expr {int(round(300e-9 / $step))}]
+    lassign $first first_rise_start first_rise_end first_fall_start first_fall_end
+    lassign $second second_rise_start second_rise_end second_fall_start second_fall_end
+    lassign $edges falling rising
+    set tx [ramp $falling $first_fall_start 0.088 $first_fall_end 0.0]
+    lappend tx {*}[ramp $rising $second_rise_start 0.0 $second_rise_end 0.088]
+    set rx [ramp $falling $first_rise_start 0.0 $first_rise_end 0.087]
+    lappend rx {*}[ramp $rising $second_fall_start 0.087 $second_fall_end 0.0]
+    set control [list [list [expr {$falling - 0.5e-9}] 1.8] [list [expr {$falling + 0.5e-9}] 0.0] \
+        [list [expr {$rising - 0.5e-9}] 0.0] [list [expr {$rising + 0.5e-9}] 1.8]]
+    set lines [list " time v(source) v(tx) v(rx) v(txrx)"]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        set phase [expr {$omega * $t}]
+        lappend lines [format " %.12e %.9e %.9e %.9e %.9e" $t [expr {0.2 * sin($phase)}] \
+            [expr {[envelope $tx $t] * sin($phase + 0.4)}] [expr {[envelope $rx $t] * sin($phase - 0.9)}] \
+            [envelope $control $t]]
+    }
+    write_file [file join $directory sequence_tran] [join $lines \n]\n
+    write_file [file join $directory sequence_ac_transmit] " frequency source tx rx\n 2.4e9 1.0 0.44 0.001\n"
+    write_file [file join $directory sequence_ac_receive] " frequency source tx rx\n 2.4e9 1.0 0.001 0.435\n"
+}
+
+# At the first change of state RX passes its half 15 ns after the edge and
+# TX 30 ns after it, a 15 ns overlap. At the second TX passes its half 15 ns
+# after the edge and RX 20 ns after it, a 5 ns overlap.
+set long_overlap {5 25 10 50}
+set short_overlap {5 25 10 30}
+
+test post-sequence-overlap-first {the longer overlap at the first change of state counts} -setup {
+    set directory [makeDirectory overlap-first]
+    write_sequence_run $directory $long_overlap $short_overlap
+} -body {
+    lassign [run_post sequence.tcl $directory] status output
+    list $status [expr {abs([dict get [figures $output] overlap_ns] - 15.0) < 0.2}]
+} -cleanup {
+    removeDirectory overlap-first
+} -result {0 1}
+
+test post-sequence-overlap-second {the longer overlap at the second change of state counts} -setup {
+    set directory [makeDirectory overlap-second]
+    write_sequence_run $directory $short_overlap $long_overlap
+} -body {
+    lassign [run_post sequence.tcl $directory] status output
+    list $status [expr {abs([dict get [figures $output] overlap_ns] - 15.0) < 0.2}]
+} -cleanup {
+    removeDirectory overlap-second
+} -result {0 1}
+
+# At the first change of state RX rises from 5 to 25 ns and TX falls from 0
+# to 20 ns, so their shares cross at 0.375 (-8.52 dB) 12.5 ns after the
+# edge. At the second TX rises from 10 to 30 ns and RX falls from 0 to 20 ns,
+# so they cross at 0.25 (-12.04 dB). Neither reaches half. The shares are
+# taken a cycle at a time, which may take up to 0.25 dB off a crossing.
+foreach {name first second} {
+    first {5 25 0 20} {10 30 0 20}
+    second {10 30 0 20} {5 25 0 20}
+} {
+    test post-sequence-crossover-$name "no overlap, and the higher crossover at the $name change of state counts" -setup {
+        set directory [makeDirectory crossover-$name]
+        write_sequence_run $directory $first $second
+    } -body {
+        lassign [run_post sequence.tcl $directory] status output
+        set result [figures $output]
+        list $status [dict get $result overlap_ns] [expr {abs([dict get $result crossover_db] + 8.52) < 0.3}]
+    } -cleanup {
+        removeDirectory crossover-$name
+    } -result {0 0 1}
+}
+
+test post-sequence-no-rx {sequence.tcl fails on a run without the RX output} -setup {
+    set directory [makeDirectory short-sequence]
+    write_sequence_run $directory $long_overlap $short_overlap
+    set path [file join $directory sequence_tran]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    write_file $path [regsub -all -line {^(\s+\S+\s+\S+\s+\S+)\s+\S+(\s+\S+)$} $text {\1\2}]
+} -body {
+    lassign [run_post sequence.tcl $directory] status output
+    list $status [string match "sequence: *no column v(rx)*" $output]
+} -cleanup {
+    removeDirectory short-sequence
 } -result {1 1}
 
 # CAPACITANCE
