@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff crossings clean extracted picture
+.PHONY: all layout run test unit signoff crossings clean extracted picture plots
 
 all: layout extracted
 
@@ -97,6 +97,24 @@ crossings: extracted
 		done; \
 	done; \
 	echo "crossings: $$failed runs failed"; test $$failed -eq 0
+
+# PLOTS
+# Run outside CI. Each bench runs into its own folder under build/plots, and
+# doc/plots.tcl draws the committed PNGs in doc from those runs with gnuplot.
+PLOTS := build/plots
+PLOT_RUNS := trim:tt trim:ss_hot sequence:tt power:tt
+
+plots: extracted
+	@rm -rf $(PLOTS); mkdir -p $(PLOTS)
+	@for run in $(PLOT_RUNS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		log=$(PLOTS)/$${bench}_$$corner.log; \
+		echo "$(SIGNOFF) sim signoff/urbswt.toml $$bench --corner $$corner --samples 0" | tee $$log; \
+		$(SIGNOFF) sim signoff/urbswt.toml $$bench --corner $$corner --samples 0 \
+			--out $(PLOTS)/$${bench}_$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
+		grep "^$$bench " $$log; \
+	done
+	tclsh doc/plots.tcl $(PLOTS) doc
 
 clean:
 	rm -rf build
