@@ -72,39 +72,46 @@ and carry the finger metal as an estimate.
 | VSS | supply | ground, body and RF return |
 
 Every RF node sits at 0 V DC, held by a 110 kohm bleed from J, so no DC may be
-applied to a port. While the state changes, both throws are partly on for a few
-tens of nanoseconds, since the series cells cross over within one gate time
-constant.
+applied to a port. While the state changes, the two throws never both carry
+half of their on amplitude. The throw overlap at -6 dB is 0 ns at every corner,
+and the two outputs' tones cross at 9.0 to 13.1 dB below their on amplitudes
+(sequence bench, extracted core). The datasheet defines both figures.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/urbswt.toml` at the four
-corners (tt, ss_hot, ss_cold, ff_hot) with the transmit core extracted from its
-layout, its junctions measured on the drawn core, and the receive arm and the
-buffer pair as schematics. The receive arm carries its finger metal and its
-wiring as estimates. signoff's own table calls these rows met on the
-schematic, because not every listed cell is drawn.
+Every figure below comes from the last whole run of `signoff run
+signoff/urbswt.toml` at the four corners (tt, ss_hot, ss_cold, ff_hot) with
+the transmit core extracted from its layout, its junctions measured on the
+drawn core, and the receive arm and the buffer pair as schematics. The receive
+arm carries its finger metal and its wiring as estimates. signoff's own table
+calls these rows met on the schematic, because not every listed cell is drawn.
+The limits are the specification's.
 
-| row | limit | worst | corner | bench | netlist |
-|---|---|---|---|---|---|
-| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core |
-| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -16.7 dB | ss_hot | trim | extracted core |
-| isolation, 0.1 to 5 GHz | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core |
-| insertion loss, 20 mismatch samples | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core |
-| isolation, 20 mismatch samples | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core |
-| input P1dB at 2.4 GHz | at least 12 dBm | above 24 dBm | every corner | power | extracted core |
-| switching time | at most 250 ns | 130 ns | ss_hot | sequence | extracted core |
-| quiescent current | at most 2 uA | 0.0028 uA | tt | quiescent | extracted core |
-| TX-RX-TX gain error at tt | at most 0.2 dB | 0.007 dB | tt | sequence | extracted core |
-| TX-RX-TX gain error | at most 0.2 dB | 0.010 dB | ss_cold | sequence | extracted core |
-| model agreement at 2.4 GHz | at most 0.25 dB | not built | | model | none |
-| stretch: P1dB | at least 15 dBm | above 24 dBm | every corner | power | extracted core |
-| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.79 dB | ss_hot | trim | extracted core |
+| row | limit | worst | corner | bench | netlist | run |
+|---|---|---|---|---|---|---|
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -16.7 dB | ss_hot | trim | extracted core | sign-off |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core | sign-off |
+| insertion loss, 20 mismatch samples at tt and ss_hot | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
+| isolation, 20 mismatch samples at tt and ss_hot | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core | sign-off |
+| input P1dB at 2.4 GHz | at least 12 dBm | at least 24 dBm | every corner | power | extracted core | sign-off |
+| switching time | at most 250 ns | 130 ns | ss_hot | sequence | extracted core | sign-off |
+| quiescent current, judged at tt | at most 2 uA | 0.0028 uA | tt | quiescent | extracted core | sign-off |
+| TX-RX-TX gain error at tt | at most 0.2 dB | 0.007 dB | tt | sequence | extracted core | sign-off |
+| TX-RX-TX gain error | at most 0.2 dB | 0.010 dB | ss_cold | sequence | extracted core | sign-off |
+| model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | not yet run | | model | model | not yet run |
+| stretch: input P1dB | at least 15 dBm | at least 24 dBm | every corner | power | extracted core | sign-off |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
+
+The quiescent current at the other corners, from `signoff sim
+signoff/urbswt.toml quiescent --corner C --samples 0`, is 0.0072 uA at
+ss_hot, 0.00082 uA at ss_cold and 0.47 uA at ff_hot. The datasheet gives
+every figure at every corner.
 
 The extracted core carries Magic's wiring capacitance but no wiring
 resistance. By estimate the RF straps and vias add 0.3 to 0.5 ohm, which would
-raise the 5 GHz loss by about 0.03 dB, close to the stretch limit. This is on
-the pending list.
+raise the 5 GHz loss by about 0.03 to 0.04 dB, to near 1.82 dB at ss_hot, just
+beyond the stretch limit. This is on the pending list.
 
 `signoff run signoff/txcore.toml` holds the drawn core on its own: DRC in
 Magic and KLayout finds nothing, LVS matches, and the transmit arm alone
@@ -119,17 +126,27 @@ swings 0.53 to 0.64 V. Above the rated input the off devices exceed their
 1.8 V rating, so the compression figures there describe the simulation and
 not a level at which the switch may be used.
 
-| corner | rated input | worst off device at 12 dBm | trim code |
-|---|---|---|---|
-| tt | 23.4 dBm | 0.60 V | 0 |
-| ss_hot | 22.4 dBm | 0.64 V | 0 |
-| ss_cold | 23.6 dBm | 0.53 V | 0 |
-| ff_hot | at least 24 dBm | 0.61 V | 2 |
+| corner | rated input | worst off device at 12 dBm |
+|---|---|---|
+| tt | 23.4 dBm | 0.60 V |
+| ss_hot | 22.4 dBm | 0.64 V |
+| ss_cold | 23.6 dBm | 0.53 V |
+| ff_hot | at least 24 dBm | 0.61 V |
 
 The trim runs at 27 C and 1.8 V with the corner's process. It sits at code 0
 at tt and at both ss corners on the drawn core, so it has no step left below
 nominal there, although S11 after trim is -16.7 dB or better at every corner.
 Open items, with their reasons, are listed in signoff/pending.
+
+## Build and test
+
+```
+make all
+make test
+```
+
+`.ci/run` does the same after it installs the packages that CI needs. The
+datasheet for an integrator is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Use
 
@@ -148,6 +165,11 @@ layout/txcore.tcl.
 measurements and the layout scripts, then `signoff run` on every configuration
 in signoff/. This is the project's test command, and CI runs it through
 .ci/run.
+
+`make plots` runs the trim bench at tt and ss_hot and the sequence and power
+benches at tt with `signoff sim` into build/plots, and doc/plots.tcl draws the
+datasheet's PNGs in doc from those runs. It needs gnuplot (Debian's
+gnuplot-nox), and CI does not run it.
 
 The sign-off command `signoff` is a tool that the project needs, together with
 ngspice, Magic, netgen, KLayout, tclsh with tcltest and the SKY130 kit under
@@ -175,4 +197,4 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | layout | the Magic Tcl that draws the transmit core, its extraction, its junction file and its picture |
-| doc | the design review table and the design notes |
+| doc | the datasheet and its plots with the script that draws them, the design review table, the design notes, the crossings note and the picture of the core |
