@@ -715,9 +715,10 @@ test post-power-missing-node {a run without the last trim switch fails} -setup {
 
 # A sequence run folder of 300 ns with TXRX falling at 60 ns and rising at
 # 180 ns. The outputs' envelopes ramp between 0 and their on amplitudes, 0.088
-# at TX and 0.087 at RX. first and second give, for each change of state,
-# the arriving output's ramp and then the leaving output's, in ns from the
-# edge.
+# at TX and 0.022 at RX, so an output held against the other's amplitude
+# gives another overlap. The lists first and second give, for each change of
+# state, the arriving output's ramp and then the leaving output's, in ns from
+# the edge.
 proc write_sequence_run {directory first second} {
     set omega [expr {2.0 * $::pi * $::frequency}]
     set edges {60e-9 180e-9}
@@ -728,8 +729,8 @@ proc write_sequence_run {directory first second} {
     lassign $edges falling rising
     set tx [ramp $falling $first_fall_start 0.088 $first_fall_end 0.0]
     lappend tx {*}[ramp $rising $second_rise_start 0.0 $second_rise_end 0.088]
-    set rx [ramp $falling $first_rise_start 0.0 $first_rise_end 0.087]
-    lappend rx {*}[ramp $rising $second_fall_start 0.087 $second_fall_end 0.0]
+    set rx [ramp $falling $first_rise_start 0.0 $first_rise_end 0.022]
+    lappend rx {*}[ramp $rising $second_fall_start 0.022 $second_fall_end 0.0]
     set control [list [list [expr {$falling - 0.5e-9}] 1.8] [list [expr {$falling + 0.5e-9}] 0.0] \
         [list [expr {$rising - 0.5e-9}] 0.0] [list [expr {$rising + 0.5e-9}] 1.8]]
     set lines [list " time v(source) v(tx) v(rx) v(txrx)"]
@@ -742,7 +743,7 @@ proc write_sequence_run {directory first second} {
     }
     write_file [file join $directory sequence_tran] [join $lines \n]\n
     write_file [file join $directory sequence_ac_transmit] " frequency source tx rx\n 2.4e9 1.0 0.44 0.001\n"
-    write_file [file join $directory sequence_ac_receive] " frequency source tx rx\n 2.4e9 1.0 0.001 0.435\n"
+    write_file [file join $directory sequence_ac_receive] " frequency source tx rx\n 2.4e9 1.0 0.001 0.11\n"
 }
 
 # At the first change of state RX passes its half 15 ns after the edge and
