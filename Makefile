@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trim sequence power quiescent jnode
+BENCHES := trim sequence power quiescent jnode model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout run test unit signoff crossings clean extracted picture model records plots

@@ -179,6 +179,10 @@ most, and steps the level from 0 to 24 dBm.
      - 0.61 V
      - 0.77 dB
 
+The transmit shunt cell and the receive series cell put 36% and 35% of
+their swing on their top devices (schematic, tt), against 25% for an even
+division, and the shunt cell sets the rated input.
+
 The gain has not dropped by 1 dB at 24 dBm at any corner, so P1dB is given as
 at least 24 dBm. Above the rated input the off devices exceed 1.8 V, so the
 compression there describes the simulation and not a level at which the
@@ -246,6 +250,10 @@ the last two are the worst S11 from 0.1 to 5 GHz at the corner.
 The two ss corners share one trim, since the trim runs at 27 C and 1.8 V.
 The trim lands at code 0 at tt and at both ss corners, so the bank has no step
 left below nominal there.
+
+The three bits add 23, 53 and 109 fF at J at tt (model bench), so the steps
+are not exactly binary. The off switches and their division capacitors do not
+scale with the branch. Added up, the codes still rise by 23 to 33 fF a step.
 
 Results
 -------
@@ -329,10 +337,10 @@ because not every listed cell is drawn. The limits are the specification's.
      - sign-off, sequence bench
    * - model insertion loss at 2.4 GHz against the transistors
      - at most 0.25 dB
-     - not yet run
-     -
-     - model
-     - model bench, not yet run
+     - 0.0007 dB
+     - ff_hot
+     - model against the extracted core
+     - sign-off, model bench
    * - stretch: input P1dB
      - at least 15 dBm
      - at least 24 dBm
@@ -443,12 +451,97 @@ inductors are not drawn, so the area of the whole macro is not known yet.
 Behavioural model
 -----------------
 
-A Verilog-A ladder model of the switch, compiled by OpenVAF, is the
-system-level view. The model bench compares its insertion loss at 2.4 GHz with
-the transistors at each corner (``il_error_db``, at most 0.25 dB), and
-``make records`` writes model-based sweeps from 0.1 to 10 GHz into the
-records note. Neither has been run for this datasheet, and the model row above
-stands as not yet run.
+The Verilog-A ladder, model/urbswt.va (module ``urbswt_ladder``), is the
+system-level view of the switch. OpenVAF compiles it to
+build/model/urbswt.osdi in ``make all``. Its pins are the top level's, in the
+same order, and its card comes from the model bench, which writes it as
+``ladder.sp`` in its run folder at each corner::
+
+    .include ladder.sp
+    nswitch ant tx rx txrx trim0 trim1 trim2 vdd vss ladder
+
+It holds the five line inductors with their loss for Q = 12 at 5 GHz, each
+switch cell as a conductance beside a capacitance, the loads of each block at
+J, t1, t2, r1 and r2, the three trim branches at J and the top level's own
+loads. Each cell moves between its on and off values with a smooth function
+of its gate control, and the buffer pair maps TXRX to the two gate controls,
+each with a 60 ns lag. Without a card the module runs on design values at tt.
+
+The model bench measures every block at 2.4 GHz at the corner, with the
+transmit core extracted, and compares the ladder with the transistors at the
+trim code that the corner's process gets. The figures below are from
+``signoff sim signoff/urbswt.toml model --corner C --samples 0`` at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - trim code
+     - 0
+     - 0
+     - 0
+     - 2
+   * - model against transistors, worst state
+     - 0.0005 dB
+     - 0.0005 dB
+     - 0.0006 dB
+     - 0.0007 dB
+   * - insertion loss at 2.4 GHz, transmit, transistors
+     - 1.063 dB
+     - 1.222 dB
+     - 1.092 dB
+     - 1.127 dB
+   * - insertion loss at 2.4 GHz, receive, transistors
+     - 1.064 dB
+     - 1.219 dB
+     - 1.090 dB
+     - 1.137 dB
+   * - series cell on resistance, transmit
+     - 3.79 ohm
+     - 5.30 ohm
+     - 3.77 ohm
+     - 4.60 ohm
+   * - series cell off capacitance, transmit
+     - 108 fF
+     - 117 fF
+     - 112 fF
+     - 104 fF
+   * - series cell off conductance, transmit
+     - 90 uS
+     - 135 uS
+     - 120 uS
+     - 57 uS
+   * - shunt cell on resistance, transmit arm
+     - 6.06 ohm
+     - 8.48 ohm
+     - 6.03 ohm
+     - 7.35 ohm
+   * - t2 with the shunt cell off
+     - 514 fF
+     - 577 fF
+     - 572 fF
+     - 458 fF
+   * - J in transmit, at the trim code
+     - 553 fF
+     - 631 fF
+     - 615 fF
+     - 531 fF
+   * - trim steps, bits 0, 1 and 2
+     - 23, 53, 109 fF
+     - 26, 61, 126 fF
+     - 27, 62, 129 fF
+     - 19, 45, 92 fF
+
+The ladder holds each cell at its 2.4 GHz values, while the loss of the off
+cells' gate and body resistors grows with frequency. Its loss therefore reads
+about 0.2 dB low at 5 GHz. ``make records`` sweeps the ladder from 0.1 to
+10 GHz at every trim code with each corner's card and writes the model
+records note, which gives the comparison.
 
 Plots
 -----
@@ -515,12 +608,8 @@ These figures rest on estimates in the following places.
 
 These items are open.
 
-- The model and its bench are not built, so the model agreement row and the
-  model's records are not yet run.
 - The trim sits at code 0 at tt and at both ss corners, so it has no step
   below nominal there.
-- The transmit shunt cell and the receive series cell put 36% and 35% of
-  their swing on their top devices, and the shunt cell sets the rated input.
 - At the crossing of ss, 1.98 V and -40 C the power bench stops at its 22 dBm
   level and gives no P1dB there (the crossings note).
 - P1dB is known only as a lower bound of 24 dBm.

@@ -99,7 +99,7 @@ The limits are the specification's.
 | quiescent current, judged at tt | at most 2 uA | 0.0028 uA | tt | quiescent | extracted core | sign-off |
 | TX-RX-TX gain error at tt | at most 0.2 dB | 0.007 dB | tt | sequence | extracted core | sign-off |
 | TX-RX-TX gain error | at most 0.2 dB | 0.010 dB | ss_cold | sequence | extracted core | sign-off |
-| model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | not yet run | | model | model | not yet run |
+| model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | 0.0007 dB | ff_hot | model | model against the extracted core | sign-off |
 | stretch: input P1dB | at least 15 dBm | at least 24 dBm | every corner | power | extracted core | sign-off |
 | stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
 
@@ -138,6 +138,24 @@ at tt and at both ss corners on the drawn core, so it has no step left below
 nominal there, although S11 after trim is -16.7 dB or better at every corner.
 Open items, with their reasons, are listed in signoff/pending.
 
+## Behavioural model
+
+The Verilog-A ladder, model/urbswt.va, is the system-level view of the switch,
+with the top level's pins. It holds the five line inductors with their loss
+for Q = 12 at 5 GHz, each switch cell as a conductance beside a capacitance,
+the loads at J and at the shunt nodes, the three trim branches and the buffer
+pair's mapping of TXRX to the two gate controls. Each cell moves between its
+on and off values with a smooth function of its gate control. OpenVAF compiles
+it in `make all`, and sign-off loads it into every ngspice run.
+
+The model bench measures every block at 2.4 GHz at the corner, with the
+transmit core extracted, writes the ladder's card, and compares the ladder
+with the transistors at the trim code that the corner's process gets. The
+ladder holds each cell at its 2.4 GHz values, so its loss reads about 0.2 dB
+low at 5 GHz (doc/records.rst). The planted receive shunt cell tied to the
+wrong control moves the bench's error to 12 to 15 dB, and sign-off's fault
+check catches it on the model agreement row.
+
 ## Build and test
 
 ```
@@ -166,13 +184,18 @@ measurements and the layout scripts, then `signoff run` on every configuration
 in signoff/. This is the project's test command, and CI runs it through
 .ci/run.
 
+`make records` runs the model bench at each corner with `signoff sim`, then
+sweeps the Verilog-A ladder (model/urbswt.va, compiled by OpenVAF in `make
+all`) from 0.1 to 10 GHz at every trim code with each corner's card, and writes
+doc/records.rst. CI does not run it.
+
 `make plots` runs the trim bench at tt and ss_hot and the sequence and power
 benches at tt with `signoff sim` into build/plots, and doc/plots.tcl draws the
 datasheet's PNGs in doc from those runs. It needs gnuplot (Debian's
 gnuplot-nox), and CI does not run it.
 
 The sign-off command `signoff` is a tool that the project needs, together with
-ngspice, Magic, netgen, KLayout, tclsh with tcltest and the SKY130 kit under
+ngspice, OpenVAF, Magic, netgen, KLayout, tclsh with tcltest and the SKY130 kit under
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed is on the pending list.
 
@@ -194,7 +217,8 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 | cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, inductor and the top level urbswt, and the generated junction file |
 | benches | the ngspice decks, the trim bench command and the Tcl measurements they share |
 | trim | the production trim |
+| model | the Verilog-A ladder and the script that writes its records |
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | layout | the Magic Tcl that draws the transmit core, its extraction, its junction file and its picture |
-| doc | the datasheet and its plots with the script that draws them, the design review table, the design notes, the crossings note and the picture of the core |
+| doc | the datasheet and its plots with the script that draws them, the model records, the design review table, the design notes, the crossings note and the picture of the core |
