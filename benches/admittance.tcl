@@ -1,5 +1,7 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval ::admittance {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable pi [expr {acos(-1.0)}]
@@ -234,27 +236,7 @@ proc ::admittance::Fields {line} {
 # Default parameters and element lines of one subcircuit of a file, with
 # continuations joined and comments dropped
 proc ::admittance::subcircuit {path name} {
-    if {![file isfile $path]} {
-        Fail MISSING "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                Fail SYNTAX "$path: continuation before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
+    set lines [netlist::lines $path]
     set inside 0
     set found 0
     set parameters [dict create]

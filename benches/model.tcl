@@ -220,11 +220,7 @@ proc ::model::main {} {
     variable card_names
     variable frequency
     variable omega
-    set header [sweeps::need SIGNOFF_HEADER]
-    set netlist [sweeps::need SIGNOFF_NETLIST]
-    set folder [sweeps::need SIGNOFF_DIR]
-    set vdd [sweeps::need SIGNOFF_VDD]
-    set temp [sweeps::need SIGNOFF_TEMP]
+    lassign [sweeps::run_settings] header netlist folder vdd temp
 
     # TRIM AND TRANSISTOR SWITCH
     sweeps::simulate $folder $header $netlist $temp $vdd

@@ -7,7 +7,7 @@ proc ::netlist::Fail {kind message} {
 }
 
 # Lines of a SPICE file with continuations joined and comments dropped
-proc ::netlist::Lines {path} {
+proc ::netlist::lines {path} {
     if {![file isfile $path]} {
         Fail MISSING "$path: no such file"
     }
@@ -35,7 +35,7 @@ proc ::netlist::Lines {path} {
 # Names of the subcircuits that a file defines
 proc ::netlist::subcircuits {path} {
     set names {}
-    foreach line [Lines $path] {
+    foreach line [lines $path] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $fields 0] .subckt]} {
             if {[llength $fields] < 2} {
@@ -58,7 +58,7 @@ proc ::netlist::renamed {files cell name skip {bare 0}} {
     set seen {}
     foreach path $files {
         set keep 1
-        foreach line [Lines $path] {
+        foreach line [lines $path] {
             set fields [regexp -all -inline {\S+} $line]
             set head [string tolower [lindex $fields 0]]
             if {$head eq ".include"} {

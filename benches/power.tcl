@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] stacks.tcl]
 
 set frequency 2.4e9
 set hold_cycles 960
@@ -7,15 +8,6 @@ set stress_level 12
 
 # The kit rates nfet_01v8 at 1.8 V across any two terminals
 set rated_vds 1.8
-
-# Off stacks in transmit state, each a chain of nodes from top to bottom
-set chains {
-    {v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)}
-    {v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3) 0}
-    {v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3) 0}
-    {v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) 0}
-    {v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3) 0}
-}
 
 proc read_levels {path} {
     if {![file isfile $path]} {

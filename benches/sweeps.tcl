@@ -19,6 +19,11 @@ proc ::sweeps::need {name} {
     return $::env($name)
 }
 
+# The run's header, netlist, folder, supply and temperature, in that order
+proc ::sweeps::run_settings {} {
+    lmap name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {need $name}
+}
+
 # DECKS
 
 # Supply, 1 kohm control feeds and the three 50 ohm ports around a switch

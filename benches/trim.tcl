@@ -6,11 +6,7 @@ source [file join $root benches sparams.tcl]
 source [file join $root benches sweeps.tcl]
 
 proc main {} {
-    set header [sweeps::need SIGNOFF_HEADER]
-    set netlist [sweeps::need SIGNOFF_NETLIST]
-    set folder [sweeps::need SIGNOFF_DIR]
-    set vdd [sweeps::need SIGNOFF_VDD]
-    set temp [sweeps::need SIGNOFF_TEMP]
+    lassign [sweeps::run_settings] header netlist folder vdd temp
 
     # SIMULATE
     sweeps::simulate $folder $header $netlist $temp $vdd

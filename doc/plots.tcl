@@ -4,22 +4,13 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches sparams.tcl]
 source [file join $root trim trim.tcl]
+source [file join $root benches stacks.tcl]
 
 set frequency 2.4e9
 set measured_cycles 20
 set rated_vds 1.8
 set size "640,400"
 set font "Sans,11"
-
-# Off stacks in transmit state, as benches/power.tcl walks them. The worst
-# swing at 12 dBm is checked against the figure that the bench printed.
-set chains {
-    {v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)}
-    {v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3) 0}
-    {v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3) 0}
-    {v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3) 0}
-    {v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3) 0}
-}
 
 # HELPERS
 
