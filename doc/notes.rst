@@ -285,3 +285,167 @@ bodies forward-bias their junctions on the peaks, as at 26 dBm at tt. The 20
 and 24 dBm levels ran. Six integration settings under ``signoff sim`` stopped
 at the same node, so there is no fix yet, and the crossing stays on the
 pending list. The crossings note gives the runs.
+
+Wiring resistance of the RF nets
+--------------------------------
+
+The extracted core carried Magic's wiring capacitance but no wiring
+resistance, and the review of the layout's changes put the RF straps and via
+stacks at 0.3 to 0.5 ohm. We measured the drawn core instead, and the wiring
+is far larger than that estimate.
+
+layout/wires.tcl runs Magic's ``extresist`` on the built GDS, flattened as the
+extraction flattens it, for the nets it is given. Magic 8.3.629 runs it inside
+``extract do resistance`` and extracts no net at all until the labels are made
+ports (``port makeall``), so the script does both. It gives each net as a
+network from its label to a terminal in every finger's diffusion, 16,403
+resistors for the nine nets below. Every finger of an on device carries an
+equal share of the current, since its channel is far above the wiring, so the
+script reduces the network, with a DC solve in ngspice, to the one resistor
+that dissipates as much at that share. A net between two devices of a stack
+becomes two resistors from its label that add up to the resistance from one
+device to the other. Where Magic details the contacts and the diffusion under
+a terminal, they add about 0.03 ohm a device, so the figures are the wiring.
+The script takes 4 s for three nets and 6 s for nine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From the label, or between
+     - Resistance
+   * - j
+     - S_tx's top device
+     - 1.40 ohm
+   * - s1, s2, s3
+     - the two devices of S_tx that each joins
+     - 2.57, 2.84 and 2.57 ohm
+   * - t1
+     - S_tx's bottom device
+     - 1.71 ohm
+   * - t2
+     - the shunt cell's top device
+     - 2.05 ohm
+   * - h1, h2, h3
+     - the two devices of the shunt cell that each joins
+     - 5.03, 5.18 and 5.02 ohm
+   * - j
+     - each trim unit, nearest to farthest
+     - 0.22 to 0.95 ohm
+   * - t2
+     - the line capacitor
+     - 0.11 ohm
+
+The capacitors' figures come from the same network, reduced by a scratch
+script with each plate's terminal as the sink.
+
+S_tx thus carries 11.1 ohm of wiring in series, and the shunt cell 17.3 ohm
+before its vss side. We did not measure the vss side, since its label lies on
+the 270 um vss line and the figure would depend on where the chip's ground
+meets that line. Most of the resistance lies in the 0.5 um metal 2 buses
+between the finger rows, each fed from its side strap at one end only. By
+hand, a bus of 21 taps at a 0.96 um pitch adds 1.8 ohm in series with the
+current it carries, and the shunt cell's single b bus of 25 taps adds
+2.1 ohm. The straps and via stacks hold a few tenths of an ohm, about the
+review's estimate, and the buses hold the rest.
+
+For the estimate runs, layout/wires.tcl writes a copy of
+build/layout/txcore.spice with each measured device's terminal behind its
+resistor. Each run is ``signoff sim signoff/urbswt.toml trim --corner C
+--samples 0`` in a copy of the project under build/ whose extracted core is
+that copy, with every other file linked to the work tree. The figures are
+estimates, on the extracted core plus the measured resistances, at the kit's
+typical sheet and via resistances. The rows "ports" carry j, t1 and t2, the
+rows "links" carry all nine nets, and the rows "x1.31" scale every resistor by
+1.31 (``-scale 1.31``), the rise of metal 2's sheet at the kit's high
+resistance corner and 85 C, as at ss_hot. The vias rise more there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - trim code
+     - il_max_db
+     - il_5ghz_db
+     - s11_max_db
+     - iso_min_db
+   * - extracted core
+     - tt
+     - 0
+     - 1.43
+     - 1.43
+     - -20.1
+     - 32.2
+   * - ports
+     - tt
+     - 1
+     - 1.72
+     - 1.72
+     - -18.2
+     - 30.1
+   * - links
+     - tt
+     - 1
+     - 2.32
+     - 2.32
+     - -14.9
+     - 23.1
+   * - extracted core
+     - ss_hot
+     - 0
+     - 1.79
+     - 1.79
+     - -16.7
+     - 29.2
+   * - ports
+     - ss_hot
+     - 0
+     - 2.05
+     - 2.05
+     - -16.5
+     - 27.7
+   * - links
+     - ss_hot
+     - 0
+     - 2.68
+     - 2.68
+     - -14.4
+     - 22.2
+   * - ports x1.31
+     - ss_hot
+     - 0
+     - 2.13
+     - 2.13
+     - -16.4
+     - 27.3
+   * - links x1.31
+     - ss_hot
+     - 0
+     - 2.94
+     - 2.94
+     - -13.5
+     - 21.3
+
+On these estimates the 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot
+already with the port nets alone. With the links inside the stacks, which are
+part of the same drawn wiring, two binding rows are missed. Insertion loss
+(at most 2.5 dB) is missed at ss_hot, and isolation (at least 25 dB) at both
+corners run, since the transmit shunt cell's on resistance in the receive
+state rises by 17 ohm. The transmit arm alone (``signoff sim
+signoff/txcore.toml arm --corner ss_hot`` on the links netlist) loses 2.46 dB
+against 1.60 dB, within its 2.5 dB row. The receive arm is a schematic and
+carries no wiring resistance, so the receive state's figures would worsen in
+the same way once it is drawn like the transmit core.
+
+The trim units' and the line capacitor's resistors lie in shunt branches and
+are left out of the copy. A scratch run with them added moved the ss_hot loss
+of the links netlist by 0.005 dB.
+
+Sign-off can carry these resistors. ``signoff run signoff/txcore.toml --only
+pex`` on copies of the project whose extracted core held 11, 15 and 23 of
+them passed, and reported them as wiring. A copy with a resistor from j to t1
+failed it, since its netlist no longer matched the schematic.
+
+We ran the trim bench at tt and ss_hot only, without mismatch samples, and
+ran no other bench on these netlists.
