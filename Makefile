@@ -25,11 +25,13 @@ build/layout/txcore.gds: layout/txcore.tcl layout/stack4.tcl
 # The netlist and the junction file that the simulations use, both from the
 # drawn core's GDS. cells/junctions.sp is the committed copy of the latter.
 LAYOUT := build/layout
+# Nets whose wiring resistance the extracted core carries
+RF_NETS := j t1 t2 s1 s2 s3 h1 h2 h3
 
 extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/junctions.sp
 
 $(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl cells/txcore.sp
-	tclsh layout/extract.tcl $(LAYOUT)/txcore.gds txcore $@
+	tclsh layout/extract.tcl -resistance "$(RF_NETS)" $(LAYOUT)/txcore.gds txcore $@
 
 $(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
 	tclsh layout/junctions.tcl -ext $(LAYOUT)/txcore.magic/txcore_flat.ext $(LAYOUT)/txcore.gds txcore $@

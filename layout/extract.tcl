@@ -743,7 +743,7 @@ proc ::extract::Femto {farads} {
 # REWRITE
 
 # The project's netlist of one cell from Magic's flat .ext and netlist
-proc ::extract::rewrite {ext technology netlist ports cell {source ""}} {
+proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistances {}}} {
     CheckTechnology $ext $technology
     set naming [net_names $ext $ports]
     set names [dict get $naming names]
@@ -774,12 +774,52 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""}} {
         append line " $port"
     }
     lappend lines $line
+    # Wiring resistance, keyed by the final names of the net and of a device's gate
+    set series [dict create]
+    dict for {net arms} $resistances {
+        set final [dict get $names [RecordOf $ext $net "wiring resistance"]]
+        dict for {gate ohms} $arms {
+            dict set series $final [dict get $names [RecordOf $ext $gate "wiring of $net"]] $ohms
+        }
+    }
+    set used [dict create]
+    set taken [lmap name [dict values $names] {string tolower $name}]
+    set wires {}
     set count [dict create]
     foreach device $merged {
         set prefix [dict get {mos xm resistor xr capacitor xc other xd} [DeviceKind [dict get $device model]]]
         dict incr count $prefix
-        lappend lines [DeviceLine $device $prefix[dict get $count $prefix]]
+        set name $prefix[dict get $count $prefix]
+        if {[DeviceKind [dict get $device model]] eq "mos"} {
+            lassign [dict get $device nodes] drain gate source body
+            foreach index {0 2} {
+                set net [lindex [dict get $device nodes] $index]
+                if {![dict exists $series $net $gate]} {
+                    continue
+                }
+                if {[dict exists $used $net $gate]} {
+                    Fail WIRING "[dict get $used $net $gate] and $name share the gate $gate on $net, so the wiring resistance has no one device"
+                }
+                dict set used $net $gate $name
+                set inner ${net}_$name
+                while {[string tolower $inner] in $taken} {
+                    append inner _
+                }
+                lappend taken [string tolower $inner]
+                dict set device nodes [lreplace [dict get $device nodes] $index $index $inner]
+                lappend wires "rw[expr {[llength $wires] + 1}] $net $inner [Short [dict get $series $net $gate]]"
+            }
+        }
+        lappend lines [DeviceLine $device $name]
     }
+    dict for {net arms} $series {
+        dict for {gate ohms} $arms {
+            if {![dict exists $used $net $gate]} {
+                Fail WIRING "no device on $net has the gate $gate"
+            }
+        }
+    }
+    lappend lines {*}$wires
     set kept_total 0.0
     set number 0
     dict for {pair farads} [dict get $split kept] {
@@ -793,7 +833,7 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""}} {
         devices_magic [llength $devices] devices [llength $merged] \
         magic [dict get $split magic] kept $kept_total \
         island_plates [dict get $split island_plates] well_plates [dict get $split well_plates] \
-        notes [dict get $naming notes] names $names
+        notes [dict get $naming notes] names $names wires [llength $wires]
 }
 
 proc ::extract::report {result} {
@@ -805,6 +845,9 @@ proc ::extract::report {result} {
         [expr {$magic * 1e15}] [expr {$kept * 1e15}] [expr {$magic > 0 ? 100 * $kept / $magic : 0}]]
     lappend lines [format "dropped well plates: %.2f fF island to deep n-well, %.2f fF deep n-well to substrate" \
         [expr {[dict get $result island_plates] * 1e15}] [expr {[dict get $result well_plates] * 1e15}]]
+    if {[dict exists $result wires] && [dict get $result wires]} {
+        lappend lines "wiring resistance: [dict get $result wires] resistors"
+    }
     foreach note [dict get $result notes] {
         lappend lines "warning: $note"
     }
@@ -910,6 +953,212 @@ proc ::extract::CheckUnit {ext unit} {
     }
 }
 
+# WIRING RESISTANCE
+# Magic's extresist gives each listed net as a network from its port label to
+# a terminal in each finger's diffusion. Every finger of a device draws an
+# equal share, since its channel is far above the wiring, and the network is
+# reduced to the one resistor that dissipates as much at that share. A net
+# between two devices becomes two resistors from its label that add up to the
+# resistance from one device to the other. The reduction is a DC solve in
+# ngspice, which the project needs anyway.
+
+proc ::extract::run_resistance {gds cell folder nets} {
+    set gds [file normalize $gds]
+    if {![file readable $gds]} {
+        Fail MISSING "$gds: no such file"
+    }
+    set rcfile [magicrc]
+    set flat ${cell}_flat
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder *.ext *.res.ext magic.log] {
+        file delete $old
+    }
+    set include [join [lmap net $nets {list extresist include $net}] \n]
+    set script [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] @INCLUDE@ $include] {
+crashbackups stop
+if {[catch {
+    drc off
+    gds read @GDS@
+    load @CELL@
+    select top cell
+    expand
+    flatten @FLAT@
+    load @FLAT@
+    select top cell
+    port makeall
+    extresist threshold 0
+@INCLUDE@
+    extract do local
+    extract do resistance
+    extract all
+} problem]} {
+    puts "Error: $problem"
+} else {
+    puts "SCRIPT FINISHED"
+}
+quit -noprompt
+}]
+    set channel [open [file join $folder magic.tcl] w]
+    puts -nonewline $channel $script
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec magic -dnull -noconsole -rcfile $rcfile magic.tcl < /dev/null > magic.log 2>@1}
+    } finally {
+        cd $here
+    }
+    set log [ReadFile [file join $folder magic.log]]
+    if {[regexp -line {^Error: (.*)$} $log -> problem]} {
+        Fail MAGIC "magic: $problem (see [file join $folder magic.log])"
+    }
+    if {![regexp -line {^SCRIPT FINISHED$} $log]
+        || ![regexp -line {^Nets output: (\d+)} $log -> output] || $output != [llength $nets]} {
+        Fail MAGIC "magic did not write the network of every listed net (see [file join $folder magic.log])"
+    }
+    file join $folder $flat.res.ext
+}
+
+# Resistors and terminals of Magic's .res.ext file. A device line gives its
+# substrate, then its gate or top plate, then its terminals, quoted.
+proc ::extract::read_resistance {path} {
+    set resistors {}
+    set devices {}
+    set line_number 0
+    foreach line [split [ReadFile $path] \n] {
+        incr line_number
+        set where "$path:$line_number"
+        if {[catch {lrange $line 0 end} fields]} {
+            Fail GARBLED "$where: unreadable line"
+        }
+        switch -- [lindex $fields 0] {
+            resist {
+                if {[llength $fields] != 4} {
+                    Fail GARBLED "$where: resist needs two nodes and a value"
+                }
+                lappend resistors [list {*}[lrange $fields 1 2] [Number $where [lindex $fields 3]]]
+            }
+            device {
+                set names [regexp -all -inline {"[^"]*"} $line]
+                if {[llength $names] < 3} {
+                    Fail GARBLED "$where: a device needs a substrate, a gate and a terminal"
+                }
+                lappend devices [list [lindex $fields 2] {*}[lmap name $names {string trim $name \"}]]
+            }
+            rnode - scale - "" {}
+            default {
+                Fail GARBLED "$where: unknown record [lindex $fields 0]"
+            }
+        }
+    }
+    if {![llength $resistors]} {
+        Fail GARBLED "$path: no resistors"
+    }
+    dict create resistors $resistors devices $devices
+}
+
+proc ::extract::OnNet {node net} {
+    expr {$node eq $net || [string match $net.* $node]}
+}
+
+# Power in the network with the port at 0 V and each source drawing its
+# weight in amperes out of its node
+proc ::extract::solve_network {resistors port sources folder label} {
+    set index [dict create $port n0]
+    set lines [list "* $label" "vport n0 0 dc 0"]
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        foreach node [list $a $b] {
+            if {![dict exists $index $node]} {
+                dict set index $node n[dict size $index]
+            }
+        }
+        lappend lines "r[llength $lines] [dict get $index $a] [dict get $index $b] $value"
+    }
+    set probes {}
+    dict for {node weight} $sources {
+        if {![dict exists $index $node]} {
+            Fail WIRING "$label: $node is not on the network"
+        }
+        lappend lines "i[llength $lines] [dict get $index $node] 0 dc $weight"
+        lappend probes v([dict get $index $node])
+    }
+    set out [file normalize [file join $folder $label.out]]
+    file delete $out
+    lappend lines .control "set num_threads=1" op "print [join [lsort -unique $probes]] > $out" .endc .end
+    set deck [file join $folder $label.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {exec ngspice -b $deck 2>@1} log] || ![file exists $out]} {
+        Fail WIRING "$label: ngspice did not solve the network (see $deck)"
+    }
+    set volts [dict create]
+    foreach {- name value} [regexp -all -inline {v\((n\d+)\)\s*=\s*(\S+)} [ReadFile $out]] {
+        dict set volts $name $value
+    }
+    set power 0.0
+    dict for {node weight} $sources {
+        set name [dict get $index $node]
+        if {![dict exists $volts $name] || ![string is double -strict [dict get $volts $name]]} {
+            Fail WIRING "$label: ngspice gave no voltage at $node"
+        }
+        set power [expr {$power - $weight * [dict get $volts $name]}]
+    }
+    return $power
+}
+
+# Series resistance of each transistor on the net, keyed by Magic's name of
+# its gate
+proc ::extract::net_resistance {network net folder} {
+    set resistors {}
+    foreach resistor [dict get $network resistors] {
+        if {[OnNet [lindex $resistor 0] $net] && [OnNet [lindex $resistor 1] $net]} {
+            lappend resistors $resistor
+        }
+    }
+    set fingers [dict create]
+    foreach device [dict get $network devices] {
+        if {[DeviceKind [lindex $device 0]] ne "mos"} {
+            continue
+        }
+        set gate [lindex $device 2]
+        foreach terminal [lrange $device 3 end] {
+            if {[OnNet $terminal $net]} {
+                dict lappend fingers $gate $terminal
+            }
+        }
+    }
+    if {![llength $resistors] || ![dict size $fingers]} {
+        Fail WIRING "$net: Magic gave no network with transistors on it"
+    }
+    if {[dict size $fingers] > 2} {
+        Fail WIRING "$net: [dict size $fingers] transistors, and only one or two are handled"
+    }
+    set shares [dict create]
+    dict for {gate terminals} $fingers {
+        set sources [dict create]
+        foreach terminal $terminals {
+            set old [expr {[dict exists $sources $terminal] ? [dict get $sources $terminal] : 0.0}]
+            dict set sources $terminal [expr {$old + 1.0 / [llength $terminals]}]
+        }
+        dict set shares $gate $sources
+        dict set arms $gate [solve_network $resistors $net $sources $folder [legal_name ${net}_$gate]]
+    }
+    if {[dict size $fingers] == 2} {
+        lassign [dict keys $shares] first second
+        set sources [dict map {node weight} [dict get $shares $first] {expr {-$weight}}]
+        dict for {node weight} [dict get $shares $second] {
+            set old [expr {[dict exists $sources $node] ? [dict get $sources $node] : 0.0}]
+            dict set sources $node [expr {$old + $weight}]
+        }
+        set link [solve_network $resistors $net $sources $folder [legal_name ${net}_link]]
+        set scale [expr {$link / ([dict get $arms $first] + [dict get $arms $second])}]
+        set arms [dict map {gate ohms} $arms {expr {$ohms * $scale}}]
+    }
+    return $arms
+}
+
 # COMMAND
 
 # Options given as -name value ahead of exactly three words, GDS CELL OUTPUT.
@@ -936,8 +1185,8 @@ proc ::extract::arguments {arguments names usage} {
 
 proc ::extract::main {arguments} {
     variable root
-    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] GDS CELL OUTPUT"
-    lassign [arguments $arguments {schematic technology} $usage] options gds cell output
+    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] \[-resistance NETS\] GDS CELL OUTPUT"
+    lassign [arguments $arguments {schematic technology resistance} $usage] options gds cell output
     set schematic [dict get $options schematic]
     set technology [dict get $options technology]
     if {$schematic eq ""} {
@@ -951,7 +1200,16 @@ proc ::extract::main {arguments} {
     set run [run_magic $gds $cell [file rootname $output].magic]
     set ext [read_ext [dict get $run ext]]
     CheckUnit $ext [dict get $run unit]
-    set result [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds]
+    set resistances [dict create]
+    set nets [dict get $options resistance]
+    if {[llength $nets]} {
+        set folder [file join [file rootname $output].magic resistance]
+        set network [read_resistance [run_resistance $gds $cell $folder $nets]]
+        foreach net $nets {
+            dict set resistances $net [net_resistance $network $net $folder]
+        }
+    }
+    set result [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds $resistances]
     set channel [open $output w]
     puts -nonewline $channel [dict get $result text]
     close $channel

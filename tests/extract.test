@@ -264,7 +264,7 @@ test extract-4.10 {the command fails with a message on a missing layout} -body {
 test extract-4.11 {the command fails with its usage on too few arguments} -body {
     set errors [file join $scratch errors.txt]
     list [catch {exec [info nameofexecutable] $script cell 2> $errors}] [viewFile $errors]
-} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] GDS CELL OUTPUT}}
+} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] [-resistance NETS] GDS CELL OUTPUT}}
 
 test extract-4.12 {options before the three words, the others empty} -body {
     ::extract::arguments {-technology t.tech a.gds a out.spice} {schematic technology} usage
@@ -277,6 +277,58 @@ test extract-4.13 {an unknown option fails} -body {
 test extract-4.14 {four words fail} -body {
     error_code {::extract::arguments {a.gds a out.spice more} {schematic technology} usage}
 } -result {EXTRACT USAGE}
+
+# WIRING RESISTANCE
+
+proc wires {net {path ""}} {
+    if {$path eq ""} {
+        set path [case wires.res.ext]
+    }
+    set folder [file join $::scratch wires]
+    file mkdir $folder
+    ::extract::net_resistance [::extract::read_resistance $path] $net $folder
+}
+
+test extract-6.1 {a device's fingers each draw an equal share} -body {
+    dict get [wires j] g1#
+} -match close -result 2.5
+
+test extract-6.2 {a net between two devices: the arms add up to the link, in proportion} -body {
+    set arms [wires s]
+    list [dict get $arms g1#] [dict get $arms g2#]
+} -match close -result [list [expr {4.0 * 8 / 14}] [expr {4.0 * 6 / 14}]]
+
+test extract-6.3 {a resist line with a word for its value fails} -body {
+    error_code {wires j [variant wires.res.ext {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
+} -result {EXTRACT NUMBER}
+
+test extract-6.4 {a missing network fails} -body {
+    error_code {wires j [file join $scratch none.res.ext]}
+} -result {EXTRACT MISSING}
+
+test extract-6.5 {a net that no transistor touches fails} -body {
+    error_code {wires x}
+} -result {EXTRACT WIRING}
+
+test extract-6.6 {a device's terminal moves behind its wiring resistor} -body {
+    set ext [::extract::read_ext [case cell_flat_ext.txt]]
+    set result [::extract::rewrite $ext [::extract::read_technology [case plates.tech]] \
+        [::extract::read_netlist [case cell_flat.spice]] [::extract::read_ports [case cell.sp] cell] cell \
+        "" {x1.s {a_10_n20# 1.5}}]
+    list [lines_matching [dict get $result text] {^(xm2|rw)}] [dict get $result wires]
+} -result {{{xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {rw1 x1_s x1_s_xm2 1.5}} 1}
+
+test extract-6.7 {two devices on one gate and one net fail} -body {
+    error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
+        [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
+        [::extract::read_ports [case cell.sp] cell] cell "" {d {g 1.0}}}
+} -result {EXTRACT WIRING}
+
+test extract-6.8 {a gate that no device on the net has fails} -body {
+    error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
+        [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
+        [::extract::read_ports [case cell.sp] cell] cell "" {d {a_5_5# 1.0}}}
+} -result {EXTRACT WIRING}
 
 # MAGIC
 # These tests run Magic on a tiny layout that it draws itself in under a second.
