@@ -292,163 +292,153 @@ pending list. The crossings note gives the runs.
 Wiring resistance of the RF nets
 --------------------------------
 
-The extracted core carried Magic's wiring capacitance but no wiring
+The extracted core first carried Magic's wiring capacitance but no wiring
 resistance, and the review of the layout's changes put the RF straps and via
-stacks at 0.3 to 0.5 ohm. We measured the drawn core instead, and the wiring
-is far larger than that estimate.
+stacks at 0.3 to 0.5 ohm. Measured on the drawn core, the wiring was far
+larger, and with it two binding rows failed.
 
-layout/wires.tcl runs Magic's ``extresist`` on the built GDS, flattened as the
-extraction flattens it, for the nets it is given. Magic 8.3.629 runs it inside
-``extract do resistance`` and extracts no net at all until the labels are made
-ports (``port makeall``), so the script does both. It gives each net as a
-network from its label to a terminal in every finger's diffusion, 16,403
-resistors for the nine nets below. Every finger of an on device carries an
-equal share of the current, since its channel is far above the wiring, so the
+``make extracted`` measures it. layout/extract.tcl, given ``-resistance``
+and the nine nets below, runs Magic's ``extresist`` on the built GDS,
+flattened as the extraction flattens it. Magic 8.3.629 extracts no net at
+all until the labels are made ports (``port makeall``), so the script does
+that first. Magic gives each net as a network from its label to a terminal
+in every finger's diffusion. Every finger of an on device carries an equal
+share of the current, since its channel is far above the wiring, so the
 script reduces the network, with a DC solve in ngspice, to the one resistor
 that dissipates as much at that share. A net between two devices of a stack
 becomes two resistors from its label that add up to the resistance from one
-device to the other. Where Magic details the contacts and the diffusion under
-a terminal, they add about 0.03 ohm a device, so the figures are the wiring.
-The script takes 4 s for three nets and 6 s for nine.
+device to the other. The extracted core holds them as rw1 to rw15, and
+``signoff run signoff/txcore.toml`` reports them as wiring in its pex check.
+
+On the first layout S_tx carried 11.1 ohm of wiring in series and the
+transmit shunt cell 17.3 ohm before its vss side. The trim bench (``signoff
+sim signoff/urbswt.toml trim --corner C --samples 0``, extracted core with
+wiring resistance) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim code
+     - il_max_db
+     - iso_min_db
+     - s11_max_db
+   * - tt
+     - 1
+     - 2.32
+     - 23.1
+     - -14.9
+   * - ss_hot
+     - 0
+     - 2.68
+     - 22.2
+     - -14.4
+
+Without wiring resistance the same bench had given 1.43 dB, 32.2 dB and
+-20.1 dB at tt and 1.79 dB, 29.2 dB and -16.7 dB at ss_hot. Insertion loss
+(at most 2.5 dB) failed at ss_hot and isolation (at least 25 dB) at both
+corners. In the receive state the transmit shunt cell is on, and its
+wiring added 17 ohm to its on resistance.
+
+The cause lay in the buses. Each device of a stack brings its drain and
+source strips to horizontal buses between the finger rows, on 0.5 um of
+metal 2, and each bus reaches its side strap at one end only. By hand, a bus
+of 21 taps at a 0.96 um pitch adds about 1.8 ohm in series with the current
+it carries, and the shunt cell's single b bus, which carries the whole
+device current, about 2.1 ohm. The straps and via stacks held a few tenths
+of an ohm, about the review's estimate, and the buses held the rest.
+
+Metal 3, 4 um wide, now lies over every bus of S_tx and of the shunt cell
+along its whole length, joined to it by via 2, and merges into its side
+strap. Metal 3 has about a third of metal 2's sheet resistance, and the
+inner buses are eight times as wide. It stops 0.4 um short of the other
+terminal's strap, and beyond the outer rows it reaches 1.3 um out, clear of
+the next island's bus. The trim switches keep their metal 2 buses, since
+their division capacitors lie over their upper devices. The islands, the
+deep n-wells and the core's outline are unchanged, so the junction file is
+the same and the core is still 276 by 162 um.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - From the label, or between
-     - Resistance
+     - Before
+     - After
    * - j
      - S_tx's top device
      - 1.40 ohm
+     - 0.58 ohm
    * - s1, s2, s3
      - the two devices of S_tx that each joins
      - 2.57, 2.84 and 2.57 ohm
+     - 0.64, 0.61 and 0.64 ohm
    * - t1
      - S_tx's bottom device
      - 1.71 ohm
+     - 0.60 ohm
    * - t2
      - the shunt cell's top device
      - 2.05 ohm
+     - 0.73 ohm
    * - h1, h2, h3
      - the two devices of the shunt cell that each joins
      - 5.03, 5.18 and 5.02 ohm
-   * - j
-     - each trim unit, nearest to farthest
-     - 0.22 to 0.95 ohm
-   * - t2
-     - the line capacitor
-     - 0.11 ohm
+     - 1.05, 1.02 and 1.05 ohm
 
-The capacitors' figures come from the same network, reduced by a scratch
-script with each plate's terminal as the sink.
-
-S_tx thus carries 11.1 ohm of wiring in series, and the shunt cell 17.3 ohm
-before its vss side. We did not measure the vss side, since its label lies on
-the 270 um vss line and the figure would depend on where the chip's ground
-meets that line. Most of the resistance lies in the 0.5 um metal 2 buses
-between the finger rows, each fed from its side strap at one end only. By
-hand, a bus of 21 taps at a 0.96 um pitch adds 1.8 ohm in series with the
-current it carries, and the shunt cell's single b bus of 25 taps adds
-2.1 ohm. The straps and via stacks hold a few tenths of an ohm, about the
-review's estimate, and the buses hold the rest.
-
-For the estimate runs, layout/wires.tcl writes a copy of
-build/layout/txcore.spice with each measured device's terminal behind its
-resistor. Each run is ``signoff sim signoff/urbswt.toml trim --corner C
---samples 0`` in a copy of the project under build/ whose extracted core is
-that copy, with every other file linked to the work tree. The figures are
-estimates, on the extracted core plus the measured resistances, at the kit's
-typical sheet and via resistances. The rows "ports" carry j, t1 and t2, the
-rows "links" carry all nine nets, and the rows "x1.31" scale every resistor by
-1.31 (``-scale 1.31``), the rise of metal 2's sheet at the kit's high
-resistance corner and 85 C, as at ss_hot. The vias rise more there.
+S_tx now carries 3.08 ohm of wiring and the shunt cell 3.86 ohm before
+its vss side. The trim bench, on the extracted core with wiring resistance,
+gives the following.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - Corner
+   * - Corner
      - trim code
      - il_max_db
-     - il_5ghz_db
-     - s11_max_db
      - iso_min_db
-   * - extracted core
-     - tt
-     - 0
-     - 1.43
-     - 1.43
-     - -20.1
-     - 32.2
-   * - ports
-     - tt
+     - s11_max_db
+   * - tt
      - 1
-     - 1.72
-     - 1.72
+     - 1.71
+     - 28.2
      - -18.2
-     - 30.1
-   * - links
-     - tt
-     - 1
-     - 2.32
-     - 2.32
-     - -14.9
-     - 23.1
-   * - extracted core
-     - ss_hot
+   * - ss_hot
      - 0
-     - 1.79
-     - 1.79
-     - -16.7
-     - 29.2
-   * - ports
-     - ss_hot
-     - 0
-     - 2.05
-     - 2.05
+     - 2.04
+     - 26.2
      - -16.5
-     - 27.7
-   * - links
-     - ss_hot
-     - 0
-     - 2.68
-     - 2.68
-     - -14.4
-     - 22.2
-   * - ports x1.31
-     - ss_hot
-     - 0
-     - 2.13
-     - 2.13
-     - -16.4
-     - 27.3
-   * - links x1.31
-     - ss_hot
-     - 0
-     - 2.94
-     - 2.94
-     - -13.5
-     - 21.3
 
-On these estimates the 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot
-already with the port nets alone. With the links inside the stacks, which are
-part of the same drawn wiring, two binding rows are missed. Insertion loss
-(at most 2.5 dB) is missed at ss_hot, and isolation (at least 25 dB) at both
-corners run, since the transmit shunt cell's on resistance in the receive
-state rises by 17 ohm. The transmit arm alone (``signoff sim
-signoff/txcore.toml arm --corner ss_hot`` on the links netlist) loses 2.46 dB
-against 1.60 dB, within its 2.5 dB row. The receive arm is a schematic and
-carries no wiring resistance, so the receive state's figures would worsen in
-the same way once it is drawn like the transmit core.
+Every binding row is met again at both corners, by 0.46 dB of loss and 1.2
+dB of isolation at ss_hot. The 5 GHz stretch row (at most 1.8 dB) is met at
+tt and missed at ss_hot. The transmit arm alone (``signoff run
+signoff/txcore.toml``, its arm row) loses at most 1.85 dB, at ss_hot. The
+jnode bench at tt gives J as 659.8 fF against 660.7 fF on the first layout,
+and the coupling from J to t1 as 112.0 fF against 108.1 fF, since the wider
+buses reach over the ends of the other terminal's strips. DRC in Magic and
+KLayout, LVS and the pex check pass.
 
-The trim units' and the line capacitor's resistors lie in shunt branches and
-are left out of the copy. A scratch run with them added moved the ss_hot loss
-of the links netlist by 0.005 dB.
+Three parts of the wiring are left.
 
-Sign-off can carry these resistors. ``signoff run signoff/txcore.toml --only
-pex`` on copies of the project whose extracted core held 11, 15 and 23 of
-them passed, and reported them as wiring. A copy with a resistor from j to t1
-failed it, since its netlist no longer matched the schematic.
+- The fingers. Magic's network holds, inside the generated device, each
+  finger's diffusion, contacts and strip between its terminal and the via 1
+  stub. A scratch breakdown of the power in the reduced networks put this at
+  about 0.24 ohm a terminal of S_tx and 0.37 ohm a terminal of the shunt
+  cell, about 1.9 of S_tx's 3.08 ohm and 2.6 of the shunt cell's 3.86 ohm.
+  No metal change reaches it. Stubs with three via 1 cuts in place of two
+  took 0.01 ohm off a terminal and were not kept.
+- The port straps. By the same breakdown, the 10 um straps on metal 4 from
+  the cells to the core's edge hold about 0.25 ohm each at j and t1, and 0.2
+  ohm at t2. We tried metal 5 over them, joined by via 4 along their length,
+  while the buses were 2.6 um wide. It took 0.07 ohm off j and 0.05 ohm off
+  t2, but the ss_hot loss rose from 2.07 to 2.09 dB and S11 from -16.6 to
+  -16.1 dB, which points to more load at J, so it was not kept.
+- The vss side of the shunt cell, which the extraction does not carry. A
+  scratch run of the same measurement on vss gave 0.57 ohm from the shunt
+  cell's bottom device to the nearest vss label, which is the cell's own
+  vss line. Where the chip's ground meets the core's vss line adds to it.
 
-We ran the trim bench at tt and ss_hot only, without mismatch samples, and
-ran no other bench on these netlists.
+The receive arm is a schematic and carries no wiring resistance, so the
+receive state's figures would worsen in the same way once it is drawn like
+the transmit core. We ran the trim bench at tt and ss_hot without mismatch
+samples and the jnode bench at tt, and ran no other bench on this layout.

@@ -113,8 +113,15 @@ proc head_contact {head} {
 # (signoff extract of the transmit core, extracted layout). The buses
 # end on metal 3 straps at the sides, and a metal 1 bar in every gap joins
 # the gates to a strap on the gate side.
+#
+# Each bus is fed from one end only. On metal 2 alone the buses held most
+# of the wiring resistance of the RF cells, so where a bus width is given,
+# metal 3 of that width lies over every bus along its length, joined by
+# via 2, and merges into its side strap. At 4 um it reaches over the ends
+# of the strips but not over the other terminal's stubs. Beyond the outer
+# rows it stops 1.3 um out, clear of the next island's.
 
-proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
+proc draw_device {x y fingers rows a_side gate_side strap exit margin {bus_width 0.0}} {
     set width [expr {$fingers * 0.48 + 0.29}]
     set height [expr {$rows * 6.09 - 0.21}]
     place [generated sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers m $rows guard 0] $x $y
@@ -170,6 +177,20 @@ proc draw_device {x y fingers rows a_side gate_side strap exit margin} {
         area metal2 $lo [expr {$bus - 0.25}] $hi [expr {$bus + 0.25}]
         set via [list [expr {[lindex $s 0] + 0.1}] [expr {$bus - 0.25}] [expr {[lindex $s 1] - 0.1}] [expr {$bus + 0.25}]]
         area via2 {*}$via
+        if {$bus_width > 0} {
+            # 0.4 um from the other strap, which is wider than 3 um (met3.3d)
+            if {[lindex $s 0] < $x1} {
+                set m3_lo [lindex $s 0]
+                set m3_hi [expr {min($hi, $x2 + 0.1 - 0.4)}]
+            } else {
+                set m3_lo [expr {max($lo, $x1 - 0.1 + 0.4)}]
+                set m3_hi [lindex $s 1]
+            }
+            set below [expr {$k == 0 ? min($bus_width / 2.0, 1.3) : $bus_width / 2.0}]
+            set above [expr {$k == $rows ? min($bus_width / 2.0, 1.3) : $bus_width / 2.0}]
+            area metal3 $m3_lo [expr {$bus - $below}] $m3_hi [expr {$bus + $above}]
+            area via2 [expr {$m3_lo + 0.1}] [expr {$bus - 0.25}] [expr {$m3_hi - 0.1}] [expr {$bus + 0.25}]
+        }
         if {$k % 2 == 1} {
             lappend b_vias $via
         }
@@ -343,7 +364,7 @@ proc division_capacitors {m1 m2 sizes} {
 # the capacitors across m1 and m2. Returns the pins, each as name layer x1
 # y1 x2 y2.
 
-proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {division {}}} {
+proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {division {}} {bus_width 0.0}} {
     set fingers [expr {$nf / $rows}]
     if {$fingers * $rows != $nf} {
         error "stack $cell: $nf fingers do not split into $rows rows"
@@ -359,6 +380,9 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {d
     }
     if {$side > 2 * $margin + $ring - 0.255} {
         error "stack $cell: side straps of $side um do not fit between the islands"
+    }
+    if {$bus_width > 0 && [llength $division]} {
+        error "stack $cell: metal 3 buses would meet the division capacitors"
     }
     load $cell
     set pins {}
@@ -383,10 +407,10 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {d
     set xr [expr {2 * $ring + $iw + $margin}]
     set yb [expr {$ring + $margin}]
     set yt [expr {2 * $ring + $ih + $margin}]
-    set m1 [draw_device $xl $yt $fingers $rows left left $side up $margin]
-    set m2 [draw_device $xr $yt $fingers $rows left right $side up $margin]
-    set m3 [draw_device $xr $yb $fingers $rows right right $side down $margin]
-    set m4 [draw_device $xl $yb $fingers $rows right left $side down $margin]
+    set m1 [draw_device $xl $yt $fingers $rows left left $side up $margin $bus_width]
+    set m2 [draw_device $xr $yt $fingers $rows left right $side up $margin $bus_width]
+    set m3 [draw_device $xr $yb $fingers $rows right right $side down $margin $bus_width]
+    set m4 [draw_device $xl $yb $fingers $rows right left $side down $margin $bus_width]
 
     # Inner nodes
     set capacitors {}

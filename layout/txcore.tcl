@@ -1,9 +1,13 @@
 # SIZES
 # Stack cells: width and fingers a device, gate and body resistor lengths,
 # finger rows, side strap width on metal 3, top and bottom strap width on
-# metal 4
-set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0}
-set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0}
+# metal 4, and the width of metal 3 over the buses between the finger rows.
+# The RF cells' metal 3 buses cut their wiring resistance about fourfold,
+# and wider ones than 4 um would lie over more of the other terminal's
+# strips. The trim switches have none, since their division capacitors
+# lie over their upper devices.
+set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0 bus 4.0}
+set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0 bus 4.0}
 # Trim switches in their order from J, the one unit's switch nearest, since
 # its line's wiring is the largest share of its branch, each with the sides
 # of its division capacitors across the first and second devices
@@ -28,8 +32,9 @@ source [file join [file dirname [info script]] stack4.tcl]
 proc stack {cell sizes} {
     global feed margin ring
     set division {}
+    set bus 0.0
     dict with sizes {
-        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed $margin $ring $division]
+        return [draw_stack $cell $w $nf $lg $lb $rows $side $strap $feed $margin $ring $division $bus]
     }
 }
 
