@@ -26,7 +26,7 @@ build/layout/txcore.gds: layout/txcore.tcl layout/stack4.tcl
 # drawn core's GDS. cells/junctions.sp is the committed copy of the latter.
 LAYOUT := build/layout
 # Nets whose wiring resistance the extracted core carries
-RF_NETS := j t1 t2 s1 s2 s3 h1 h2 h3
+RF_NETS := j t1 t2 s1 s2 s3 h1 h2 h3 vss
 
 extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/junctions.sp
 

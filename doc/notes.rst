@@ -438,7 +438,14 @@ Three parts of the wiring are left.
   cell's bottom device to the nearest vss label, which is the cell's own
   vss line. Where the chip's ground meets the core's vss line adds to it.
 
-The receive arm is a schematic and carries no wiring resistance, so the
-receive state's figures would worsen in the same way once it is drawn like
-the transmit core. We ran the trim bench at tt and ss_hot without mismatch
-samples and the jnode bench at tt, and ran no other bench on this layout.
+The receive arm is a schematic, so it now carries the transmit core's
+measured wiring as an estimate, each cell's wiring split between its two
+ends, with the shunt cell's 0.57 ohm on vss added. With both arms so, the
+trim bench gives 1.71 dB, 28.0 dB and -18.2 dB at tt (code 0) and 2.10 dB,
+26.1 dB and -16.2 dB at ss_hot (code 0). The figures at every corner are in
+the README, from the whole sign-off run.
+
+The metal 3 buses, the three-cut stubs and metal 5 over the port straps are
+three recorded attempts at the 5 GHz stretch row. What is left lies mostly
+inside the kit's fingers, so the stretch row stays unmet at ss_hot and is on
+the pending list with its best figure.

@@ -1109,7 +1109,8 @@ proc ::extract::solve_network {resistors port sources folder label} {
 }
 
 # Series resistance of each transistor on the net, keyed by Magic's name of
-# its gate
+# its gate. A net with more than two transistors, such as vss, keeps each
+# arm from its label alone, since each device's current returns there.
 proc ::extract::net_resistance {network net folder} {
     set resistors {}
     foreach resistor [dict get $network resistors] {
@@ -1131,9 +1132,6 @@ proc ::extract::net_resistance {network net folder} {
     }
     if {![llength $resistors] || ![dict size $fingers]} {
         Fail WIRING "$net: Magic gave no network with transistors on it"
-    }
-    if {[dict size $fingers] > 2} {
-        Fail WIRING "$net: [dict size $fingers] transistors, and only one or two are handled"
     }
     set shares [dict create]
     dict for {gate terminals} $fingers {

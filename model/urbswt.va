@@ -36,12 +36,15 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
     parameter real q               = 12       from (0:inf);
     parameter real f_q             = 5e9      from (0:inf);
 
+    // The wiring resistance at both ends of an on series cell gives its pi
+    // equivalent a small negative capacitance at some corners (about -1 fF
+    // for S_rx at ss_cold), so the two on capacitances carry no bound.
     parameter real g_series_tx_on  = 0.263    from [0:inf);
-    parameter real c_series_tx_on  = 112e-15  from [0:inf);
+    parameter real c_series_tx_on  = 112e-15;
     parameter real g_series_tx_off = 90e-6    from [0:inf);
     parameter real c_series_tx_off = 108e-15  from [0:inf);
     parameter real g_series_rx_on  = 0.263    from [0:inf);
-    parameter real c_series_rx_on  = 101e-15  from [0:inf);
+    parameter real c_series_rx_on  = 101e-15;
     parameter real g_series_rx_off = 77e-6    from [0:inf);
     parameter real c_series_rx_off = 100e-15  from [0:inf);
 
