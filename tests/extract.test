@@ -298,6 +298,11 @@ test extract-6.2 {a net between two devices: the arms add up to the link, in pro
     list [dict get $arms g1#] [dict get $arms g2#]
 } -match close -result [list [expr {4.0 * 8 / 14}] [expr {4.0 * 6 / 14}]]
 
+test extract-6.2a {a net of three devices keeps each arm from its label} -body {
+    set arms [wires v [case wires_three.res.ext]]
+    list [dict get $arms g1#] [dict get $arms g2#] [dict get $arms g3#]
+} -match close -result {2.0 4.0 6.0}
+
 test extract-6.3 {a resist line with a word for its value fails} -body {
     error_code {wires j [variant wires.res.ext {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
 } -result {EXTRACT NUMBER}
