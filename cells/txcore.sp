@@ -12,19 +12,21 @@
 xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 
 * SHUNT CELL
-* 500 um a device, twice what the line needs, halves the on-resistance to
-* about 6 ohm at tt. This wins back the isolation that the finger metal of the
-* off series cell takes (25.6 to 30.3 dB at ss_hot, trim bench with the finger
-* estimate in both arms, schematic). 86 um gate and body resistors keep the
-* gate time constant with the series cell's, 66 ns at tt and 73 ns at ss_hot.
-xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=500 nf=100 lg=86 lb=86
+* 600 um a device, far more than the line needs, since the on shunt cell sets
+* the isolation against the off series cell's coupling. 500 um won back what
+* the finger metal took, and 600 um wins back what the extracted wiring took
+* (25.8 to 27.0 dB at ss_hot, trim bench, extracted core with wiring
+* resistance). The gate and body resistors shrink as the width grows, 86 um
+* at 500 um and 72 um now, which holds the gate time constant within 1%
+* (.ac of the gate pin at tt, extracted core).
+xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=600 nf=120 lg=72 lb=72
 
 * LINE CAPACITOR
-* About 350 fF at tt. It is 47 fF smaller than the 14 um square that went with
-* the 250 um shunt cell, which is the off capacitance that the wider cell adds,
-* so the core's t2 stays at 463 fF against 465 fF before (.ac of t2 at tt,
-* schematic with the finger estimate).
-xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+* About 330 fF at tt. It is 21 fF smaller than the 13.1 um square that went
+* with the 500 um shunt cell, which is the off capacitance and wiring that the
+* wider cell adds, so t2 stays at 517 fF against 519 fF before (.ac of t2 at
+* tt, extracted core).
+xcline t2 vss sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 
 * TRIM BANK
 xtrim j trim0 trim1 trim2 vss

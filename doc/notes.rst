@@ -449,3 +449,118 @@ The metal 3 buses, the three-cut stubs and metal 5 over the port straps are
 three recorded attempts at the 5 GHz stretch row. What is left lies mostly
 inside the kit's fingers, so the stretch row stays unmet at ss_hot and is on
 the pending list with its best figure.
+
+Isolation margin after the wiring resistance
+--------------------------------------------
+
+With the wiring of the RF nets and of vss extracted, the trim bench gave
+25.8 dB of isolation at ss_hot, 0.8 dB above the limit. The extraction
+takes metal at its nominal sheet resistance, and we take hot metal at the
+high end of its spread as 1.31 times that, which would take some of the
+margin. In either state the on shunt cell of the off arm sets the isolation
+against the coupling across the off series cell. On the transmit core that
+cell carried 3.86 ohm of wiring and 0.57 ohm on its vss line beside its
+channel.
+
+We widened both shunt cells from 500 to 600 um a device (nf 100 to 120),
+which cuts the channel's resistance by a sixth and much of the wiring with
+it. The rest of the line stays as it was.
+
+- The devices lie in three finger rows of 40 in place of two of 50. Two rows
+  of 60 widened the core to 286 um and left 3.42 ohm of wiring through the
+  cell. Three rows give 3.22 ohm and a narrower core.
+- The gate and body resistors went from 86 to 72 um, which keeps their
+  product with the width. An .ac of the shunt cell's gate pin at 100 kHz at
+  tt (extracted core) gives a gate time constant of 57.7 ns off and 70.1 ns
+  on, against 57.3 and 69.7 ns before.
+- The line capacitor went from 13.1 to 12.7 um square in both arms, 21 fF
+  less at tt, which gives back what the wider cell adds at t2. An .ac of t2
+  at tt gives 517 fF against 519 fF before (extracted core), and of r2 466
+  fF against 468 fF (schematic arm).
+- The receive arm's finger metal estimate went from 77.0 to 92.4 fF a
+  device, and its estimated shunt wiring takes the new transmit figures,
+  split as before, 1.93 ohm at r2 and 1.74 ohm at vss in place of 2.29 and
+  2.14 ohm.
+
+The extraction with resistance (``make extracted``) gives the following for
+the transmit shunt cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From the label, or between
+     - 500 um
+     - 600 um
+   * - t2
+     - the shunt cell's top device
+     - 0.73 ohm
+     - 0.65 ohm
+   * - h1, h2, h3
+     - the two devices of the shunt cell that each joins
+     - 1.05, 1.02 and 1.05 ohm
+     - 0.88, 0.81 and 0.88 ohm
+   * - vss
+     - the shunt cell's bottom device
+     - 0.57 ohm
+     - 0.45 ohm
+
+The cell's wiring falls from 4.43 to 3.67 ohm with its vss line, less than
+the width would suggest, since the port strap and the fingers' own
+resistance do not scale. The trim bench (``signoff sim signoff/urbswt.toml
+trim --corner C --samples 0``, extracted core with wiring resistance) gives
+the following, the 500 um figures from the same bench on the previous
+commit built in a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shunt width
+     - trim code
+     - il_max_db
+     - iso_min_db
+     - s11_max_db
+   * - tt
+     - 500 um
+     - 0
+     - 1.71
+     - 27.6
+     - -18.2
+   * - tt
+     - 600 um
+     - 0
+     - 1.73
+     - 28.9
+     - -18.2
+   * - ss_hot
+     - 500 um
+     - 0
+     - 2.10
+     - 25.8
+     - -16.2
+   * - ss_hot
+     - 600 um
+     - 0
+     - 2.12
+     - 27.0
+     - -16.2
+
+Isolation now has 2.0 dB of margin at ss_hot, at a cost of 0.02 dB of
+loss. For high metal resistance we
+ran the same bench at ss_hot in a scratch copy of the project with every
+wiring resistor of the extracted core scaled by 1.31. It gave 2.17 dB,
+26.3 dB and -16.3 dB. With the receive arm's four estimated wiring
+resistors scaled too it gave 2.21 dB, 26.3 dB and -16.2 dB, so isolation
+keeps 1.3 dB of margin there.
+
+The other figures hold. The sequence bench at ss_hot gives 129.2 ns of
+switching time before and after. The jnode bench at tt gives J as 659.4 fF
+before and after, since the shunt cells do not load J. The transmit arm
+alone (``signoff run signoff/txcore.toml``, its arm row) loses at most
+1.91 dB at ss_hot against 1.88 dB, and DRC in Magic and KLayout, LVS and
+the pex check pass. The core is 266 by 162 um (43,206 um2), against 276 by
+162 um. The planted receive shunt faults were made again against the new
+lines, with the same changes (600 to 60 um, and the gate tied to crx). In
+scratch copies at tt the first gives 19.6 dB of isolation on the trim bench
+and the second 12.4 dB of model error on the model bench.

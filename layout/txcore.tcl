@@ -6,8 +6,11 @@
 # and wider ones than 4 um would lie over more of the other terminal's
 # strips. The trim switches have none, since their division capacitors
 # lie over their upper devices.
+# The shunt cell's 600 um devices lie in three rows of 40 fingers. Two rows
+# of 60 widened the core to 286 um and left 3.42 ohm of wiring through the
+# cell, against 266 um and 3.22 ohm (extraction with resistance).
 set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0 bus 4.0}
-set shunt {w 500 nf 100 lg 86 lb 86 rows 2 side 3.0 strap 10.0 bus 4.0}
+set shunt {w 600 nf 120 lg 72 lb 72 rows 3 side 3.0 strap 10.0 bus 4.0}
 # Trim switches in their order from J, the one unit's switch nearest, since
 # its line's wiring is the largest share of its branch, each with the sides
 # of its division capacitors across the first and second devices
@@ -21,7 +24,8 @@ set feed 107
 # islands, as the planned floorplan of the island junctions has them
 set margin 0.8
 set ring 2.0
-set line_cap 13.1
+# The line capacitor gives back at t2 what the wider shunt cell adds there
+set line_cap 12.7
 set unit_cap 4.3
 set units {2 1 2 0 2 1 2}
 set unit_pitch 7.8
