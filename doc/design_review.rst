@@ -272,13 +272,19 @@ small ladder calculation, and ran none of the project's benches.
        0.3 to 0.5 ohm by estimate, and each ohm in series adds about 0.09 dB,
        which would put the 5 GHz loss at about 1.82 dB against the 1.8 dB
        stretch limit. The binding 2.5 dB row would need about 8 ohm.
-     - Low. The stretch row gates nothing, but its printed figure rests on
-       it.
-     - Not fixed. Resistance of the RF nets in the extracted core (Magic's
-       extresist, or one resistor a strap from the drawn geometry) is on the
-       pending list as wire-resistance.
-     - Not run. The trim bench's il_5ghz_db at ss_hot on a core with wiring
-       resistance would show it.
+     - Low as estimated. Measured, it was serious: the 0.5 um metal 2
+       buses between the finger rows put 11.1 ohm in S_tx and 17.3 ohm in
+       the shunt cell, and insertion loss and isolation both failed at
+       ss_hot.
+     - The extraction carries the wiring resistance of the RF nets and vss
+       (Magic's extresist, one resistor a device terminal), and the receive
+       arm carries the same as an estimate. Metal 3 over every bus of the
+       series and shunt cells cut the wiring to 3.1 and 3.9 ohm. The 5 GHz
+       stretch row stays unmet at ss_hot after three recorded attempts (the
+       design notes, Wiring resistance of the RF nets).
+     - Trim bench at every corner on the extracted core with wiring
+       resistance, and signoff's pex check of the txcore configuration,
+       which lists the resistors as wiring.
    * - C2
      - P1dB is read at 24 dBm, beyond the rated input of 22.4 dBm at ss_hot,
        where the worst off device sees about 2.2 V peak, above its 1.8 V

@@ -440,10 +440,12 @@ Three parts of the wiring are left.
 
 The receive arm is a schematic, so it now carries the transmit core's
 measured wiring as an estimate, each cell's wiring split between its two
-ends, with the shunt cell's 0.57 ohm on vss added. With both arms so, the
-trim bench gives 1.71 dB, 28.0 dB and -18.2 dB at tt (code 0) and 2.10 dB,
-26.1 dB and -16.2 dB at ss_hot (code 0). The figures at every corner are in
-the README, from the whole sign-off run.
+ends, with the shunt cell's 0.57 ohm on vss added. The extraction then took
+vss as well, where each transistor's wiring runs from the label. With both
+arms so, the trim bench gives 1.71 dB, 27.6 dB and -18.2 dB at tt (code 0)
+and 2.10 dB, 25.8 dB and -16.2 dB at ss_hot (code 0). The next section
+takes the isolation margin back, and the figures at every corner are in the
+README, from the whole sign-off run.
 
 The metal 3 buses, the three-cut stubs and metal 5 over the port straps are
 three recorded attempts at the 5 GHz stretch row. What is left lies mostly
@@ -547,8 +549,7 @@ commit built in a copy.
      - -16.2
 
 Isolation now has 2.0 dB of margin at ss_hot, at a cost of 0.02 dB of
-loss. For high metal resistance we
-ran the same bench at ss_hot in a scratch copy of the project with every
+loss. For high metal resistance we ran the same bench at ss_hot in a scratch copy of the project with every
 wiring resistor of the extracted core scaled by 1.31. It gave 2.17 dB,
 26.3 dB and -16.3 dB. With the receive arm's four estimated wiring
 resistors scaled too it gave 2.21 dB, 26.3 dB and -16.2 dB, so isolation
