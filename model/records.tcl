@@ -326,11 +326,11 @@ cells' gate and body resistors grows with frequency, so the ladder's loss
 reads low above 2.4 GHz. At code 0 the worst loss from 0.1 to 5 GHz is
 1.73 dB at tt and 2.12 dB at ss_hot for the transistors on the extracted core
 with its wiring resistance (trim bench, ``signoff run signoff/urbswt.toml``),
-about 0.25 and 0.3 dB above the ladder's figures below, and the transistors'
-isolation is 0.5 to 0.7 dB above the ladder's. The trim bits are measured one at a time.
-On the extracted core code 7 adds 8 fF less at J than its three bits do
-alone (model bench at tt), so codes with more than one bit set carry a few
-femtofarads too many at J.
+about 0.25 and 0.3 dB above the ladder's figures below, and the
+transistors' isolation is 0.5 to 0.7 dB above the ladder's. The trim bits
+are measured one at a time. On the extracted core code 7 adds 8 fF less at
+J than its three bits do alone (model bench at tt), so codes with more than
+one bit set carry a few femtofarads too many at J.
     }] \n] {}
     foreach {name result} $results {
         lappend lines $name [string repeat - [string length $name]] {}
