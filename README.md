@@ -81,61 +81,66 @@ and the two outputs' tones cross at 9.0 to 13.1 dB below their on amplitudes
 
 Every figure below comes from the last whole run of `signoff run
 signoff/urbswt.toml` at the four corners (tt, ss_hot, ss_cold, ff_hot) with
-the transmit core extracted from its layout, its junctions measured on the
-drawn core, and the receive arm and the buffer pair as schematics. The receive
-arm carries its finger metal and its wiring as estimates. signoff's own table
-calls these rows met on the schematic, because not every listed cell is drawn.
-The limits are the specification's.
+the transmit core extracted from its layout, with its wiring capacitance, the
+wiring resistance of its RF nets and of vss, and its junctions measured on the
+drawn core. The receive arm and the buffer pair are schematics, and the
+receive arm carries its finger metal and its wiring as estimates taken from
+the transmit core. signoff's own table calls these rows met on the
+schematic, because not every listed cell is drawn. The limits are the
+specification's.
 
 | row | limit | worst | corner | bench | netlist | run |
 |---|---|---|---|---|---|---|
-| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
-| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -16.7 dB | ss_hot | trim | extracted core | sign-off |
-| isolation, 0.1 to 5 GHz | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core | sign-off |
-| insertion loss, 20 mismatch samples at tt and ss_hot | at most 2.5 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
-| isolation, 20 mismatch samples at tt and ss_hot | at least 25 dB | 29.2 dB | ss_hot | trim | extracted core | sign-off |
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 2.12 dB | ss_hot | trim | extracted core | sign-off |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -16.2 dB | ss_hot | trim | extracted core | sign-off |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 27.0 dB | ss_hot | trim | extracted core | sign-off |
+| insertion loss, 20 mismatch samples at tt and ss_hot | at most 2.5 dB | 2.12 dB | ss_hot | trim | extracted core | sign-off |
+| isolation, 20 mismatch samples at tt and ss_hot | at least 25 dB | 27.0 dB | ss_hot | trim | extracted core | sign-off |
 | input P1dB at 2.4 GHz | at least 12 dBm | at least 24 dBm | every corner | power | extracted core | sign-off |
-| switching time | at most 250 ns | 130 ns | ss_hot | sequence | extracted core | sign-off |
+| switching time | at most 250 ns | 129 ns | ss_hot | sequence | extracted core | sign-off |
 | quiescent current, judged at tt | at most 2 uA | 0.0028 uA | tt | quiescent | extracted core | sign-off |
-| TX-RX-TX gain error at tt | at most 0.2 dB | 0.007 dB | tt | sequence | extracted core | sign-off |
-| TX-RX-TX gain error | at most 0.2 dB | 0.010 dB | ss_cold | sequence | extracted core | sign-off |
+| TX-RX-TX gain error at tt | at most 0.2 dB | 0.008 dB | tt | sequence | extracted core | sign-off |
+| TX-RX-TX gain error | at most 0.2 dB | 0.011 dB | ss_cold | sequence | extracted core | sign-off |
 | model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | 0.0007 dB | ff_hot | model | model against the extracted core | sign-off |
 | stretch: input P1dB | at least 15 dBm | at least 24 dBm | every corner | power | extracted core | sign-off |
-| stretch: insertion loss at 5 GHz | at most 1.8 dB | 1.79 dB | ss_hot | trim | extracted core | sign-off |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 2.12 dB, missed | ss_hot | trim | extracted core | sign-off |
+
+The 5 GHz stretch row is missed at ss_hot (2.12 dB) and ss_cold (1.92 dB)
+and met at tt (1.73 dB) and ff_hot (1.74 dB). The wiring of the drawn cells,
+3.1 ohm through the series cell, costs about 0.3 dB at 5 GHz, and most of
+what is left lies inside the kit's finger devices. Three recorded attempts
+did not bring it back, so the row stays on the pending list with its best
+figure (design notes, Wiring resistance of the RF nets).
 
 The quiescent current at the other corners, from `signoff sim
-signoff/urbswt.toml quiescent --corner C --samples 0`, is 0.0072 uA at
-ss_hot, 0.00082 uA at ss_cold and 0.47 uA at ff_hot. The datasheet gives
+signoff/urbswt.toml quiescent --corner C --samples 0`, is 0.0071 uA at
+ss_hot, 0.00068 uA at ss_cold and 0.47 uA at ff_hot. The datasheet gives
 every figure at every corner.
 
-The extracted core carries Magic's wiring capacitance but no wiring
-resistance. By estimate the RF straps and vias add 0.3 to 0.5 ohm, which would
-raise the 5 GHz loss by about 0.03 to 0.04 dB, to near 1.82 dB at ss_hot, just
-beyond the stretch limit. This is on the pending list.
-
 `signoff run signoff/txcore.toml` holds the drawn core on its own: DRC in
-Magic and KLayout finds nothing, LVS matches, and the transmit arm alone
+Magic and KLayout finds nothing, LVS matches, the project's extracted netlist
+matches the schematic with its wiring resistors, and the transmit arm alone
 (the core with its line inductors between 50 ohm ports, code 4) loses at most
-1.60 dB from 0.1 to 5 GHz, at ss_hot, against the 2.5 dB limit.
+1.91 dB from 0.1 to 5 GHz, at ss_hot, against the 2.5 dB limit.
 
 The power bench runs at trim code 0, where every trim switch is off, and stops
-at 24 dBm, where the gain has dropped by 0.66 to 0.77 dB, so its P1dB is a
+at 24 dBm, where the gain has dropped by 0.69 to 0.81 dB, so its P1dB is a
 lower bound. The rated input power, the highest level at which every off
 device stays within 1.8 V peak, is below. At 12 dBm the worst off device
-swings 0.53 to 0.64 V. Above the rated input the off devices exceed their
+swings 0.52 to 0.63 V. Above the rated input the off devices exceed their
 1.8 V rating, so the compression figures there describe the simulation and
 not a level at which the switch may be used.
 
 | corner | rated input | worst off device at 12 dBm |
 |---|---|---|
-| tt | 23.4 dBm | 0.60 V |
-| ss_hot | 22.4 dBm | 0.64 V |
-| ss_cold | 23.6 dBm | 0.53 V |
-| ff_hot | at least 24 dBm | 0.61 V |
+| tt | 23.7 dBm | 0.58 V |
+| ss_hot | 22.8 dBm | 0.63 V |
+| ss_cold | 23.5 dBm | 0.52 V |
+| ff_hot | at least 24 dBm | 0.60 V |
 
 The trim runs at 27 C and 1.8 V with the corner's process. It sits at code 0
 at tt and at both ss corners on the drawn core, so it has no step left below
-nominal there, although S11 after trim is -16.7 dB or better at every corner.
+nominal there, although S11 after trim is -16.2 dB or better at every corner.
 Open items, with their reasons, are listed in signoff/pending.
 
 ## Behavioural model
@@ -151,9 +156,9 @@ it in `make all`, and sign-off loads it into every ngspice run.
 The model bench measures every block at 2.4 GHz at the corner, with the
 transmit core extracted, writes the ladder's card, and compares the ladder
 with the transistors at the trim code that the corner's process gets. The
-ladder holds each cell at its 2.4 GHz values, so its loss reads about 0.2 dB
+ladder holds each cell at its 2.4 GHz values, so its loss reads about 0.3 dB
 low at 5 GHz (doc/records.rst). The planted receive shunt cell tied to the
-wrong control moves the bench's error to 12 to 15 dB, and sign-off's fault
+wrong control moves the bench's error to 10.9 to 12.4 dB, and sign-off's fault
 check catches it on the model agreement row.
 
 ## Build and test
