@@ -84,7 +84,7 @@ Operating conditions
    * - TXRX and TRIM levels
      - VSS for 0, VDD for 1
    * - available input power at TX, in transmit
-     - at most 22.4 dBm, the lowest rated input of the corners
+     - at most 22.8 dBm, the lowest rated input of the corners
 
 Every RF node sits at 0 V DC, held there by a 110 kohm bleed from J to VSS, so
 no DC may be applied to a port. No stack carries DC current. The benches drive
@@ -100,13 +100,13 @@ ANT connects to TX. With TXRX = 0 the receive series cell and the transmit
 shunt cell are on, and ANT connects to RX. The buffer pair turns TXRX into the
 two gate drives, and each gate settles through its res_high_po gate resistors
 with a time constant of about 60 ns at tt. The switching time, from the 50%
-control edge until the on port is within 0.1 dB of its final value, is 91 ns
-at tt and 130 ns at ss_hot.
+control edge until the on port is within 0.1 dB of its final value, is 92 ns
+at tt and 129 ns at ss_hot.
 
 The sequence bench powers the switch up from a supply ramp with TXRX high and
 then runs TX, RX, TX with a -10 dBm tone at 2.4 GHz at ANT. The switch powers
 up into transmit, and the settled tone at each output matches the .ac gain
-within 0.01 dB at every corner.
+within 0.012 dB at every corner.
 
 Throw overlap
 -------------
@@ -129,22 +129,21 @@ again the higher of the two changes of state. The sequence bench prints both
      - Crossover
    * - tt
      - 0 ns
-     - -12.2 dB
+     - -12.1 dB
    * - ss_hot
      - 0 ns
-     - -9.3 dB
+     - -9.5 dB
    * - ss_cold
      - 0 ns
-     - -9.0 dB
+     - -9.2 dB
    * - ff_hot
      - 0 ns
-     - -13.1 dB
+     - -12.8 dB
 
 The outputs never both carry half of their on amplitude. One output has
 fallen below half before the other rises above it, and at the crossing each
-carries 0.22 to 0.35 of its on amplitude. These runs are ``signoff sim
-signoff/urbswt.toml sequence --corner C --samples 0`` at each corner, on the
-extracted core. The bench drives ANT, so the coupling from TX to RX during
+carries 0.23 to 0.35 of its on amplitude. These figures come from the
+sequence bench in the last whole sign-off run, on the extracted core. The bench drives ANT, so the coupling from TX to RX during
 the change is not measured directly.
 
 Power handling
@@ -163,32 +162,33 @@ most, and steps the level from 0 to 24 dBm.
      - Worst off device at 12 dBm
      - Gain drop at 24 dBm
    * - tt
-     - 23.4 dBm
-     - 0.60 V
-     - 0.71 dB
+     - 23.7 dBm
+     - 0.58 V
+     - 0.73 dB
    * - ss_hot
-     - 22.4 dBm
-     - 0.64 V
-     - 0.66 dB
+     - 22.8 dBm
+     - 0.63 V
+     - 0.69 dB
    * - ss_cold
-     - 23.6 dBm
-     - 0.53 V
+     - 23.5 dBm
+     - 0.52 V
      - 0.74 dB
    * - ff_hot
      - at least 24 dBm
-     - 0.61 V
-     - 0.77 dB
+     - 0.60 V
+     - 0.81 dB
 
 The transmit shunt cell and the receive series cell put 36% and 35% of
-their swing on their top devices (schematic, tt), against 25% for an even
+their swing on their top devices (schematic at tt, measured with the
+earlier 500 um shunt cells), against 25% for an even
 division, and the shunt cell sets the rated input.
 
 The gain has not dropped by 1 dB at 24 dBm at any corner, so P1dB is given as
 at least 24 dBm. Above the rated input the off devices exceed 1.8 V, so the
 compression there describes the simulation and not a level at which the
 switch may be used. The figures come from the last whole sign-off run on the
-extracted core. We ran the power bench again at tt (``make plots``) and got the
-same 23.4 dBm.
+extracted core. The power bench run by ``make plots`` at tt gives the same
+23.7 dBm.
 
 Production trim
 ---------------
@@ -224,28 +224,28 @@ the last two are the worst S11 from 0.1 to 5 GHz at the corner.
      - Corner S11, chosen code
    * - tt
      - 0
-     - -14.8 dB
-     - -20.1 dB
-     - -14.8 dB
-     - -20.1 dB
+     - -14.3 dB
+     - -18.3 dB
+     - -14.3 dB
+     - -18.2 dB
    * - ss_hot
      - 0
-     - -12.6 dB
-     - -17.3 dB
      - -12.4 dB
-     - -16.7 dB
+     - -16.9 dB
+     - -12.2 dB
+     - -16.2 dB
    * - ss_cold
      - 0
-     - -12.6 dB
-     - -17.3 dB
-     - -12.7 dB
-     - -17.6 dB
+     - -12.4 dB
+     - -16.9 dB
+     - -12.5 dB
+     - -17.1 dB
    * - ff_hot
      - 2
-     - -17.6 dB
-     - -19.7 dB
+     - -16.6 dB
+     - -18.2 dB
+     - -16.6 dB
      - -17.5 dB
-     - -18.9 dB
 
 The two ss corners share one trim, since the trim runs at 27 C and 1.8 V.
 The trim lands at code 0 at tt and at both ss corners, so the bank has no step
@@ -261,8 +261,10 @@ Results
 The figures below come from the last whole sign-off run, ``signoff run
 signoff/urbswt.toml``, at the four corners, unless the run column names
 another. In every run the transmit core is the netlist extracted from its
-layout, with its island junctions measured on the drawn core, and the receive
-arm and the buffer pair are schematics. The netlist column calls this the
+layout, with its wiring capacitance, the wiring resistance of its RF nets
+and of vss, and its island junctions measured on the drawn core. The receive
+arm and the buffer pair are schematics, and the receive arm carries the
+transmit core's finger metal and wiring as estimates. The netlist column calls this the
 extracted core. Sign-off's own table calls these rows met on the schematic,
 because not every listed cell is drawn. The limits are the specification's.
 
@@ -277,32 +279,32 @@ because not every listed cell is drawn. The limits are the specification's.
      - Run
    * - insertion loss, 0.1 to 5 GHz, after trim
      - at most 2.5 dB
-     - 1.79 dB
+     - 2.12 dB
      - ss_hot
      - extracted core
      - sign-off, trim bench
    * - return loss (S11), 0.1 to 5 GHz, after trim
      - at most -10 dB
-     - -16.7 dB
+     - -16.2 dB
      - ss_hot
      - extracted core
      - sign-off, trim bench
    * - isolation, 0.1 to 5 GHz
      - at least 25 dB
-     - 29.2 dB
+     - 27.0 dB
      - ss_hot
      - extracted core
      - sign-off, trim bench
    * - insertion loss, 20 mismatch samples at tt and ss_hot
      - at most 2.5 dB
-     - 1.79 dB
-     - ss_hot, sample 15
+     - 2.12 dB
+     - ss_hot, sample 12
      - extracted core
      - sign-off, trim bench
    * - isolation, 20 mismatch samples at tt and ss_hot
      - at least 25 dB
-     - 29.2 dB
-     - ss_hot, sample 5
+     - 27.0 dB
+     - ss_hot, sample 14
      - extracted core
      - sign-off, trim bench
    * - input P1dB at 2.4 GHz
@@ -313,7 +315,7 @@ because not every listed cell is drawn. The limits are the specification's.
      - sign-off, power bench
    * - switching time
      - at most 250 ns
-     - 130 ns
+     - 129 ns
      - ss_hot
      - extracted core
      - sign-off, sequence bench
@@ -325,13 +327,13 @@ because not every listed cell is drawn. The limits are the specification's.
      - sign-off, quiescent bench
    * - TX-RX-TX gain error at tt
      - at most 0.2 dB
-     - 0.007 dB
+     - 0.008 dB
      - tt
      - extracted core
      - sign-off, sequence bench
    * - TX-RX-TX gain error
      - at most 0.2 dB
-     - 0.010 dB
+     - 0.011 dB
      - ss_cold
      - extracted core
      - sign-off, sequence bench
@@ -349,15 +351,15 @@ because not every listed cell is drawn. The limits are the specification's.
      - sign-off, power bench
    * - stretch: insertion loss at 5 GHz
      - at most 1.8 dB
-     - 1.79 dB
+     - 2.12 dB, missed
      - ss_hot
      - extracted core
      - sign-off, trim bench
 
-The figures at each corner are below. The quiescent current, the throw
-overlap and the crossover come from ``signoff sim signoff/urbswt.toml BENCH
---corner C --samples 0`` at each corner, on the same netlists, since sign-off
-judges the quiescent current at tt only and prints no overlap.
+The figures at each corner are below, from the same run. The quiescent
+current at ss_hot, ss_cold and ff_hot comes from ``signoff sim
+signoff/urbswt.toml quiescent --corner C --samples 0`` on the same netlists,
+since sign-off judges the quiescent current at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -368,25 +370,25 @@ judges the quiescent current at tt only and prints no overlap.
      - ss_cold
      - ff_hot
    * - insertion loss, 0.1 to 5 GHz, after trim
-     - 1.43 dB
-     - 1.79 dB
-     - 1.59 dB
-     - 1.45 dB
+     - 1.73 dB
+     - 2.12 dB
+     - 1.92 dB
+     - 1.74 dB
    * - insertion loss at 5 GHz, after trim
-     - 1.43 dB
-     - 1.79 dB
-     - 1.59 dB
-     - 1.45 dB
+     - 1.73 dB
+     - 2.12 dB
+     - 1.92 dB
+     - 1.74 dB
    * - S11, 0.1 to 5 GHz, after trim
-     - -20.1 dB
-     - -16.7 dB
-     - -17.6 dB
-     - -18.9 dB
+     - -18.2 dB
+     - -16.2 dB
+     - -17.1 dB
+     - -17.5 dB
    * - isolation, 0.1 to 5 GHz
-     - 32.2 dB
-     - 29.2 dB
-     - 32.3 dB
-     - 30.8 dB
+     - 28.9 dB
+     - 27.0 dB
+     - 29.0 dB
+     - 28.2 dB
    * - trim code
      - 0
      - 0
@@ -398,38 +400,38 @@ judges the quiescent current at tt only and prints no overlap.
      - at least 24 dBm
      - at least 24 dBm
    * - rated input
-     - 23.4 dBm
-     - 22.4 dBm
-     - 23.6 dBm
+     - 23.7 dBm
+     - 22.8 dBm
+     - 23.5 dBm
      - at least 24 dBm
    * - switching time
-     - 91 ns
-     - 130 ns
-     - 109 ns
-     - 91 ns
+     - 92 ns
+     - 129 ns
+     - 108 ns
+     - 93 ns
    * - TX-RX-TX gain error
-     - 0.007 dB
      - 0.008 dB
-     - 0.010 dB
+     - 0.009 dB
+     - 0.011 dB
      - 0.004 dB
-   * - quiescent current (quiescent bench, signoff sim)
+   * - quiescent current
      - 0.0028 uA
-     - 0.0072 uA
-     - 0.00082 uA
-     - 0.47 uA
-   * - throw overlap (sequence bench, signoff sim)
+     - 0.0071 uA (signoff sim)
+     - 0.00068 uA (signoff sim)
+     - 0.47 uA (signoff sim)
+   * - throw overlap
      - 0 ns
      - 0 ns
      - 0 ns
      - 0 ns
-   * - crossover (sequence bench, signoff sim)
-     - -12.2 dB
-     - -9.3 dB
-     - -9.0 dB
-     - -13.1 dB
+   * - crossover
+     - -12.1 dB
+     - -9.5 dB
+     - -9.2 dB
+     - -12.8 dB
 
 Over the 20 mismatch samples the insertion loss moves by at most 0.0004 dB
-and the isolation by at most 0.008 dB, at tt and at ss_hot. At ff_hot the
+and the isolation by at most 0.007 dB, at tt and at ss_hot. At ff_hot the
 quiescent current is almost all the buffer pair's leakage (design notes), and
 it is still within the 2 uA that the specification gives at tt.
 
@@ -438,7 +440,7 @@ Drawn core
 
 The transmit core (S_tx, the TX shunt cell with its line capacitor, the trim
 bank and every gate, body and well-feed resistor) is drawn in Magic from the
-kit's device generators. Its area is 44,762 um2, 276 by 162 um (``signoff run
+kit's device generators. Its area is 43,206 um2, 266 by 162 um (``signoff run
 signoff/txcore.toml``). The receive arm, the buffer pair and the five line
 inductors are not drawn, so the area of the whole macro is not known yet.
 
@@ -469,9 +471,9 @@ each with a 60 ns lag. Without a card the module runs on design values at tt.
 
 The model bench measures every block at 2.4 GHz at the corner, with the
 transmit core extracted, and compares the ladder with the transistors at the
-trim code that the corner's process gets. The figures below are from
-``signoff sim signoff/urbswt.toml model --corner C --samples 0`` at each
-corner.
+trim code that the corner's process gets. The figures below come from the
+model bench in the last whole sign-off run. The resistances include the
+cells' wiring.
 
 .. list-table::
    :header-rows: 1
@@ -488,58 +490,58 @@ corner.
      - 2
    * - model against transistors, worst state
      - 0.0005 dB
-     - 0.0005 dB
+     - 0.0006 dB
      - 0.0006 dB
      - 0.0007 dB
    * - insertion loss at 2.4 GHz, transmit, transistors
-     - 1.063 dB
-     - 1.222 dB
-     - 1.092 dB
-     - 1.127 dB
+     - 1.309 dB
+     - 1.473 dB
+     - 1.344 dB
+     - 1.368 dB
    * - insertion loss at 2.4 GHz, receive, transistors
-     - 1.064 dB
-     - 1.219 dB
-     - 1.090 dB
-     - 1.137 dB
+     - 1.309 dB
+     - 1.469 dB
+     - 1.341 dB
+     - 1.377 dB
    * - series cell on resistance, transmit
-     - 3.79 ohm
-     - 5.30 ohm
-     - 3.77 ohm
-     - 4.60 ohm
+     - 6.87 ohm
+     - 8.38 ohm
+     - 6.85 ohm
+     - 7.68 ohm
    * - series cell off capacitance, transmit
-     - 108 fF
-     - 117 fF
      - 112 fF
-     - 104 fF
+     - 121 fF
+     - 115 fF
+     - 108 fF
    * - series cell off conductance, transmit
-     - 90 uS
-     - 135 uS
-     - 120 uS
-     - 57 uS
+     - 95 uS
+     - 141 uS
+     - 125 uS
+     - 61 uS
    * - shunt cell on resistance, transmit arm
-     - 6.06 ohm
-     - 8.48 ohm
-     - 6.03 ohm
-     - 7.35 ohm
+     - 8.72 ohm
+     - 10.73 ohm
+     - 8.69 ohm
+     - 9.80 ohm
    * - t2 with the shunt cell off
-     - 514 fF
-     - 577 fF
-     - 572 fF
-     - 458 fF
+     - 517 fF
+     - 580 fF
+     - 574 fF
+     - 461 fF
    * - J in transmit, at the trim code
-     - 553 fF
-     - 631 fF
-     - 615 fF
-     - 531 fF
+     - 552 fF
+     - 630 fF
+     - 613 fF
+     - 530 fF
    * - trim steps, bits 0, 1 and 2
      - 23, 53, 109 fF
      - 26, 61, 126 fF
-     - 27, 62, 129 fF
+     - 27, 62, 128 fF
      - 19, 45, 92 fF
 
 The ladder holds each cell at its 2.4 GHz values, while the loss of the off
 cells' gate and body resistors grows with frequency. Its loss therefore reads
-about 0.2 dB low at 5 GHz. ``make records`` sweeps the ladder from 0.1 to
+about 0.3 dB low at 5 GHz. ``make records`` sweeps the ladder from 0.1 to
 10 GHz at every trim code with each corner's card and writes the model
 records note, which gives the comparison.
 
@@ -594,20 +596,25 @@ Estimates and open items
 These figures rest on estimates in the following places.
 
 - The receive arm is schematic. It carries its drain and source finger metal
-  as capacitors of about 0.15 fF per um of device width, and its island
-  junctions are those measured on the transmit core's cells.
+  as capacitors of about 0.15 fF per um of device width, its wiring as
+  resistors at the ends of each cell with the transmit core's measured
+  values, and its island junctions are those measured on the transmit core's
+  cells.
 - J carries an estimated 20 fF of wiring outside the core, and r1 and r2
   carry 20 fF each.
 - The buffer pair is schematic, and its wiring to the core carries no
   estimate.
-- The extracted core carries Magic's wiring capacitance but no wiring
-  resistance. By estimate the RF straps and vias hold 0.3 to 0.5 ohm, which
-  would add about 0.03 to 0.04 dB and put the 5 GHz loss at ss_hot near
-  1.82 dB, beyond the 1.8 dB stretch limit. The binding rows keep their
-  margin.
+- The extracted core carries Magic's wiring resistance at the metals'
+  nominal sheet resistance. With every wiring resistor 1.31 times higher, as
+  hot metal at the high end of its spread would be, the trim bench at ss_hot
+  gave 2.21 dB of loss and 26.3 dB of isolation in a scratch run (design
+  notes, Isolation margin after the wiring resistance).
 
 These items are open.
 
+- The 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot (2.12 dB) and
+  ss_cold (1.92 dB). Most of the series cell's 3.1 ohm of wiring lies inside
+  the kit's finger devices.
 - The trim sits at code 0 at tt and at both ss corners, so it has no step
   below nominal there.
 - At the crossing of ss, 1.98 V and -40 C the power bench stops at its 22 dBm
