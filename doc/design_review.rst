@@ -27,7 +27,7 @@ Findings on the plan
      - No shunt at t1 or r1. J is the first line node and the arm inductors are
        set from it. J carries 661 fF at tt on the extracted core (jnode
        bench), against the 600 fF that the 1.5 nH line was drawn for.
-     - trim bench at every corner (return loss -16.7 dB or better after trim,
+     - trim bench at every corner (return loss -16.2 dB or better after trim,
        extracted core), and the jnode bench's table of J by contributor.
    * - R2
      - The body islands' junctions to the deep n-well are in no netlist, so
@@ -55,8 +55,8 @@ Findings on the plan
        the rated input, the highest level at which every off device stays
        within 1.8 V, and the datasheet gives it.
      - power bench at every corner on the extracted core: the worst off
-       device swings 0.64 V at 12 dBm (ss_hot), and the rated input is
-       22.4 dBm at ss_hot and 23.4 dBm at tt.
+       device swings 0.63 V at 12 dBm (ss_hot), and the rated input is
+       22.8 dBm at ss_hot and 23.7 dBm at tt.
    * - R4
      - Power levels of 50 cycles are shorter than one gate time constant, so
        each level reads the one before.
@@ -200,12 +200,14 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
      - Fails isolation once the core is drawn.
      - The shunt cells are 500 um a device, twice the width that the line
        needs, and the line capacitors shrink by the added off capacitance.
+       They went to 600 um once the wiring resistance was extracted (C1).
        The receive arm carries the coupling as an estimate beside each stack.
        The drawn series device couples by 133 fF (0.166 fF/um), against
        123 fF estimated.
-     - Trim bench at every corner (isolation 29.2 dB at ss_hot). The jnode
-       bench gives the J to t1 coupling across the off series cell as 108 fF
-       extracted against 70 fF on the schematic (tt).
+     - Trim bench at every corner (isolation 27.0 dB at ss_hot, with the
+       wiring resistance). The jnode bench gives the J to t1 coupling across
+       the off series cell as 112 fF extracted against 70 fF on the
+       schematic (tt).
    * - L2
      - A single finger row makes the islands and the deep n-well too large,
        which pushes J past its budget and the trim to code 0.
@@ -217,7 +219,7 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        since the generator adds gate contacts above and below each row.
      - J is 661 fF at tt. The trim still picks code 0 at tt and at both ss
        corners, so the trim range stays open on the pending list (trim-range).
-       S11 after trim is -16.7 dB or better at every corner.
+       S11 after trim is -16.2 dB or better at every corner.
    * - L3
      - Magic writes the p-well to deep n-well overlap and the deep n-well area
        as plate capacitors, so a netlist with the junction diodes as well
@@ -279,14 +281,16 @@ small ladder calculation, and ran none of the project's benches.
      - The extraction carries the wiring resistance of the RF nets and vss
        (Magic's extresist, one resistor a device terminal), and the receive
        arm carries the same as an estimate. Metal 3 over every bus of the
-       series and shunt cells cut the wiring to 3.1 and 3.9 ohm. The 5 GHz
-       stretch row stays unmet at ss_hot after three recorded attempts (the
-       design notes, Wiring resistance of the RF nets).
+       series and shunt cells cut the wiring to 3.1 and 3.9 ohm, and shunt
+       cells widened to 600 um bring back 2 dB of isolation margin. The
+       5 GHz stretch row stays unmet at ss_hot and ss_cold after three
+       recorded attempts (the design notes, Wiring resistance of the RF
+       nets).
      - Trim bench at every corner on the extracted core with wiring
        resistance, and signoff's pex check of the txcore configuration,
        which lists the resistors as wiring.
    * - C2
-     - P1dB is read at 24 dBm, beyond the rated input of 22.4 dBm at ss_hot,
+     - P1dB is read at 24 dBm, beyond the rated input of 22.8 dBm at ss_hot,
        where the worst off device sees about 2.2 V peak, above its 1.8 V
        rating.
      - Low. The P1dB rows hold either way.
@@ -299,7 +303,7 @@ small ladder calculation, and ran none of the project's benches.
        trim further towards code 0. They also over-correct switch 0, whose top
        device now takes less of the swing than those of the TX shunt and the
        receive series cell, which set the rated input.
-     - Low. S11 after trim is -16.7 dB or better, and -12.4 dB untrimmed.
+     - Low. S11 after trim is -16.2 dB or better, and -12.2 dB untrimmed.
      - Not fixed. Smaller division capacitors, sized so that each switch's
        top device takes about as much as the shunt's, would give back 10 to
        20 fF at J. This stays with the trim-range item of the pending
