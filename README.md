@@ -47,7 +47,9 @@ four islands of a cell two by two in one deep n-well, and each well ring
 reaches VDD only through its own feed resistor. J, t1 and t2 are 10 um straps
 on metal 4, and the seven identical trim units sit in one row, grouped
 2 1 2 0 2 1 2. Each trim switch carries its two division capacitors over its
-two upper devices, so their wiring stays inside the switch. The core is 266
+two upper devices, so their wiring stays inside the switch. The finger buses
+of the series and shunt cells carry 4 um of metal 3 along their length, which
+keeps the series cell's wiring to 3.1 ohm. The core is 266
 by 162 um (43,206 um2, `signoff run signoff/txcore.toml`). The picture shows
 the wells, metals and MIM layers of the built GDS (`make picture`), with S_tx
 on the left, the trim switches 0, 1 and 2 in the middle under the unit row,
@@ -57,7 +59,7 @@ and the shunt cell with its line capacitor on the right.
 
 The receive arm and the buffer pair stay schematic. The receive arm's cells are
 drawn as the transmit core's would be, so they take the same measured junctions
-and carry the finger metal as an estimate.
+and carry the finger metal and the wiring resistance as estimates.
 
 ## Pins
 
