@@ -88,7 +88,7 @@ CROSSING_BENCHES := jnode trim sequence quiescent power
 INDUCTOR_BENCHES := trim sequence
 INDUCTOR_SCALES := 0.9 1.1
 
-crossings: extracted
+crossings: extracted model
 	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS); failed=0; \
 	for crossing in ss_cold:1.98 ff_hot:1.62; do \
 		corner=$${crossing%%:*}; vdd=$${crossing#*:}; \
@@ -104,7 +104,7 @@ crossings: extracted
 		root=$(CROSSINGS)/inductors_$$scale; \
 		mkdir -p $$root/cells $$root/benches $$root/build; \
 		for file in cells/* benches/*; do ln -s $(CURDIR)/$$file $$root/$$file; done; \
-		for folder in trim signoff tests layout build/layout; do ln -s $(CURDIR)/$$folder $$root/$$folder; done; \
+		for folder in trim signoff tests layout model build/layout build/model; do ln -s $(CURDIR)/$$folder $$root/$$folder; done; \
 		rm $$root/cells/urbswt.sp; \
 		sed 's/^\(\.subckt urbswt .*\) lscale=1$$/\1 lscale='$$scale'/' cells/urbswt.sp > $$root/cells/urbswt.sp; \
 		grep -q "lscale=$$scale$$" $$root/cells/urbswt.sp || { echo "cells/urbswt.sp has no lscale=1 default"; exit 1; }; \
