@@ -822,9 +822,16 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
     lappend lines {*}$wires
     set kept_total 0.0
     set number 0
+    # Magic's order of the coupling pairs changes from run to run, so the
+    # capacitors are written in the order of their nets' names.
+    set pairs {}
     dict for {pair farads} [dict get $split kept] {
         lassign $pair a b
-        lappend lines "c[incr number] [dict get $names $a] [dict get $names $b] [Short [expr {$farads * 1e15}]]f"
+        lappend pairs [list [dict get $names $a] [dict get $names $b] $farads]
+    }
+    foreach pair [lsort -index 0 [lsort -index 1 $pairs]] {
+        lassign $pair a b farads
+        lappend lines "c[incr number] $a $b [Short [expr {$farads * 1e15}]]f"
         set kept_total [expr {$kept_total + $farads}]
     }
     lappend lines ".ends $cell"
@@ -919,21 +926,7 @@ if {[catch {
 }
 quit -noprompt
 }]
-    set channel [open [file join $folder magic.tcl] w]
-    puts -nonewline $channel $script
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    try {
-        catch {exec magic -dnull -noconsole -rcfile $rcfile magic.tcl < /dev/null > magic.log 2>@1}
-    } finally {
-        cd $here
-    }
-    set log [ReadFile [file join $folder magic.log]]
-    if {[regexp -line {^Error: (.*)$} $log -> problem]} {
-        Fail MAGIC "magic: $problem (see [file join $folder magic.log])"
-    }
+    set log [RunMagic $folder $rcfile $script]
     if {![regexp -line {^SCRIPT FINISHED$} $log] || ![regexp -line {^UNIT (\S+)$} $log -> unit]} {
         Fail MAGIC "magic stopped early (see [file join $folder magic.log])"
     }
@@ -951,6 +944,26 @@ proc ::extract::CheckUnit {ext unit} {
     if {abs([dict get $ext unit] - $unit) > 1e-6 * $unit} {
         Fail MAGIC "[dict get $ext path]: its scale gives a grid of [dict get $ext unit] um, and Magic's cif scale $unit um"
     }
+}
+
+# Run a Magic script in a folder and return its log. Magic exits 0 after an
+# error in its script, so the script prints its own errors and the log decides.
+proc ::extract::RunMagic {folder rcfile script} {
+    set channel [open [file join $folder magic.tcl] w]
+    puts -nonewline $channel $script
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec magic -dnull -noconsole -rcfile $rcfile magic.tcl < /dev/null > magic.log 2>@1}
+    } finally {
+        cd $here
+    }
+    set log [ReadFile [file join $folder magic.log]]
+    if {[regexp -line {^Error: (.*)$} $log -> problem]} {
+        Fail MAGIC "magic: $problem (see [file join $folder magic.log])"
+    }
+    return $log
 }
 
 # WIRING RESISTANCE
@@ -998,20 +1011,7 @@ if {[catch {
 }
 quit -noprompt
 }]
-    set channel [open [file join $folder magic.tcl] w]
-    puts -nonewline $channel $script
-    close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        catch {exec magic -dnull -noconsole -rcfile $rcfile magic.tcl < /dev/null > magic.log 2>@1}
-    } finally {
-        cd $here
-    }
-    set log [ReadFile [file join $folder magic.log]]
-    if {[regexp -line {^Error: (.*)$} $log -> problem]} {
-        Fail MAGIC "magic: $problem (see [file join $folder magic.log])"
-    }
+    set log [RunMagic $folder $rcfile $script]
     if {![regexp -line {^SCRIPT FINISHED$} $log]
         || ![regexp -line {^Nets output: (\d+)} $log -> output] || $output != [llength $nets]} {
         Fail MAGIC "magic did not write the network of every listed net (see [file join $folder magic.log])"

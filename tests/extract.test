@@ -125,9 +125,9 @@ test extract-2.2 {Magic's total and the capacitance kept} -body {
     list [dict get $result magic] [dict get $result kept]
 } -match attofarad -result {15.332e-15 0.292e-15}
 
-test extract-2.3 {wiring stays, and so does the rest of each plate's capacitor} -body {
+test extract-2.3 {wiring stays, and so does the rest of each plate's capacitor, in the order of the nets' names} -body {
     lines_matching [dict get [rewrite_case] text] {^c}
-} -result {{c1 d g 0.15f} {c2 d x1_s 0.03f} {c3 b1 well 0.012f} {c4 b2 w2 0.003f} {c5 b2 well 0.004f} {c6 a_5_5 g 0.001f} {c7 vss well 0.05f} {c8 vss w2 0.007f} {c9 d vss 0.01f} {c10 g vss 0.02f} {c11 vss x1_s 0.005f}}
+} -result {{c1 a_5_5 g 0.001f} {c2 b1 well 0.012f} {c3 b2 w2 0.003f} {c4 b2 well 0.004f} {c5 d g 0.15f} {c6 d vss 0.01f} {c7 d x1_s 0.03f} {c8 g vss 0.02f} {c9 vss w2 0.007f} {c10 vss well 0.05f} {c11 vss x1_s 0.005f}}
 
 test extract-2.4 {the plates come from the technology's default variant} -body {
     set technology [::extract::read_technology [case plates.tech]]
