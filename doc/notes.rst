@@ -565,3 +565,34 @@ the pex check pass. The core is 266 by 162 um (43,206 um2), against 276 by
 lines, with the same changes (600 to 60 um, and the gate tied to crx). In
 scratch copies at tt the first gives 19.6 dB of isolation on the trim bench
 and the second 12.4 dB of model error on the model bench.
+
+The ladder's card at ss_cold
+----------------------------
+
+Once the receive arm carried its wiring as resistors at both ends of each
+cell, the model bench failed at ss_cold with "Parameter c_series_rx_on is out
+of bounds". The series element of a cell's pi equivalent is minus its transfer
+admittance, and with wiring resistance on both sides of a node that loads to
+ground, that admittance lags. The on receive series cell then came out as
+-1.05 fF beside its conductance. The value is right, and the ladder's bound of
+zero was wrong. The two on capacitances of the series cells now carry no
+bound, and every other parameter keeps its bound, so a negative value there
+still stops the run.
+
+A misspelt card parameter
+-------------------------
+
+ngspice only warns ("unrecognized parameter ... ignored") when a .model card
+gives a parameter that the OSDI model does not have, runs on the default and
+exits 0. A misspelt name in the model bench's card would have run the ladder
+on its design values without notice. The shared sweep code now fails a run on
+that warning and on "unknown model type", and the model bench also reads its
+card back and fails on a missing or extra parameter.
+
+Extracted netlist not repeatable
+--------------------------------
+
+Two builds of the same GDS wrote the wiring capacitors of the extracted core
+in different orders, since Magic's order of the coupling pairs changes from
+run to run. The content was the same. layout/extract.tcl now writes them in
+the order of their nets' names, and two builds give the same file.
