@@ -189,9 +189,12 @@ one run at tt, from ``signoff sim signoff/urbswt.toml BENCH --corner tt
      - 7.6 s
      - 3.1 s
 
-A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes about 110 s for
-its rows and 140 s for the planted receive shunt fault, and ``signoff run
-signoff/txcore.toml`` takes about 15 s with DRC, LVS and the layout fault.
+The bench times were measured before the extracted core carried its 19
+wiring resistors, and the model bench's after. A whole ``signoff run
+signoff/urbswt.toml`` on 8 cores takes about 110 s for its rows and 10 s for
+its two faults, ``signoff run signoff/txcore.toml`` about 45 s with DRC, LVS,
+the pex check and the layout fault, and the whole of ``.ci/run`` on a clean
+clone 3 minutes.
 
 Finger metal took the isolation margin
 --------------------------------------
