@@ -99,14 +99,15 @@ With TXRX = 1 the transmit series cell and the receive shunt cell are on, and
 ANT connects to TX. With TXRX = 0 the receive series cell and the transmit
 shunt cell are on, and ANT connects to RX. The buffer pair turns TXRX into the
 two gate drives, and each gate settles through its res_high_po gate resistors
-with a time constant of about 60 ns at tt. The switching time, from the 50%
+with a time constant of about 60 ns at tt (design value of the series
+cell). The switching time, from the 50%
 control edge until the on port is within 0.1 dB of its final value, is 92 ns
-at tt and 129 ns at ss_hot.
+at tt and 129 ns at ss_hot (sequence bench, sign-off run, extracted core).
 
 The sequence bench powers the switch up from a supply ramp with TXRX high and
 then runs TX, RX, TX with a -10 dBm tone at 2.4 GHz at ANT. The switch powers
 up into transmit, and the settled tone at each output matches the .ac gain
-within 0.012 dB at every corner.
+within 0.012 dB at every corner (the same run).
 
 Throw overlap
 -------------
