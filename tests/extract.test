@@ -282,7 +282,7 @@ test extract-4.14 {four words fail} -body {
 
 proc wires {net {path ""}} {
     if {$path eq ""} {
-        set path [case wires.res.ext]
+        set path [case wires_res_ext.txt]
     }
     set folder [file join $::scratch wires]
     file mkdir $folder
@@ -299,12 +299,12 @@ test extract-6.2 {a net between two devices: the arms add up to the link, in pro
 } -match close -result [list [expr {4.0 * 8 / 14}] [expr {4.0 * 6 / 14}]]
 
 test extract-6.2a {a net of three devices keeps each arm from its label} -body {
-    set arms [wires v [case wires_three.res.ext]]
+    set arms [wires v [case wires_three_res_ext.txt]]
     list [dict get $arms g1#] [dict get $arms g2#] [dict get $arms g3#]
 } -match close -result {2.0 4.0 6.0}
 
 test extract-6.3 {a resist line with a word for its value fails} -body {
-    error_code {wires j [variant wires.res.ext {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
+    error_code {wires j [variant wires_res_ext.txt {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
 } -result {EXTRACT NUMBER}
 
 test extract-6.4 {a missing network fails} -body {
