@@ -7,7 +7,7 @@
 * LINE
 * Half sections at the ports and one full section an arm, all set from J.
 * 1.5 nH is Z0 squared times 600 fF, the node budget, which puts the line's
-* cutoff near 10 GHz. J came to 661 fF at tt on the extracted core (jnode
+* cutoff near 10 GHz. J came to 659 fF at tt on the extracted core (jnode
 * bench), and the ladder's half sections want less than Z0 squared times C at
 * 5 GHz, so the line keeps 1.5 nH and the trim sits low.
 * lscale moves every line inductor together for the crossing runs.

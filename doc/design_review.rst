@@ -25,7 +25,7 @@ Findings on the plan
        capacitance and gives S11 of -6 to -8 dB at ss_hot.
      - Blocks return loss and insertion loss.
      - No shunt at t1 or r1. J is the first line node and the arm inductors are
-       set from it. J carries 661 fF at tt on the extracted core (jnode
+       set from it. J carries 659 fF at tt on the extracted core (jnode
        bench), against the 600 fF that the 1.5 nH line was drawn for.
      - trim bench at every corner (return loss -16.2 dB or better after trim,
        extracted core), and the jnode bench's table of J by contributor.
@@ -38,8 +38,8 @@ Findings on the plan
        measured on the drawn core. Each cell's deep n-well is fed from VDD
        through 100 kohm inside the core, which puts the small well to
        substrate junction in series with the islands.
-     - Every bench. The jnode bench gives the extracted core at J as 298 fF
-       without the junctions, 465 fF with the resistor-fed well and 863 fF
+     - Every bench. The jnode bench gives the extracted core at J as 297 fF
+       without the junctions, 464 fF with the resistor-fed well and 864 fF
        with the well tied to VDD (tt).
    * - R3
      - Off stacks divide the swing unevenly once the island capacitance is
@@ -109,8 +109,9 @@ J by contributor
 
 The jnode bench drives J of the transmit core and of the receive arm alone at
 2.4 GHz and reads their capacitance (``signoff sim signoff/urbswt.toml jnode
---corner tt``, transmit state). The transmit core is the extracted one unless
-the row says schematic.
+--corner tt``, transmit state, on the core with its wiring resistance and
+600 um shunt cells). The transmit core is the extracted one unless the row
+says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -118,23 +119,23 @@ the row says schematic.
    * - Contributor
      - Capacitance
    * - transmit core at trim code 4 (on series cell, trim bank and drawn wiring)
-     - 465 fF
+     - 464 fF
    * - the same at code 0 and code 7
-     - 356 fF and 534 fF
+     - 355 fF and 532 fF
    * - the same without island junctions
-     - 298 fF
+     - 297 fF
    * - the same with every deep n-well tied to VDD
-     - 863 fF
+     - 864 fF
    * - the schematic core at code 4
      - 366 fF
    * - the extracted core at code 4 without its wiring capacitors
-     - 367 fF
+     - 366 fF
    * - receive arm, series cell off (schematic, with the finger estimate)
      - 175 fF
    * - estimated wiring outside the core
      - 20 fF
    * - J in all, code 4
-     - 661 fF
+     - 659 fF
 
 Cases from the second review
 ----------------------------
@@ -217,7 +218,7 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        The series island measures 543 um2 and 93.7 um, and its deep n-well
        2770 um2 and 211 um (planned 449 um2, 85 um, 2638 um2 and 206 um),
        since the generator adds gate contacts above and below each row.
-     - J is 661 fF at tt. The trim still picks code 0 at tt and at both ss
+     - J is 659 fF at tt. The trim still picks code 0 at tt and at both ss
        corners, so the trim range stays open on the pending list (trim-range).
        S11 after trim is -16.2 dB or better at every corner.
    * - L3
@@ -229,7 +230,7 @@ signoff/urbswt.toml jnode`` and ``trim`` at the corner named.
        and 769 fF well to substrate) and keeps the rest of Magic's
        capacitance, 64.5% of it.
      - jnode bench. The extracted core less its wiring capacitors gives
-       367 fF at J against 366 fF for the schematic core, so the 99 fF that
+       366 fF at J against 366 fF for the schematic core, so the 98 fF that
        extraction adds at J is the drawn wiring (tt).
    * - L4
      - Magic writes a device for each finger, which slows every transient

@@ -33,7 +33,7 @@ TRIM[2:0] o------------> trim switch gate resistors
 ```
 
 The on series cell is a few ohms, so J and the inner end of the on arm form
-one line node. J carries 661 fF at tt on the extracted core (jnode bench), and
+one line node. J carries 659 fF at tt on the extracted core (jnode bench), and
 the line is built around it with 0.75 nH half sections at the ports and 1.5 nH
 between J and the shunt node of each arm. The inductors are lumped models with
 Q = 12 at 5 GHz and lie outside the drawn core.
