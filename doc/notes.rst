@@ -599,3 +599,12 @@ Two builds of the same GDS wrote the wiring capacitors of the extracted core
 in different orders, since Magic's order of the coupling pairs changes from
 run to run. The content was the same. layout/extract.tcl now writes them in
 the order of their nets' names, and two builds give the same file.
+
+Inductor crossings without the model
+------------------------------------
+
+The first ``make crossings`` after the model landed failed every inductor
+run with "there is no file build/model/urbswt.osdi", since the copies of the
+project under build/crossings linked build/layout but not build/model, which
+sign-off now loads in every run. The target now links the model and its
+source, and builds the model first.

@@ -882,19 +882,9 @@ proc ::extract::default_technology {} {
 # Extract the cell flat with capacitance, as sign-off does, into folder.
 # Returns the paths of the .ext file and Magic's netlist.
 proc ::extract::run_magic {gds cell folder} {
-    set gds [file normalize $gds]
-    if {![file readable $gds]} {
-        Fail MISSING "$gds: no such file"
-    }
-    set rcfile [magicrc]
+    set gds [MagicFolder $gds $folder {*.ext *.spice magic.log}]
     set flat ${cell}_flat
-    file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder *.ext *.spice magic.log] {
-        file delete $old
-    }
-    set script [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat]] {
-crashbackups stop
-if {[catch {
+    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat]] {
     drc off
     gds read @GDS@
     if {[lsearch -exact [cellname list allcells] @CELL@] < 0} {
@@ -919,14 +909,8 @@ if {[catch {
     ext2spice merge none
     ext2spice -o @FLAT@.spice
     puts "UNIT [cif scale out]"
-} problem]} {
-    puts "Error: $problem"
-} else {
-    puts "SCRIPT FINISHED"
-}
-quit -noprompt
 }]
-    set log [RunMagic $folder $rcfile $script]
+    set log [RunMagic $folder $body]
     if {![regexp -line {^SCRIPT FINISHED$} $log] || ![regexp -line {^UNIT (\S+)$} $log -> unit]} {
         Fail MAGIC "magic stopped early (see [file join $folder magic.log])"
     }
@@ -946,9 +930,27 @@ proc ::extract::CheckUnit {ext unit} {
     }
 }
 
-# Run a Magic script in a folder and return its log. Magic exits 0 after an
-# error in its script, so the script prints its own errors and the log decides.
-proc ::extract::RunMagic {folder rcfile script} {
+# The GDS's full path, once it is readable and the folder holds none of the
+# files that an earlier run left
+proc ::extract::MagicFolder {gds folder patterns} {
+    set gds [file normalize $gds]
+    if {![file readable $gds]} {
+        Fail MISSING "$gds: no such file"
+    }
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder {*}$patterns] {
+        file delete $old
+    }
+    return $gds
+}
+
+# Run the body of a Magic script in a folder and return its log. Magic exits 0
+# after an error in its script, so the script prints its own errors, and a
+# body that ran to its end prints SCRIPT FINISHED.
+proc ::extract::RunMagic {folder body} {
+    set rcfile [magicrc]
+    set script "crashbackups stop\nif {\[catch {\n$body} problem\]} {\n"
+    append script "    puts \"Error: \$problem\"\n} else {\n    puts \"SCRIPT FINISHED\"\n}\nquit -noprompt\n"
     set channel [open [file join $folder magic.tcl] w]
     puts -nonewline $channel $script
     close $channel
@@ -976,20 +978,10 @@ proc ::extract::RunMagic {folder rcfile script} {
 # ngspice, which the project needs anyway.
 
 proc ::extract::run_resistance {gds cell folder nets} {
-    set gds [file normalize $gds]
-    if {![file readable $gds]} {
-        Fail MISSING "$gds: no such file"
-    }
-    set rcfile [magicrc]
+    set gds [MagicFolder $gds $folder {*.ext *.res.ext magic.log}]
     set flat ${cell}_flat
-    file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder *.ext *.res.ext magic.log] {
-        file delete $old
-    }
     set include [join [lmap net $nets {list extresist include $net}] \n]
-    set script [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] @INCLUDE@ $include] {
-crashbackups stop
-if {[catch {
+    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] @INCLUDE@ $include] {
     drc off
     gds read @GDS@
     load @CELL@
@@ -1004,14 +996,8 @@ if {[catch {
     extract do local
     extract do resistance
     extract all
-} problem]} {
-    puts "Error: $problem"
-} else {
-    puts "SCRIPT FINISHED"
-}
-quit -noprompt
 }]
-    set log [RunMagic $folder $rcfile $script]
+    set log [RunMagic $folder $body]
     if {![regexp -line {^SCRIPT FINISHED$} $log]
         || ![regexp -line {^Nets output: (\d+)} $log -> output] || $output != [llength $nets]} {
         Fail MAGIC "magic did not write the network of every listed net (see [file join $folder magic.log])"
