@@ -10,15 +10,16 @@ xp0 n0 txrx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4
 * The load is the gate and body resistors of two cells, about 10 kohm in
 * parallel at the edge. The output stage is about 200 ohm down and 400 ohm up,
 * so the edge takes a few percent more than the gate time constant alone.
-* Perimeters include the gate edges, as the models' permod = 1 expects.
-xn1 ctx n0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xp1 ctx n0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* Each output device is its 2 um fingers repeated, each with its share of the
+* junctions. Perimeters include the gate edges, as the models' permod = 1 expects.
+xn1 ctx n0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xp1 ctx n0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 
 * RECEIVE DRIVE
 * The extra inverter gives crx the same drive and one more stage of delay,
 * about 0.1 ns, which is nothing against the 60 ns gate time constant.
 xn2 n2 n0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 n2 n0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 crx n2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xp3 crx n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xn3 crx n2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xp3 crx n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435
 .ends ctlbuf

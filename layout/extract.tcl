@@ -570,8 +570,9 @@ proc ::extract::DeviceKind {model} {
 }
 
 # Fingers with the same model, gate, body, length and finger width between the
-# same two nets become one device with the summed width, nf and junction
-# geometry. Each finger's drain and source areas join the net that they touch.
+# same two nets become one device with the summed width, finger count and
+# junction geometry. Each finger's drain and source areas join the net that
+# they touch.
 proc ::extract::merge_devices {devices} {
     set merged {}
     set group_of [dict create]
@@ -622,13 +623,19 @@ proc ::extract::merge_devices {devices} {
     return $merged
 }
 
+# A merged device is written as one finger repeated, with m and mult the
+# finger count and each junction the group's mean. The kit's nfet has fixed
+# body resistors for each instance, so a single instance with nf fingers
+# would put every finger's junctions behind one body network. mult keeps the
+# mismatch of the whole device, which m alone would give at one finger's.
 proc ::extract::DeviceLine {device name} {
     set nodes [join [dict get $device nodes]]
     set model [dict get $device model]
     if {[dict exists $device kind] && [dict get $device kind] eq "finger"} {
-        set text "$name $nodes $model l=[Short [dict get $device l]] w=[Short [dict get $device w]] nf=[dict get $device nf]"
+        set count [dict get $device nf]
+        set text "$name $nodes $model l=[Short [dict get $device l]] w=[Short [dict get $device finger_w]] nf=1 m=$count mult=$count"
         foreach key {ad as pd ps} {
-            append text " $key=[Short [dict get $device $key]]"
+            append text " $key=[Short [expr {[dict get $device $key] / $count}]]"
         }
         dict for {key value} [dict get $device others] {
             append text " $key=$value"

@@ -77,11 +77,11 @@ proc lines_matching {text pattern} {
 
 test extract-1.1 {three fingers, one of them turned round, become one device} -body {
     lines_matching [dict get [rewrite_case] text] {^xm.* g x1_s b1 }
-} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7}}
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9}}
 
 test extract-1.2 {devices with another gate or another body stay apart} -body {
     lines_matching [dict get [rewrite_case] text] {^xm}
-} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7} {xm2 d x1_r x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.2 as=0.2 pd=1.4 ps=1.4}}
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9} {xm2 d x1_r x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.2 as=0.2 pd=1.4 ps=1.4}}
 
 test extract-1.3 {device counts before and after merging} -body {
     set result [rewrite_case]
@@ -91,15 +91,18 @@ test extract-1.3 {device counts before and after merging} -body {
 test extract-1.4 {a finger of another length stays apart} -body {
     set spice [variant cell_flat.spice {{ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.15} {ad=0.35 pd=2.7 as=0.175 ps=1.35 w=1 l=0.18}}]
     lines_matching [dict get [rewrite_case cell_flat_ext.txt $spice] text] {^xm.* g x1_s b1 }
-} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.35 as=0.675 pd=2.7 ps=4.35} {xm2 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.18 w=1 nf=1 ad=0.35 as=0.175 pd=2.7 ps=1.35}}
+} -result {{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=2 mult=2 ad=0.175 as=0.3375 pd=1.35 ps=2.175} {xm2 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.18 w=1 nf=1 m=1 mult=1 ad=0.35 as=0.175 pd=2.7 ps=1.35}}
 
 test extract-1.5 {resistors and MIM capacitors keep their own lines, top plate first} -body {
     lines_matching [dict get [rewrite_case] text] {^x[rc]}
 } -result {{xr1 d g vss sky130_fd_pr__res_high_po_0p35 l=5} {xc1 d vss sky130_fd_pr__cap_mim_m3_1 l=4 w=4}}
 
-test extract-1.6 {no device carries m} -body {
-    lines_matching [dict get [rewrite_case] text] {\mm=}
-} -result {}
+test extract-1.6 {each transistor is one finger repeated, with m and mult its finger count} -body {
+    lmap line [lines_matching [dict get [rewrite_case] text] {^xm}] {
+        regexp { nf=(\S+) m=(\S+) mult=(\S+) } $line -> nf m mult
+        list $nf $m $mult
+    }
+} -result {{1 3 3} {1 1 1} {1 1 1}}
 
 test extract-1.7 {a finger with m other than 1 fails} -body {
     error_code {rewrite_case cell_flat_ext.txt [variant cell_flat.spice {{ps=2.45 w=1} {ps=2.45 w=1 m=2}}]}
@@ -321,7 +324,7 @@ test extract-6.6 {a device's terminal moves behind its wiring resistor} -body {
         [::extract::read_netlist [case cell_flat.spice]] [::extract::read_ports [case cell.sp] cell] cell \
         "" {x1.s {a_10_n20# 1.5}}]
     list [lines_matching [dict get $result text] {^(xm2|rw)}] [dict get $result wires]
-} -result {{{xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {rw1 x1_s x1_s_xm2 1.5}} 1}
+} -result {{{xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {rw1 x1_s x1_s_xm2 1.5}} 1}
 
 test extract-6.7 {two devices on one gate and one net fail} -body {
     error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
@@ -367,7 +370,7 @@ test extract-5.1 {a drawn cell, extracted by Magic and rewritten} -setup {
         [lines_matching $text {^(\.subckt|xm)}] \
         [llength [lines_matching $text {^xr1 .* vss sky130_fd_pr__res_high_po_0p35 l=5$}]] \
         [llength [lines_matching $text {^xc1 \S+ \S+ sky130_fd_pr__cap_mim_m3_1 l=4 w=4$}]]
-} -result {{devices: 6 from Magic, 4 after merging} {{.subckt tiny d g g2 b1 b2 well vss} {xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=3 ad=0.7 as=0.85 pd=5.4 ps=5.7} {xm2 d g2 x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.225 as=0.225 pd=2.45 ps=2.45}} 1 1}
+} -result {{devices: 6 from Magic, 4 after merging} {{.subckt tiny d g g2 b1 b2 well vss} {xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9} {xm2 d g2 x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45}} 1 1}
 
 test extract-5.2 {Magic's plates are 120 aF/um2 over the drawn islands and deep n-well} -setup {
     set gds [file join $scratch tiny.gds]
