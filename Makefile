@@ -9,17 +9,20 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 all: layout extracted model
 
 # LAYOUT
-# Magic exits 0 after an error in its script, so the log and the GDS decide
+# layout/build.tcl draws the cell that CELL names. Magic exits 0 after an
+# error in its script, so the log and the GDS decide.
+LAYOUT_SCRIPTS := layout/build.tcl layout/stack4.tcl layout/arm.tcl layout/txcore.tcl layout/rxarm.tcl layout/ctlbuf.tcl layout/core.tcl
+
 layout: build/layout/txcore.gds
 
-build/layout/txcore.gds: layout/txcore.tcl layout/stack4.tcl
+build/layout/%.gds: $(LAYOUT_SCRIPTS)
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) layout/txcore.tcl </dev/null >build/layout/txcore.log 2>&1
-	@if grep -q "^Error" build/layout/txcore.log || [ ! -s $@ ]; then \
-		grep "^Error" build/layout/txcore.log; echo "layout: no GDS written" >&2; exit 1; \
+	CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/layout/$*.log 2>&1
+	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
+		grep "^Error" build/layout/$*.log; echo "layout: no GDS written for $*" >&2; exit 1; \
 	fi
-	@grep "^txcore bounding box" build/layout/txcore.log
+	@grep "^$* bounding box" build/layout/$*.log
 
 # EXTRACTED CORE
 # The netlist and the junction file that the simulations use, both from the

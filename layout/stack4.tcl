@@ -43,8 +43,12 @@ proc place {cell x y {orient 0}} {
 # heads are 0.35 um by 2.16 um, 0.565 um in from the fixed box, and
 # (nx - 1) * 0.415 um either side of its centre.
 
-# Segments of at most 30 um keep the rows of resistors low
-proc resistor_segments {length} {
+# Segments of at most 30 um keep the rows of resistors low, unless a count
+# of segments is given
+proc resistor_segments {length {segments 0}} {
+    if {$segments > 0} {
+        return $segments
+    }
     return [expr {2 * int(ceil($length / 60.0))}]
 }
 
@@ -53,38 +57,38 @@ proc resistor_segments {length} {
 # by that share and LVS sees the schematic's length. Lengths of 40 to 250 um
 # came out within 0.03 um (Magic's extraction of the flattened GDS, as
 # sign-off runs it). Segments off a 10 nm step extract a little off this line.
-proc resistor_segment {length} {
-    set segments [resistor_segments $length]
+proc resistor_segment {length {segments 0}} {
+    set segments [resistor_segments $length $segments]
     return [expr {round(($length + 4.29 - 0.13 * $segments) / $segments * 100.0) / 100.0}]
 }
 
-proc resistor_cell {length} {
-    return [generated sky130_fd_pr__res_high_po_0p35 l [resistor_segment $length] \
-        nx [resistor_segments $length] snake 1]
+proc resistor_cell {length {segments 0}} {
+    return [generated sky130_fd_pr__res_high_po_0p35 l [resistor_segment $length $segments] \
+        nx [resistor_segments $length $segments] snake 1]
 }
 
-proc resistor_size {length} {
-    set segments [resistor_segments $length]
+proc resistor_size {length {segments 0}} {
+    set segments [resistor_segments $length $segments]
     set width [expr {2 * (($segments - 1) * 0.415 + 0.74)}]
-    set height [expr {[resistor_segment $length] + 1.13}]
+    set height [expr {[resistor_segment $length $segments] + 1.13}]
     return [list $width $height]
 }
 
 # Places a resistor with its heads toward the side given (down or up) and
 # returns the heads' rectangles, left then right, and the middle of the
 # guard ring's side next to the heads, a local interconnect strip 0.17 um wide.
-proc place_resistor {length x y heads} {
-    lassign [resistor_size $length] width height
-    set segments [resistor_segments $length]
+proc place_resistor {length x y heads {segments 0}} {
+    lassign [resistor_size $length $segments] width height
+    set segments [resistor_segments $length $segments]
     set offset [expr {($segments - 1) * 0.415}]
     set centre [expr {$x + $width / 2.0}]
     if {$heads eq "down"} {
-        place [resistor_cell $length] $x $y
+        place [resistor_cell $length $segments] $x $y
         set y1 [expr {$y + 0.565}]
         set y2 [expr {$y1 + 2.16}]
         set ring $y
     } else {
-        place [resistor_cell $length] $x $y v
+        place [resistor_cell $length $segments] $x $y v
         set y2 [expr {$y + $height - 0.565}]
         set y1 [expr {$y2 - 2.16}]
         set ring [expr {$y + $height}]
@@ -575,6 +579,17 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {d
     return $pins
 }
 
+# Pins renamed by a dict of old and new names, unnamed ones as they are
+proc named_pins {pins names} {
+    lmap p $pins {
+        set name [lindex $p 0]
+        if {[dict exists $names $name]} {
+            lset p 0 [dict get $names $name]
+        }
+        set p
+    }
+}
+
 # Labels a cell's pins, in the cell itself or in a parent where the child
 # sits at dx dy
 proc label_pins {pins {names {}} {dx 0.0} {dy 0.0}} {
@@ -596,4 +611,78 @@ proc place_origin {child x y} {
     set values [lmap v [box values] {expr {$v / 200.0}}]
     load $parent
     return [place $child [expr {[lindex $values 0] + $x}] [expr {[lindex $values 1] + $y}]]
+}
+
+# ORIENTED PLACEMENT
+# Places a child with its bounding box's lower left corner on x y, upright
+# (0) or flipped top to bottom (v), and names the use if a name is given.
+# Returns the placement, which moved takes to map the child's rectangles.
+proc put {child x y {orient 0} {name ""}} {
+    if {$orient ni {0 v}} {
+        error "put: orientation $orient is not 0 or v"
+    }
+    set parent [cellname list self]
+    load $child
+    select top cell
+    units internal
+    set box [lmap v [box values] {expr {$v / 200.0}}]
+    load $parent
+    set use [place $child $x $y $orient]
+    if {$name ne ""} {
+        select cell $use
+        identify $name
+    }
+    # The new use stays selected, and cellname list self would then name
+    # the child, so the parent is loaded again
+    select clear
+    load $parent
+    return [dict create box $box x $x y $y orient $orient]
+}
+
+proc moved {rect placement} {
+    lassign [dict get $placement box] bx1 by1 bx2 by2
+    lassign $rect x1 y1 x2 y2
+    set x [dict get $placement x]
+    set y [dict get $placement y]
+    if {[dict get $placement orient] eq "v"} {
+        return [list [expr {$x + $x1 - $bx1}] [expr {$y + $by2 - $y2}] [expr {$x + $x2 - $bx1}] [expr {$y + $by2 - $y1}]]
+    }
+    return [list [expr {$x + $x1 - $bx1}] [expr {$y + $y1 - $by1}] [expr {$x + $x2 - $bx1}] [expr {$y + $y2 - $by1}]]
+}
+
+# A child's pins, each as name layer x1 y1 x2 y2, mapped into the parent
+proc moved_pins {pins placement} {
+    lmap p $pins {
+        list [lindex $p 0] [lindex $p 1] {*}[moved [lrange $p 2 5] $placement]
+    }
+}
+
+# The rectangle of the pin called name
+proc pin_of {pins name} {
+    foreach p $pins {
+        if {[lindex $p 0] eq $name} {
+            return [lrange $p 2 5]
+        }
+    }
+    error "no pin $name"
+}
+
+# The rectangle of the last pin called name on layer, which for a cell's
+# own lines is the one that reaches its edge
+proc last_pin {pins name layer} {
+    set found {}
+    foreach p $pins {
+        if {[lindex $p 0] eq $name && [lindex $p 1] eq $layer} {
+            set found [lrange $p 2 5]
+        }
+    }
+    if {$found eq ""} {
+        error "no pin $name on $layer"
+    }
+    return $found
+}
+
+# The bounding box of a placed child in the parent
+proc placed_box {placement} {
+    moved [dict get $placement box] $placement
 }

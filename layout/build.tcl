@@ -1,0 +1,23 @@
+# Draws the cell named by the environment's CELL and writes its GDS into
+# build/layout. Run from the project's root.
+set here [file dirname [info script]]
+foreach file {stack4.tcl arm.tcl txcore.tcl rxarm.tcl ctlbuf.tcl core.tcl} {
+    source [file join $here $file]
+}
+set cell $env(CELL)
+draw_$cell $cell
+load $cell
+select top cell
+units internal
+set bbox [lmap v [box values] {expr {$v / 200.0}}]
+puts "$cell bounding box [join $bbox { }] um"
+file mkdir build/layout
+gds write build/layout/$cell.gds
+
+# The whole core's abstract, with its labels as pins and the rest of its
+# metal as obstruction
+if {$cell eq "core"} {
+    port makeall
+    lef write build/layout/$cell.lef -hide
+}
+quit -noprompt
