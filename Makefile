@@ -13,7 +13,7 @@ all: layout extracted model
 # error in its script, so the log and the GDS decide.
 LAYOUT_SCRIPTS := layout/build.tcl layout/stack4.tcl layout/arm.tcl layout/txcore.tcl layout/rxarm.tcl layout/ctlbuf.tcl layout/core.tcl
 
-layout: build/layout/txcore.gds
+layout: build/layout/txcore.gds build/layout/core.gds
 
 build/layout/%.gds: $(LAYOUT_SCRIPTS)
 	@mkdir -p build/layout
@@ -24,20 +24,25 @@ build/layout/%.gds: $(LAYOUT_SCRIPTS)
 	fi
 	@grep "^$* bounding box" build/layout/$*.log
 
-# EXTRACTED CORE
-# The netlist and the junction file that the simulations use, both from the
-# drawn core's GDS. cells/junctions.sp is the committed copy of the latter.
+# EXTRACTED CORES
+# The netlists that the simulations use, and the junction file, from the
+# drawn cores' GDS. cells/junctions.sp is the committed copy of the latter.
+# Each core carries the wiring resistance of its RF nets and of vss.
 LAYOUT := build/layout
-# Nets whose wiring resistance the extracted core carries
-RF_NETS := j t1 t2 s1 s2 s3 h1 h2 h3 vss
+TX_NETS := s1 s2 s3 h1 h2 h3
+TX_RESISTANCE := j t1 t2 $(TX_NETS) vss
+CORE_RESISTANCE := j t1 t2 r1 r2 $(addprefix xtx.,$(TX_NETS)) $(addprefix xrx.,$(TX_NETS)) vss
 
-extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/junctions.sp
+extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/core.spice $(LAYOUT)/junctions.sp
 
 $(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl cells/txcore.sp
-	tclsh layout/extract.tcl -resistance "$(RF_NETS)" $(LAYOUT)/txcore.gds txcore $@
+	tclsh layout/extract.tcl -resistance "$(TX_RESISTANCE)" $(LAYOUT)/txcore.gds txcore $@
 
-$(LAYOUT)/junctions.sp: $(LAYOUT)/txcore.spice layout/junctions.tcl
-	tclsh layout/junctions.tcl -ext $(LAYOUT)/txcore.magic/txcore_flat.ext $(LAYOUT)/txcore.gds txcore $@
+$(LAYOUT)/core.spice: $(LAYOUT)/core.gds layout/extract.tcl cells/core.sp
+	tclsh layout/extract.tcl -resistance "$(CORE_RESISTANCE)" $(LAYOUT)/core.gds core $@
+
+$(LAYOUT)/junctions.sp: $(LAYOUT)/core.spice layout/junctions.tcl
+	tclsh layout/junctions.tcl -ext $(LAYOUT)/core.magic/core_flat.ext $(LAYOUT)/core.gds core $@
 
 cells/junctions.sp: $(LAYOUT)/junctions.sp
 	cp $< $@

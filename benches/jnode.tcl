@@ -5,10 +5,22 @@ source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
 
 # ESTIMATED WIRING AT J
-# J's wiring outside the core, to the receive arm and the antenna inductor
-set wiring 20e-15
+# The top level's wire load from J to the antenna inductor (cwj)
+set wiring 5e-15
 
-set schematic_files {cells/txcore.sp cells/trimbank.sp cells/stack4.sp}
+# The schematic of the whole core and every block that it uses
+set schematic_files {cells/core.sp cells/txcore.sp cells/rxarm.sp cells/ctlbuf.sp cells/trimbank.sp cells/stack4.sp}
+
+# Each block's body and well ports with the junction subcircuit that hangs on them
+set junctions {
+    junctions_series {ps1 ps2 ps3 ps4 ds}
+    junctions_shunt {ph1 ph2 ph3 ph4 dh}
+    junctions_trim0 {p0_1 p0_2 p0_3 p0_4 d0}
+    junctions_trim1 {p1_1 p1_2 p1_3 p1_4 d1}
+    junctions_trim2 {p2_1 p2_2 p2_3 p2_4 d2}
+    junctions_rx_series {qs1 qs2 qs3 qs4 es}
+    junctions_rx_shunt {qh1 qh2 qh3 qh4 eh}
+}
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -17,22 +29,78 @@ proc need {name} {
     return $::env($name)
 }
 
-# The bench deck with the run's includes in place of its own
-proc deck {header netlist schematic} {
-    global root
-    set channel [open [file join $root benches jnode.sp] r]
-    set text [read $channel]
-    close $channel
-    set includes [join [list \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$schematic\"" \
-        ".include \"$root/cells/urbswt.sp\""] \n]
-    set count [regsub -line {^\.include cells/urbswt\.sp$} $text $includes text]
-    if {$count != 1} {
-        error "benches/jnode.sp: need exactly one .include of cells/urbswt.sp"
+# COPIES
+# One copy of a block with its own body and well nodes and the junctions of
+# the groups given. With bare set the island junctions are left off, and
+# with tied every deep n-well is vdd.
+proc block {name cell nodes groups {junction_mode hung}} {
+    global junctions
+    set bodies {}
+    set lines {}
+    foreach subcircuit $groups {
+        set body [lmap pin [dict get $junctions $subcircuit] {string cat ${name}_$pin}]
+        if {$junction_mode eq "tied"} {
+            lset body end vdd
+        }
+        lappend bodies {*}$body
+        if {$junction_mode ne "bare"} {
+            lappend lines "x${name}_$subcircuit $body 0 $subcircuit"
+        }
     }
-    return $text
+    join [concat [list "x$name $nodes $bodies $cell"] $lines] \n
+}
+
+proc bits {code} {
+    lmap bit {0 1 2} {expr {($code >> $bit) & 1 ? "vdd" : "0"}}
+}
+
+# The whole core in the transmit state at a code, J driven with t1 tied to it
+# and r1 held behind the receive arm's on shunt cell
+proc transmit {name cell code {junction_mode hung}} {
+    global junctions
+    set nodes [list ${name}_j ${name}_j ${name}_t2 0 ${name}_r2 vdd {*}[bits $code] vdd 0 ${name}_ctx ${name}_crx]
+    join [list [block $name $cell $nodes [dict keys $junctions] $junction_mode] "v$name ${name}_j 0 dc 0 ac 1"] \n
+}
+
+# The receive state, J driven with r1 tied to it and t1 held by a source,
+# whose current is the coupling across the off transmit series cell
+proc receive {name cell code} {
+    global junctions
+    set nodes [list ${name}_j ${name}_t1 ${name}_t2 ${name}_j ${name}_r2 0 {*}[bits $code] vdd 0 ${name}_ctx ${name}_crx]
+    join [list [block $name $cell $nodes [dict keys $junctions]] \
+        "v$name ${name}_j 0 dc 0 ac 1" "v${name}_t1 ${name}_t1 0 dc 0 ac 0"] \n
+}
+
+proc deck {header netlist schematic} {
+    set lines [list "* J capacitance by contributor" \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$schematic\"" \
+        ".include \"$::root/cells/wells.sp\"" ".include \"$::root/cells/junctions.sp\""]
+    lappend lines [transmit code4 core 4] [transmit code0 core 0] [transmit code7 core 7]
+    lappend lines [transmit bare core 4 bare] [transmit tied core 4 tied]
+    lappend lines [transmit schematic core_schematic 4] [transmit devices core_devices 4]
+    lappend lines [receive receive core 4] [receive receive_schematic core_schematic 4]
+
+    # Each arm alone on the schematic: the transmit core on at code 4, and
+    # the receive arm off with its r1 behind the on shunt cell
+    lappend lines [block txblock txcore [list txblock_j txblock_j txblock_t2 vdd 0 {*}[bits 4] vdd 0] \
+        {junctions_series junctions_shunt junctions_trim0 junctions_trim1 junctions_trim2}]
+    lappend lines "vtxblock txblock_j 0 dc 0 ac 1"
+    lappend lines [block rxblock rxarm {rxblock_j 0 rxblock_r2 vdd 0 vdd 0} {junctions_rx_series junctions_rx_shunt}]
+    lappend lines "vrxblock rxblock_j 0 dc 0 ac 1"
+
+    lappend lines "vdd vdd 0 dc {vdd}" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "ac lin 1 2.4g 2.4g"
+    set names {}
+    foreach name {code4 code0 code7 bare tied schematic devices receive receive_schematic txblock rxblock} {
+        lappend lines "let $name = -imag(i(v$name))"
+        lappend names $name
+    }
+    foreach name {receive receive_schematic} {
+        lappend lines "let ${name}_coupling = imag(i(v${name}_t1))"
+        lappend names ${name}_coupling
+    }
+    lappend lines "wrdata jnode_susceptance $names" ".endc" ".end"
+    join $lines \n
 }
 
 proc main {} {
@@ -43,15 +111,15 @@ proc main {} {
 
     # SCHEMATIC CORE BESIDE THE SUPPLIED ONE
     set supplied [netlist::subcircuits $netlist]
-    if {"txcore" ni $supplied} {
-        error "$netlist: no txcore"
+    if {"core" ni $supplied} {
+        error "$netlist: no core"
     }
     set files [lmap file $schematic_files {file join $root $file}]
-    set skip [lsearch -all -inline -not -exact $supplied txcore]
-    set schematic [file join $folder txcore_schematic.sp]
+    set skip [lsearch -all -inline -not -exact $supplied core]
+    set schematic [file join $folder core_schematic.sp]
     set channel [open $schematic w]
-    puts $channel [netlist::renamed $files txcore txcore_schematic $skip]
-    puts $channel [netlist::renamed [list $netlist] txcore txcore_devices $skip 1]
+    puts $channel [netlist::renamed $files core core_schematic $skip]
+    puts $channel [netlist::renamed [list $netlist] core core_devices $skip 1]
     close $channel
 
     # SIMULATE
@@ -65,7 +133,7 @@ proc main {} {
     set log [read $channel]
     close $channel
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|aborted|no such vector} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|aborted|no such vector|unknown subckt|unable to find definition} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
@@ -73,23 +141,28 @@ proc main {} {
     # CAPACITANCES
     set table [measure::read_table [file join $folder jnode_susceptance]]
     set frequency [lindex [measure::column $table frequency] 0]
-    foreach name {core code0 code7 bare tied receive schematic devices coupling coupling_schematic} {
+    foreach name {code4 code0 code7 bare tied schematic devices receive receive_schematic txblock rxblock
+                  receive_coupling receive_schematic_coupling} {
         set capacitance($name) [measure::capacitance $frequency [lindex [measure::column $table $name] 0]]
     }
-    foreach name {core code0 code7 bare tied receive} {
+    measure::figure c_j_ff [expr {($capacitance(code4) + $wiring) * 1e15}]
+    measure::figure c_j_receive_ff [expr {($capacitance(receive) + $wiring) * 1e15}]
+    measure::figure c_core_ff [expr {$capacitance(code4) * 1e15}]
+    foreach name {code0 code7 bare tied} {
         measure::figure c_${name}_ff [expr {$capacitance($name) * 1e15}]
     }
-    measure::figure c_j_ff [expr {($capacitance(core) + $capacitance(receive) + $wiring) * 1e15}]
 
     # SUPPLIED AGAINST SCHEMATIC
     # The supplied core less its plain capacitors must equal the schematic,
     # so that all that the extracted core adds at J is its drawn wiring.
     measure::figure c_core_schematic_ff [expr {$capacitance(schematic) * 1e15}]
     measure::figure c_core_devices_ff [expr {$capacitance(devices) * 1e15}]
-    measure::figure c_core_wiring_ff [expr {($capacitance(core) - $capacitance(devices)) * 1e15}]
+    measure::figure c_core_wiring_ff [expr {($capacitance(code4) - $capacitance(devices)) * 1e15}]
     measure::figure c_core_unexplained_ff [expr {($capacitance(devices) - $capacitance(schematic)) * 1e15}]
-    measure::figure c_j_t1_ff [expr {$capacitance(coupling) * 1e15}]
-    measure::figure c_j_t1_schematic_ff [expr {$capacitance(coupling_schematic) * 1e15}]
+    measure::figure c_transmit_block_ff [expr {$capacitance(txblock) * 1e15}]
+    measure::figure c_receive_block_ff [expr {$capacitance(rxblock) * 1e15}]
+    measure::figure c_j_t1_ff [expr {$capacitance(receive_coupling) * 1e15}]
+    measure::figure c_j_t1_schematic_ff [expr {$capacitance(receive_schematic_coupling) * 1e15}]
 }
 
 if {[catch {main} message]} {

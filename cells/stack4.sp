@@ -1,16 +1,17 @@
-.subckt stack4 top n1 n2 n3 bottom gate vss b1 b2 b3 b4 w=100 nf=20 lg=50 lb=50
+.subckt stack4 top n1 n2 n3 bottom gate vss b1 b2 b3 b4 w=100 nf=20 rows=1 lg=50 lb=50
 * DEVICES
 * Each device is one 5 um finger repeated nf times, since the kit gives each
 * instance one fixed body network and a single nf instance would put every
 * finger's junctions behind it. mult keeps the whole device's mismatch. The
-* fingers share 0.29 um drain and source strips, the sources at both ends,
-* and each finger takes its share of the junctions. The perimeters include
-* the gate edges, as the models' permod = 1 expects. L = 0.15 um is the kit
+* fingers lie in rows, where the generator draws inner drain and source
+* strips 0.33 um wide and end strips 0.31 um. The sources take the ends, and
+* each finger takes its share of the junctions. The perimeters include the
+* gate edges, as the models' permod = 1 expects. L = 0.15 um is the kit
 * minimum and gives the lowest Ron times Coff.
-xm1 top g1 n1 b1 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.145*w/nf} as={(0.145*w+0.29*w/nf)/nf} pd={(w+0.29*nf)/nf} ps={(w+0.29*nf+0.58+2*w/nf)/nf}
-xm2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.145*w/nf} as={(0.145*w+0.29*w/nf)/nf} pd={(w+0.29*nf)/nf} ps={(w+0.29*nf+0.58+2*w/nf)/nf}
-xm3 n2 g3 n3 b3 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.145*w/nf} as={(0.145*w+0.29*w/nf)/nf} pd={(w+0.29*nf)/nf} ps={(w+0.29*nf+0.58+2*w/nf)/nf}
-xm4 n3 g4 bottom b4 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.145*w/nf} as={(0.145*w+0.29*w/nf)/nf} pd={(w+0.29*nf)/nf} ps={(w+0.29*nf+0.58+2*w/nf)/nf}
+xm1 top g1 n1 b1 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.165*w/nf} as={0.165*w/nf+0.29*w*rows/nf/nf} pd={w/nf+0.33} ps={w/nf+0.33+(2*w/nf+0.58)*rows/nf}
+xm2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.165*w/nf} as={0.165*w/nf+0.29*w*rows/nf/nf} pd={w/nf+0.33} ps={w/nf+0.33+(2*w/nf+0.58)*rows/nf}
+xm3 n2 g3 n3 b3 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.165*w/nf} as={0.165*w/nf+0.29*w*rows/nf/nf} pd={w/nf+0.33} ps={w/nf+0.33+(2*w/nf+0.58)*rows/nf}
+xm4 n3 g4 bottom b4 sky130_fd_pr__nfet_01v8 l=0.15 w={w/nf} nf=1 m={nf} mult={nf} ad={0.165*w/nf} as={0.165*w/nf+0.29*w*rows/nf/nf} pd={w/nf+0.33} ps={w/nf+0.33+(2*w/nf+0.58)*rows/nf}
 
 * GATE RESISTORS
 * One per device, so each gate bootstraps on its own share of the swing

@@ -6,10 +6,14 @@
 + p0_1 p0_2 p0_3 p0_4 d0 p1_1 p1_2 p1_3 p1_4 d1 p2_1 p2_2 p2_3 p2_4 d2
 
 * SERIES CELL
-* 800 um a device gives 3.8 ohm for the stack at tt and about 5 ohm at ss_hot.
-* 53 um gate resistors are 50 kohm against 1.2 pF, a 60 ns gate time constant.
-* The body resistors match them, which keeps the body time constant shorter.
-xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
+* 500 um a device gives about 6 ohm for the stack at tt. It loads J little
+* enough that the trim sits at code 3 at tt and 1 to 6 over the corners, and
+* the off cell couples little enough for 30 dB of isolation at ss_hot (trim
+* bench on the whole extracted core, where 800 um left the trim at code 0).
+* 85 um gate resistors are 80 kohm against 0.75 pF, a 60 ns gate time
+* constant. The body resistors match them, which keeps the body time
+* constant shorter.
+xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=500 nf=100 lg=85 lb=85 rows=4
 
 * SHUNT CELL
 * 600 um a device, far more than the line needs, since the on shunt cell sets
@@ -19,7 +23,7 @@ xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=800 nf=160 lg=53 lb=53
 * resistance). The gate and body resistors shrink as the width grows, 86 um
 * at 500 um and 72 um now, which holds the gate time constant within 1%
 * (.ac of the gate pin at tt, extracted core).
-xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=600 nf=120 lg=72 lb=72
+xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=600 nf=120 lg=72 lb=72 rows=3
 
 * LINE CAPACITOR
 * About 330 fF at tt. It is 21 fF smaller than the 13.1 um square that went

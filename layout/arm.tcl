@@ -8,7 +8,7 @@
 # The shunt cell's 600 um devices lie in three rows of 40 fingers. Two rows
 # of 60 widened the transmit core to 286 um and left 3.42 ohm of wiring
 # through the cell, against 266 um and 3.22 ohm (extraction with resistance).
-set series {w 800 nf 160 lg 53 lb 53 rows 4 side 3.3 strap 10.0 bus 4.0}
+set series {w 500 nf 100 lg 85 lb 85 rows 4 side 3.3 strap 10.0 bus 4.0}
 set shunt {w 600 nf 120 lg 72 lb 72 rows 3 side 3.0 strap 10.0 bus 4.0}
 set feed 107
 # Island margin beyond each device and n-well ring around and between the
@@ -184,10 +184,13 @@ proc outer_edge {pins top straps right} {
     }
     set added [list [list vdd metal2 $left [lindex $vdd_y 0] $right [lindex $vdd_y 1]]]
     area metal2 $left [lindex $vdd_y 0] $right [lindex $vdd_y 1]
+    # The straps' labels stand back from the edge, where the whole core puts
+    # its own, since Magic cannot make a port of one of two labels on top of
+    # each other.
     foreach name $straps {
         lassign [pin_of $pins $name] x1 y1 x2 y2
         area metal4 $x1 $y2 $x2 $edge
-        lappend added [list $name metal4 $x1 [expr {$edge - 1.0}] $x2 $edge]
+        lappend added [list $name metal4 $x1 [expr {$edge - 2.5}] $x2 [expr {$edge - 1.5}]]
     }
     label_pins $added
     return [list $edge $added]

@@ -144,10 +144,13 @@ proc draw_core {cell} {
     # junctions hang on them outside the core. The receive arm's take the
     # schematic's names.
     foreach name {t1 t2} {
-        lappend pins [list $name metal4 {*}[last_pin $tx_pins $name metal4]]
+        lassign [last_pin $tx_pins $name metal4] x1 - x2 -
+        lappend pins [list $name metal4 $x1 [expr {[dict get $placed(tx) y] + [dict get $tx top] - 1.0}] \
+            $x2 [expr {[dict get $placed(tx) y] + [dict get $tx top]}]]
     }
     foreach name {r1 r2} {
-        lappend pins [list $name metal4 {*}[last_pin $rx_pins $name metal4]]
+        lassign [last_pin $rx_pins $name metal4] x1 - x2 -
+        lappend pins [list $name metal4 $x1 [dict get $placed(rx) y] $x2 [expr {[dict get $placed(rx) y] + 1.0}]]
     }
     set bodies {ps1 ps2 ps3 ps4 ds ph1 ph2 ph3 ph4 dh}
     foreach k {0 1 2} {

@@ -789,6 +789,30 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
             dict set series $final [dict get $names [RecordOf $ext $gate "wiring of $net"]] $ohms
         }
     }
+    # Devices that share a gate on a wired net draw from one network, which
+    # gives no resistance to either alone, so they keep their terminal on
+    # the net and the report names them. Only the buffer pair's small
+    # devices do this on vss.
+    set sharing [dict create]
+    foreach device $merged {
+        if {[DeviceKind [dict get $device model]] ne "mos"} {
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source body
+        foreach net [lsort -unique [list $drain $source]] {
+            if {[dict exists $series $net $gate]} {
+                dict incr sharing [list $net $gate]
+            }
+        }
+    }
+    set notes [dict get $naming notes]
+    dict for {pair users} $sharing {
+        if {$users > 1} {
+            lassign $pair net gate
+            dict unset series $net $gate
+            lappend notes "$users transistors share the gate $gate on $net and carry no wiring resistance there"
+        }
+    }
     set used [dict create]
     set taken [lmap name [dict values $names] {string tolower $name}]
     set wires {}
@@ -803,9 +827,6 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
                 set net [lindex [dict get $device nodes] $index]
                 if {![dict exists $series $net $gate]} {
                     continue
-                }
-                if {[dict exists $used $net $gate]} {
-                    Fail WIRING "[dict get $used $net $gate] and $name share the gate $gate on $net, so the wiring resistance has no one device"
                 }
                 dict set used $net $gate $name
                 set inner ${net}_$name
@@ -847,7 +868,7 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
         devices_magic [llength $devices] devices [llength $merged] \
         magic [dict get $split magic] kept $kept_total \
         island_plates [dict get $split island_plates] well_plates [dict get $split well_plates] \
-        notes [dict get $naming notes] names $names wires [llength $wires]
+        notes $notes names $names wires [llength $wires]
 }
 
 proc ::extract::report {result} {
@@ -988,7 +1009,8 @@ proc ::extract::run_resistance {gds cell folder nets} {
     set gds [MagicFolder $gds $folder {*.ext *.res.ext magic.log}]
     set flat ${cell}_flat
     set include [join [lmap net $nets {list extresist include $net}] \n]
-    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] @INCLUDE@ $include] {
+    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] \
+        @NETS@ [list $nets] @INCLUDE@ $include] {
     drc off
     gds read @GDS@
     load @CELL@
@@ -997,7 +1019,19 @@ proc ::extract::run_resistance {gds cell folder nets} {
     flatten @FLAT@
     load @FLAT@
     select top cell
-    port makeall
+    # Only the listed nets become ports: with every label a port, Magic
+    # 8.3.629 crashed on the whole core, whose subcells' labels repeat its
+    # own. findlabel returns nothing either way, so a box left where it was
+    # set means that the label is missing.
+    units internal
+    foreach net @NETS@ {
+        box values -1 -1 -1 -1
+        findlabel $net
+        if {[box values] eq {-1 -1 -1 -1}} {
+            error "no label $net"
+        }
+        port make
+    }
     extresist threshold 0
 @INCLUDE@
     extract do local
@@ -1050,8 +1084,31 @@ proc ::extract::read_resistance {path} {
     dict create resistors $resistors devices $devices
 }
 
-proc ::extract::OnNet {node net} {
-    expr {$node eq $net || [string match $net.* $node]}
+# The nodes that the network's resistors join to the port node. In a
+# flattened layout a net also holds nodes named after its subcells' labels,
+# such as xtx.j on j, so the net is taken as the port's connected nodes.
+proc ::extract::NetNodes {resistors net} {
+    set neighbours [dict create]
+    foreach resistor $resistors {
+        lassign $resistor a b
+        dict lappend neighbours $a $b
+        dict lappend neighbours $b $a
+    }
+    set found [dict create $net 1]
+    set queue [list $net]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {![dict exists $neighbours $node]} {
+            continue
+        }
+        foreach next [dict get $neighbours $node] {
+            if {![dict exists $found $next]} {
+                dict set found $next 1
+                lappend queue $next
+            }
+        }
+    }
+    return $found
 }
 
 # Power in the network with the port at 0 V and each source drawing its
@@ -1105,9 +1162,10 @@ proc ::extract::solve_network {resistors port sources folder label} {
 # its gate. A net with more than two transistors, such as vss, keeps each
 # arm from its label alone, since each device's current returns there.
 proc ::extract::net_resistance {network net folder} {
+    set nodes [NetNodes [dict get $network resistors] $net]
     set resistors {}
     foreach resistor [dict get $network resistors] {
-        if {[OnNet [lindex $resistor 0] $net] && [OnNet [lindex $resistor 1] $net]} {
+        if {[dict exists $nodes [lindex $resistor 0]]} {
             lappend resistors $resistor
         }
     }
@@ -1118,7 +1176,7 @@ proc ::extract::net_resistance {network net folder} {
         }
         set gate [lindex $device 2]
         foreach terminal [lrange $device 3 end] {
-            if {[OnNet $terminal $net]} {
+            if {[dict exists $nodes $terminal]} {
                 dict lappend fingers $gate $terminal
             }
         }

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] extract.tcl]
 namespace eval ::junctions {
     namespace export measure text
 
-    # Each stack cell's island diodes, by the transmit core's port that joins
+    # Each stack cell's island diodes, by the whole core's port that joins
     # each body and the cell's well
     variable cells {
         junctions_series {ps1 ps2 ps3 ps4 ds}
@@ -13,6 +13,8 @@ namespace eval ::junctions {
         junctions_trim0 {p0_1 p0_2 p0_3 p0_4 d0}
         junctions_trim1 {p1_1 p1_2 p1_3 p1_4 d1}
         junctions_trim2 {p2_1 p2_2 p2_3 p2_4 d2}
+        junctions_rx_series {qs1 qs2 qs3 qs4 es}
+        junctions_rx_shunt {qh1 qh2 qh3 qh4 eh}
     }
 }
 

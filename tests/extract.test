@@ -326,11 +326,12 @@ test extract-6.6 {a device's terminal moves behind its wiring resistor} -body {
     list [lines_matching [dict get $result text] {^(xm2|rw)}] [dict get $result wires]
 } -result {{{xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {rw1 x1_s x1_s_xm2 1.5}} 1}
 
-test extract-6.7 {two devices on one gate and one net fail} -body {
-    error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
+test extract-6.7 {two devices on one gate and one net keep their terminal there, and the report says so} -body {
+    set result [::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
         [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
-        [::extract::read_ports [case cell.sp] cell] cell "" {d {g 1.0}}}
-} -result {EXTRACT WIRING}
+        [::extract::read_ports [case cell.sp] cell] cell "" {d {g 1.0} x1.s {a_10_n20# 1.5}}]
+    list [lines_matching [dict get $result text] {^(xm|rw)}] [dict get $result wires] [dict get $result notes]
+} -result {{{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9} {xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} {rw1 x1_s x1_s_xm2 1.5}} 1 {{2 transistors share the gate g on d and carry no wiring resistance there}}}
 
 test extract-6.8 {a gate that no device on the net has fails} -body {
     error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \

@@ -619,11 +619,11 @@ test post-sequence-ac {sequence.tcl fails on a garbled .ac file} -setup {
 # much. Every other node stays at 0 V.
 set power_nodes {
     v(source) v(ant)
-    v(xdut.j) v(xdut.xrx.s1) v(xdut.xrx.s2) v(xdut.xrx.s3) v(xdut.r1)
-    v(xdut.t2) v(xdut.xcore.h1) v(xdut.xcore.h2) v(xdut.xcore.h3)
-    v(xdut.xcore.m0) v(xdut.xcore.m0_1) v(xdut.xcore.m0_2) v(xdut.xcore.m0_3)
-    v(xdut.xcore.m1) v(xdut.xcore.m1_1) v(xdut.xcore.m1_2) v(xdut.xcore.m1_3)
-    v(xdut.xcore.m2) v(xdut.xcore.m2_1) v(xdut.xcore.m2_2) v(xdut.xcore.m2_3)
+    v(xdut.j) v(xdut.xcore.xrx_s1) v(xdut.xcore.xrx_s2) v(xdut.xcore.xrx_s3) v(xdut.r1)
+    v(xdut.t2) v(xdut.xcore.xtx_h1) v(xdut.xcore.xtx_h2) v(xdut.xcore.xtx_h3)
+    v(xdut.xcore.xtx_m0) v(xdut.xcore.xtx_m0_1) v(xdut.xcore.xtx_m0_2) v(xdut.xcore.xtx_m0_3)
+    v(xdut.xcore.xtx_m1) v(xdut.xcore.xtx_m1_1) v(xdut.xcore.xtx_m1_2) v(xdut.xcore.xtx_m1_3)
+    v(xdut.xcore.xtx_m2) v(xdut.xcore.xtx_m2_1) v(xdut.xcore.xtx_m2_2) v(xdut.xcore.xtx_m2_3)
 }
 
 proc write_power_run {directory levels worst other} {
@@ -667,7 +667,7 @@ set power_levels {0 12 16 20 22 24 26 27}
 
 test post-power-known {known compression, worst swing and rated input} -setup {
     set directory [makeDirectory known-power]
-    write_power_run $directory $power_levels v(xdut.xcore.m2) v(xdut.j)
+    write_power_run $directory $power_levels v(xdut.xcore.xtx_m2) v(xdut.j)
 } -body {
     lassign [run_post power.tcl $directory] status output
     set result [figures $output]
@@ -679,7 +679,7 @@ test post-power-known {known compression, worst swing and rated input} -setup {
 
 test post-power-other-order {the worst off device counts wherever it sits} -setup {
     set directory [makeDirectory swapped-power]
-    write_power_run $directory $power_levels v(xdut.j) v(xdut.xcore.m2)
+    write_power_run $directory $power_levels v(xdut.j) v(xdut.xcore.xtx_m2)
 } -body {
     lassign [run_post power.tcl $directory] status output
     set result [figures $output]
@@ -690,7 +690,7 @@ test post-power-other-order {the worst off device counts wherever it sits} -setu
 
 test post-power-bound {a rated input beyond the top level is printed as a lower bound} -setup {
     set directory [makeDirectory bound-power]
-    write_power_run $directory {0 12 16 20} v(xdut.xcore.m0) v(xdut.t2)
+    write_power_run $directory {0 12 16 20} v(xdut.xcore.xtx_m0) v(xdut.t2)
 } -body {
     lassign [run_post power.tcl $directory] status output
     list $status [dict get [figures $output] rated_input_dbm] [string match "*rated_input_dbm is a lower bound*" $output]
@@ -706,7 +706,7 @@ test post-power-missing-node {a run without the last trim switch fails} -setup {
     set power_nodes $saved
 } -body {
     lassign [run_post power.tcl $directory] status output
-    list $status [string match "power: *no column v(xdut.xcore.m2)*" $output]
+    list $status [string match "power: *no column v(xdut.xcore.xtx_m2)*" $output]
 } -cleanup {
     removeDirectory short-power
 } -result {1 1}
