@@ -71,10 +71,10 @@ proc draw_core {cell} {
     via_stack [expr {[lindex $drop 0] - 1.0}] $ly1 [expr {[lindex $drop 1] + 1.0}] $ly2 metal2 metal5
 
     # Controls
-    # The buffer pair's outputs rise on metal 2 to the transmit core's
-    # tracks, and the receive arm's tracks reach them on metal 3
-    foreach name {ctx crx} {
-        lassign [pin_of $buffer_pins $name] x1 y1 x2 y2
+    # Each output of the buffer pair rises on metal 2 to its track in the
+    # transmit core, and the receive arm's track reaches it on metal 3
+    foreach {output name} {ctx ctx crx crx} {
+        lassign [pin_of $buffer_pins $output] x1 y1 x2 y2
         # As narrow as the pin until clear of the cell's own metal 2
         area metal2 $x1 $y2 $x2 [expr {$y2 + 1.0}]
         set y2 [expr {$y2 + 1.0}]
