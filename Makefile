@@ -65,9 +65,9 @@ records: extracted model
 	SIGNOFF=$(SIGNOFF) tclsh model/records.tcl
 
 # PICTURE OF THE CORE
-# doc/txcore.png is committed. CI does not remake it.
-picture: $(LAYOUT)/txcore.gds layout/picture.py
-	klayout -zz -rd gds=$(LAYOUT)/txcore.gds -rd png=doc/txcore.png -r layout/picture.py
+# doc/core.png is committed. CI does not remake it.
+picture: $(LAYOUT)/core.gds layout/picture.py
+	klayout -zz -rd gds=$(LAYOUT)/core.gds -rd png=doc/core.png -r layout/picture.py
 
 # SIMULATION AT TT
 run:

@@ -17,7 +17,7 @@ view.zoom_fit()
 
 # Fill and frame only the layers that tell the floorplan, so the picture stays
 # readable at this size
-shown = {(64, 18), (64, 20), (64, 44), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)}
+shown = {(64, 18), (64, 20), (64, 44), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44), (66, 13)}
 iterator = view.begin_layers()
 while not iterator.at_end():
     node = iterator.current()
@@ -25,5 +25,7 @@ while not iterator.at_end():
     node.visible = info is not None and (info.layer, info.datatype) in shown
     iterator.next()
 
-view.save_image(png, 1200, 720)
+# The picture keeps the layout's proportions, 900 pixels wide
+box = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(png, 900, int(round(900 * box.height() / box.width())))
 sys.exit(0)
