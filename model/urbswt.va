@@ -24,10 +24,9 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
     branch (r2, rx) line_rx2;
 
     // DEFAULTS
-    // Design values at tt and 2.4 GHz: the cells' comments and the jnode
-    // bench's J by contributor (661 fF at J in transmit at code 4), with each
-    // block's load split between its nodes by an .ac of the extracted
-    // transmit core and the receive arm with their junctions.
+    // Design values at tt and 2.4 GHz, as the model bench measures them on
+    // the whole extracted core with its junctions. They put 595 fF at J in
+    // transmit at code 4, against 593 fF from the jnode bench.
     parameter real l_ant           = 0.75e-9  from (0:inf);
     parameter real l_tx1           = 1.5e-9   from (0:inf);
     parameter real l_tx2           = 0.75e-9  from (0:inf);
@@ -36,55 +35,62 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
     parameter real q               = 12       from (0:inf);
     parameter real f_q             = 5e9      from (0:inf);
 
-    // The wiring resistance at both ends of an on series cell gives its pi
-    // equivalent a small negative capacitance at some corners (about -1 fF
-    // for S_rx at ss_cold), so the two on capacitances carry no bound.
-    parameter real g_series_tx_on  = 0.263    from [0:inf);
-    parameter real c_series_tx_on  = 112e-15;
-    parameter real g_series_tx_off = 90e-6    from [0:inf);
-    parameter real c_series_tx_off = 108e-15  from [0:inf);
-    parameter real g_series_rx_on  = 0.263    from [0:inf);
-    parameter real c_series_rx_on  = 101e-15;
-    parameter real g_series_rx_off = 77e-6    from [0:inf);
-    parameter real c_series_rx_off = 100e-15  from [0:inf);
+    // The wiring resistance at both ends of an on series cell can give its pi
+    // equivalent a negative capacitance (about -1 fF for S_rx at ss_cold on
+    // an earlier core), so the two on capacitances carry no bound. The off
+    // cell's pi equivalent has a negative conductance on the whole extracted
+    // core (-5.5 to -10.5 uS over the corners), which the loads at its ends
+    // outweigh, so the two off conductances carry no bound either.
+    parameter real g_series_tx_on  = 0.0950   from [0:inf);
+    parameter real c_series_tx_on  = 31.1e-15;
+    parameter real g_series_tx_off = -8.06e-6;
+    parameter real c_series_tx_off = 68.1e-15 from [0:inf);
+    parameter real g_series_rx_on  = 0.0962   from [0:inf);
+    parameter real c_series_rx_on  = 29.5e-15;
+    parameter real g_series_rx_off = -8.19e-6;
+    parameter real c_series_rx_off = 68.1e-15 from [0:inf);
 
-    parameter real g_j_tx_on       = 90e-6    from [0:inf);
-    parameter real c_j_tx_on       = 234e-15  from [0:inf);
-    parameter real g_j_tx_off      = 90e-6    from [0:inf);
-    parameter real c_j_tx_off      = 226e-15  from [0:inf);
-    parameter real g_t1_on         = 90e-6    from [0:inf);
-    parameter real c_t1_on         = 122e-15  from [0:inf);
-    parameter real g_t1_off        = 76e-6    from [0:inf);
-    parameter real c_t1_off        = 102e-15  from [0:inf);
-    parameter real g_t2_on         = 0.165    from [0:inf);
-    parameter real c_t2_on         = 524e-15  from [0:inf);
-    parameter real g_t2_off        = 76e-6    from [0:inf);
-    parameter real c_t2_off        = 514e-15  from [0:inf);
+    // J carries a base load with every cell off and a step for each line
+    // that is high. A step is the difference of two measured loads of J,
+    // which nothing holds positive, so the steps carry no bound.
+    parameter real g_j_off         = 82.9e-6  from [0:inf);
+    parameter real c_j_off         = 306e-15  from [0:inf);
+    parameter real g_j_tx_step     = 16.5e-6;
+    parameter real c_j_tx_step     = 14.6e-15;
+    parameter real g_j_rx_step     = 13.9e-6;
+    parameter real c_j_rx_step     = 8.7e-15;
 
-    parameter real g_j_rx_on       = 90e-6    from [0:inf);
-    parameter real c_j_rx_on       = 90e-15   from [0:inf);
-    parameter real g_j_rx_off      = 74e-6    from [0:inf);
-    parameter real c_j_rx_off      = 75e-15   from [0:inf);
-    parameter real g_r1_on         = 90e-6    from [0:inf);
-    parameter real c_r1_on         = 80e-15   from [0:inf);
-    parameter real g_r1_off        = 74e-6    from [0:inf);
-    parameter real c_r1_off        = 75e-15   from [0:inf);
-    parameter real g_r2_on         = 0.165    from [0:inf);
-    parameter real c_r2_on         = 480e-15  from [0:inf);
-    parameter real g_r2_off        = 70e-6    from [0:inf);
-    parameter real c_r2_off        = 468e-15  from [0:inf);
+    parameter real g_t1_on         = 50.1e-6  from [0:inf);
+    parameter real c_t1_on         = 96.1e-15 from [0:inf);
+    parameter real g_t1_off        = 33.1e-6  from [0:inf);
+    parameter real c_t1_off        = 82.2e-15 from [0:inf);
+    parameter real g_t2_on         = 0.102    from [0:inf);
+    parameter real c_t2_on         = 490e-15  from [0:inf);
+    parameter real g_t2_off        = 31.3e-6  from [0:inf);
+    parameter real c_t2_off        = 520e-15  from [0:inf);
 
-    parameter real g_wire_j        = 9.1e-6   from [0:inf);
-    parameter real c_wire_j        = 20e-15   from [0:inf);
-    parameter real c_wire_r1       = 20e-15   from [0:inf);
-    parameter real c_wire_r2       = 20e-15   from [0:inf);
+    parameter real g_r1_on         = 48.6e-6  from [0:inf);
+    parameter real c_r1_on         = 94.6e-15 from [0:inf);
+    parameter real g_r1_off        = 33.2e-6  from [0:inf);
+    parameter real c_r1_off        = 81.7e-15 from [0:inf);
+    parameter real g_r2_on         = 0.0961   from [0:inf);
+    parameter real c_r2_on         = 488e-15  from [0:inf);
+    parameter real g_r2_off        = 31.7e-6  from [0:inf);
+    parameter real c_r2_off        = 520e-15  from [0:inf);
 
-    parameter real g_trim0         = 30e-6    from [0:inf);
-    parameter real c_trim0         = 23e-15   from [0:inf);
-    parameter real g_trim1         = 66e-6    from [0:inf);
-    parameter real c_trim1         = 53e-15   from [0:inf);
-    parameter real g_trim2         = 120e-6   from [0:inf);
-    parameter real c_trim2         = 109e-15  from [0:inf);
+    parameter real g_wire_j        = 0.0      from [0:inf);
+    parameter real c_wire_j        = 5e-15    from [0:inf);
+    parameter real c_wire_t1       = 5e-15    from [0:inf);
+    parameter real c_wire_t2       = 5e-15    from [0:inf);
+    parameter real c_wire_r1       = 5e-15    from [0:inf);
+    parameter real c_wire_r2       = 5e-15    from [0:inf);
+
+    parameter real g_trim0         = 40.6e-6  from [0:inf);
+    parameter real c_trim0         = 22.0e-15 from [0:inf);
+    parameter real g_trim1         = 85.9e-6  from [0:inf);
+    parameter real c_trim1         = 53.3e-15 from [0:inf);
+    parameter real g_trim2         = 159e-6   from [0:inf);
+    parameter real c_trim2         = 105e-15  from [0:inf);
 
     // v_on at half the nominal supply with a narrow width turns a cell fully
     // on or off at every corner's supply.
@@ -117,9 +123,13 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
         `LINE(line_rx1, l_rx1);
         `LINE(line_rx2, l_rx2);
 
+        // J
+        `ADMITTANCE(j, vss, g_j_off, c_j_off);
+        `CELL(j, vss, 0.0, g_j_tx_step, 0.0, c_j_tx_step, on_ctx);
+        `CELL(j, vss, 0.0, g_j_rx_step, 0.0, c_j_rx_step, on_crx);
+
         // TRANSMIT CORE
         `CELL(j, t1, g_series_tx_off, g_series_tx_on, c_series_tx_off, c_series_tx_on, on_ctx);
-        `CELL(j, vss, g_j_tx_off, g_j_tx_on, c_j_tx_off, c_j_tx_on, on_ctx);
         `CELL(t1, vss, g_t1_off, g_t1_on, c_t1_off, c_t1_on, on_ctx);
         `CELL(t2, vss, g_t2_off, g_t2_on, c_t2_off, c_t2_on, on_crx);
 
@@ -130,12 +140,13 @@ module urbswt_ladder(ant, tx, rx, txrx, trim0, trim1, trim2, vdd, vss);
 
         // RECEIVE ARM
         `CELL(j, r1, g_series_rx_off, g_series_rx_on, c_series_rx_off, c_series_rx_on, on_crx);
-        `CELL(j, vss, g_j_rx_off, g_j_rx_on, c_j_rx_off, c_j_rx_on, on_crx);
         `CELL(r1, vss, g_r1_off, g_r1_on, c_r1_off, c_r1_on, on_crx);
         `CELL(r2, vss, g_r2_off, g_r2_on, c_r2_off, c_r2_on, on_ctx);
 
         // TOP LEVEL
         `ADMITTANCE(j, vss, g_wire_j, c_wire_j);
+        `ADMITTANCE(t1, vss, 0.0, c_wire_t1);
+        `ADMITTANCE(t2, vss, 0.0, c_wire_t2);
         `ADMITTANCE(r1, vss, 0.0, c_wire_r1);
         `ADMITTANCE(r2, vss, 0.0, c_wire_r2);
     end

@@ -207,6 +207,22 @@ foreach state {transmit receive} {
     }
 }
 
+# The same with J's base, both steps and the wire loads far from the design
+# and all unequal, the receive step negative, so that each shows
+set stretched [dict merge $sharp {
+    g_j_off 5e-4 c_j_off 250e-15 g_j_tx_step 1e-3 c_j_tx_step 120e-15 g_j_rx_step -2e-4 c_j_rx_step -60e-15
+    c_wire_j 40e-15 c_wire_t1 150e-15 c_wire_t2 100e-15 c_wire_r1 70e-15 c_wire_r2 30e-15
+}]
+
+foreach state {transmit receive} {
+    test ladder-plain-stretched-$state "$state with J and the wire loads stretched matches the plain ladder" -body {
+        set result [compare stretched_$state $stretched [plain] $state 5]
+        list [expr {[dict get $result worst_db] < $tolerance_db}] \
+            [has_frequency [dict get $result frequencies] 0.1e9] \
+            [has_frequency [dict get $result frequencies] 5e9]
+    } -result {1 1 1}
+}
+
 test ladder-defaults {with no parameters the module runs with the values of the design card} -body {
     set folder [file join $scratch defaults]
     set deck [join [list \
@@ -256,6 +272,36 @@ test ladder-catches-trim {trim bits 0 and 1 swapped disagree} -body {
     expr {[dict get $result worst_db] > 100 * $tolerance_db}
 } -result 1
 
+test ladder-catches-swapped-steps {J's two steps on each other's control disagree} -body {
+    set plain [mutant {^[gc]j(tx|rx) } {on_ctx on_crx on_crx on_ctx} 4]
+    set result [compare swapped_steps $stretched $plain transmit 5]
+    expr {[dict get $result worst_db] > 100 * $tolerance_db}
+} -result 1
+
+test ladder-catches-step-sign {the receive step with its sign turned disagrees} -body {
+    set plain [mutant {^cjrx } {"{c_j_rx_step * on_crx}" "{-c_j_rx_step * on_crx}"} 1]
+    set result [compare step_sign $stretched $plain receive 5]
+    expr {[dict get $result worst_db] > 100 * $tolerance_db}
+} -result 1
+
+test ladder-catches-base {twice J's base disagrees} -body {
+    set plain [mutant {^cj } {"{c_j_off}" "{2*c_j_off}"} 1]
+    set result [compare double_base $stretched $plain receive 5]
+    expr {[dict get $result worst_db] > 100 * $tolerance_db}
+} -result 1
+
+test ladder-catches-wire-t1 {the wire load at t1 taken from r1 disagrees} -body {
+    set plain [mutant {^cwiret1 } {c_wire_t1 c_wire_r1} 1]
+    set result [compare swapped_wire $stretched $plain transmit 5]
+    expr {[dict get $result worst_db] > 100 * $tolerance_db}
+} -result 1
+
+test ladder-catches-wire-t2 {the wire load at t2 left out disagrees} -body {
+    set plain [mutant {^cwiret2 } {"{c_wire_t2}" "{0*c_wire_t2}"} 1]
+    set result [compare no_wire_t2 $stretched $plain transmit 5]
+    expr {[dict get $result worst_db] > 100 * $tolerance_db}
+} -result 1
+
 # CONTROL
 # At DC, with every load's conductance at zero and the line loss negligible,
 # 1 V at the antenna drives the series cells' conductances into the TX and RX
@@ -264,8 +310,8 @@ test ladder-catches-trim {trim bits 0 and 1 swapped disagree} -body {
 set control [dict merge $card {
     q 1e9
     g_series_tx_on 0.2 g_series_tx_off 0.002 g_series_rx_on 0.1 g_series_rx_off 0.001
-    g_j_tx_on 0 g_j_tx_off 0 g_t1_on 0 g_t1_off 0 g_t2_on 0 g_t2_off 0
-    g_j_rx_on 0 g_j_rx_off 0 g_r1_on 0 g_r1_off 0 g_r2_on 0 g_r2_off 0
+    g_j_off 0 g_j_tx_step 0 g_j_rx_step 0
+    g_t1_on 0 g_t1_off 0 g_t2_on 0 g_t2_off 0 g_r1_on 0 g_r1_off 0 g_r2_on 0 g_r2_off 0
     g_wire_j 0 g_trim0 0 g_trim1 0 g_trim2 0
 }]
 
