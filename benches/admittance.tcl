@@ -15,9 +15,10 @@ namespace eval ::admittance {
         {r2 rx} l_rx2
     }
 
-    # Line nodes at which the ladder carries a load of the top level's own
-    variable wire_nodes {j r1 r2}
-    variable line_nodes {j t1 t2 r1 r2}
+    # Nodes at which the ladder carries a load of the top level's own, and
+    # every node of the line, where any other load fails
+    variable wire_nodes {j t1 t2 r1 r2}
+    variable line_nodes {ant j t1 t2 tx r1 r2 rx}
 }
 
 proc ::admittance::Fail {kind message} {
@@ -41,6 +42,10 @@ proc ::admittance::Add {a b} {
 proc ::admittance::Negate {a} {
     lassign $a ar ai
     list [expr {-$ar}] [expr {-$ai}]
+}
+
+proc ::admittance::Subtract {a b} {
+    Add $a [Negate $b]
 }
 
 proc ::admittance::Inverse {a} {
@@ -153,20 +158,29 @@ proc ::admittance::element {y omega} {
     dict create g $real c [expr {$imaginary / $omega}]
 }
 
-# A three-port a, b, c with a series element from a to b, read as a pi: the
-# series element is -Y(a,b), each port's load to ground is its row's sum, and
-# the couplings from a and from b to c are what the ladder leaves out.
-proc ::admittance::three_port {matrix omega ports} {
-    if {[llength $ports] != 3 || [llength $matrix] != 3} {
-        Fail SIZE "need three ports and a 3 by 3 matrix"
+# A network of ports read as the ladder reads it: the series element between
+# each pair in series is -Y(a,b), each port's load to ground is its row's
+# sum, and -Y(a,b) of every other pair is a coupling that the ladder leaves
+# out. Pairs are named in the order of ports.
+proc ::admittance::network {matrix omega ports series} {
+    set size [llength $ports]
+    if {$size < 2 || [llength $matrix] != $size} {
+        Fail SIZE "need at least two ports and a $size by $size matrix"
     }
     foreach row $matrix {
-        if {[llength $row] != 3} {
-            Fail SIZE "need a 3 by 3 matrix"
+        if {[llength $row] != $size} {
+            Fail SIZE "need a $size by $size matrix"
         }
     }
-    lassign $ports a b c
-    set result [dict create series [element [Negate [lindex $matrix 0 1]] $omega]]
+    set joined {}
+    foreach pair $series {
+        lassign $pair a b
+        if {[llength $pair] != 2 || $a ni $ports || $b ni $ports || $a eq $b} {
+            Fail PAIR "series pair \"$pair\" is not two of the ports [join $ports {, }]"
+        }
+        lappend joined [list $a $b] [list $b $a]
+    }
+    set result [dict create]
     foreach port $ports row $matrix {
         set sum {0.0 0.0}
         foreach value $row {
@@ -174,8 +188,13 @@ proc ::admittance::three_port {matrix omega ports} {
         }
         dict set result load_$port [element $sum $omega]
     }
-    dict set result coupling_${a}_$c [element [Negate [lindex $matrix 0 2]] $omega]
-    dict set result coupling_${b}_$c [element [Negate [lindex $matrix 1 2]] $omega]
+    for {set i 0} {$i < $size} {incr i} {
+        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
+            set pair [list [lindex $ports $i] [lindex $ports $k]]
+            set kind [expr {$pair in $joined ? "series" : "coupling"}]
+            dict set result ${kind}_[join $pair _] [element [Negate [lindex $matrix $i $k]] $omega]
+        }
+    }
     return $result
 }
 

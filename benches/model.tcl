@@ -13,64 +13,97 @@ namespace eval ::model {
     variable f_q 5e9
     variable omega [expr {2 * acos(-1) * $frequency}]
     variable point "lin 1 $frequency $frequency"
-    variable transmit_ports {j t1 t2}
-    variable receive_ports {j r1 r2}
+    variable ports {j t1 t2 r1 r2}
+    variable series {{j t1} {j r1}}
+
+    # The supplied core's ports before its body and well nodes, and the
+    # junction groups that hang on those, in port order
+    variable core_ports {j t1 t2 r1 r2 txrx trim0 trim1 trim2 vdd vss ctx crx}
+    variable junctions {
+        junctions_series {ps1 ps2 ps3 ps4 ds}
+        junctions_shunt {ph1 ph2 ph3 ph4 dh}
+        junctions_trim0 {p0_1 p0_2 p0_3 p0_4 d0}
+        junctions_trim1 {p1_1 p1_2 p1_3 p1_4 d1}
+        junctions_trim2 {p2_1 p2_2 p2_3 p2_4 d2}
+        junctions_rx_series {qs1 qs2 qs3 qs4 es}
+        junctions_rx_shunt {qh1 qh2 qh3 qh4 eh}
+    }
+
+    # Copies of the core by ctx, crx, trim code and driven ports
+    variable blocks {
+        all_on {vdd vdd 0 {j t1 t2 r1 r2}}
+        all_off {0 0 0 {j t1 t2 r1 r2}}
+        ctx_on {vdd 0 0 j}
+        crx_on {0 vdd 0 j}
+        code1 {0 0 1 j}
+        code2 {0 0 2 j}
+        code4 {0 0 4 j}
+    }
 
     # Every parameter of the ladder that the bench measures, in card order
     variable card_names {
         l_ant l_tx1 l_tx2 l_rx1 l_rx2 q f_q
         g_series_tx_on c_series_tx_on g_series_tx_off c_series_tx_off
         g_series_rx_on c_series_rx_on g_series_rx_off c_series_rx_off
-        g_j_tx_on c_j_tx_on g_j_tx_off c_j_tx_off
+        g_j_off c_j_off g_j_tx_step c_j_tx_step g_j_rx_step c_j_rx_step
         g_t1_on c_t1_on g_t1_off c_t1_off
         g_t2_on c_t2_on g_t2_off c_t2_off
-        g_j_rx_on c_j_rx_on g_j_rx_off c_j_rx_off
         g_r1_on c_r1_on g_r1_off c_r1_off
         g_r2_on c_r2_on g_r2_off c_r2_off
-        g_wire_j c_wire_j c_wire_r1 c_wire_r2
+        g_wire_j c_wire_j c_wire_t1 c_wire_t2 c_wire_r1 c_wire_r2
         g_trim0 c_trim0 g_trim1 c_trim1 g_trim2 c_trim2
     }
 }
 
+# SUPPLIED CORE
+
+# The copies are wired by position, so the supplied core must have exactly
+# these ports in this order.
+proc ::model::check_core {path} {
+    variable core_ports
+    variable junctions
+    set expected [concat $core_ports {*}[dict values $junctions]]
+    foreach line [netlist::lines $path] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] core]} {
+            set ports [string tolower [lsearch -all -inline -not [lrange $fields 2 end] *=*]]
+            if {$ports ne $expected} {
+                error "$path: the core's ports are \"$ports\", need \"$expected\""
+            }
+            return
+        }
+    }
+    error "$path: no core"
+}
+
 # BLOCK DECK
 
-# One copy of the transmit core with its island junctions, ports held by
-# sources vBLOCK_DRIVE_PORT, 1 V AC at the driven port
-proc ::model::transmit_copy {block drive control code} {
-    variable transmit_ports
+# One copy of the whole core with its island junctions, ports held by
+# sources vBLOCK_DRIVE_PORT, 1 V AC at the driven port. ctx and crx are tied
+# to vdd or ground, which overpower the core's own buffer pair. The pair then
+# draws some DC current, which is harmless at one .ac point but makes this a
+# bench-only arrangement. TXRX stays low, since the two lines no longer
+# follow it.
+proc ::model::copy {block drive ctx crx code} {
+    variable ports
+    variable junctions
     set copy ${block}_$drive
     set bits [lmap bit {0 1 2} {expr {($code >> $bit) & 1 ? "vdd" : "0"}}]
-    set groups {series shunt trim0 trim1 trim2}
-    set pins {}
-    foreach group $groups {
-        lappend pins {*}[lmap pin {b1 b2 b3 b4 well} {string cat ${copy}_${group}_$pin}]
+    set bodies {}
+    set groups {}
+    dict for {group pins} $junctions {
+        set body [lmap pin $pins {string cat ${copy}_$pin}]
+        lappend bodies {*}$body
+        lappend groups "x${copy}_$group [join $body] 0 $group"
     }
-    set lines [list "x$copy [lmap port $transmit_ports {string cat ${copy}_$port}] $control $control $bits vdd 0 $pins txcore"]
-    foreach group $groups {
-        set body [lmap pin {b1 b2 b3 b4 well} {string cat ${copy}_${group}_$pin}]
-        lappend lines "x${copy}_$group $body 0 junctions_$group"
-    }
-    lappend lines {*}[sources $block $drive $transmit_ports]
-    join [lmap line $lines {join $line}] \n
+    set nodes [lmap port $ports {string cat ${copy}_$port}]
+    set lines [list "x$copy [join $nodes] 0 [join $bits] vdd 0 $ctx $crx [join $bodies] core"]
+    lappend lines {*}$groups {*}[sources $block $drive]
+    join $lines \n
 }
 
-proc ::model::receive_copy {block drive control} {
-    variable receive_ports
-    set copy ${block}_$drive
-    set pins {}
-    foreach group {series shunt} {
-        lappend pins {*}[lmap pin {b1 b2 b3 b4 well} {string cat ${copy}_${group}_$pin}]
-    }
-    set lines [list "x$copy [lmap port $receive_ports {string cat ${copy}_$port}] $control $control vdd 0 $pins rxarm"]
-    foreach group {series shunt} {
-        set body [lmap pin {b1 b2 b3 b4 well} {string cat ${copy}_${group}_$pin}]
-        lappend lines "x${copy}_$group $body 0 junctions_$group"
-    }
-    lappend lines {*}[sources $block $drive $receive_ports]
-    join [lmap line $lines {join $line}] \n
-}
-
-proc ::model::sources {block drive ports} {
+proc ::model::sources {block drive} {
+    variable ports
     lmap port $ports {
         format "v%s_%s_%s %s_%s_%s 0 dc 0 ac %d" $block $drive $port $block $drive $port [expr {$port eq $drive}]
     }
@@ -78,33 +111,25 @@ proc ::model::sources {block drive ports} {
 
 proc ::model::blocks_deck {header netlist top} {
     variable root
-    variable transmit_ports
-    variable receive_ports
+    variable ports
+    variable blocks
     variable point
     set lines [list "* blocks of the switch alone" \
         ".include \"$header\"" ".include \"$netlist\"" ".include \"$root/cells/urbswt.sp\""]
     set currents {}
 
-    # TRANSMIT CORE AND RECEIVE ARM
-    # Each cell is driven by its own control line with both lines equal, so
-    # the ladder alone holds the design's wiring of controls to cells, and a
-    # cell tied to the wrong control shows up as a disagreement between the
-    # ladder and the transistors.
-    foreach {state control} {on vdd off 0} {
-        foreach drive $transmit_ports {
-            lappend lines [transmit_copy tx_$state $drive $control 0]
-            lappend currents {*}[lmap port $transmit_ports {string cat vtx_${state}_${drive}_$port}]
+    # CORE
+    # Each cell's two controls are held equal, all on or all off, so the
+    # ladder alone holds the design's wiring of controls to cells, and a cell
+    # tied to the wrong control shows up as a disagreement between the
+    # ladder and the transistors. The copies with one line high give J's
+    # steps, and the trim copies the trim branches.
+    dict for {block setting} $blocks {
+        lassign $setting ctx crx code drives
+        foreach drive $drives {
+            lappend lines [copy $block $drive $ctx $crx $code]
+            lappend currents {*}[lmap port $ports {string cat v${block}_${drive}_$port}]
         }
-        foreach drive $receive_ports {
-            lappend lines [receive_copy rx_$state $drive $control]
-            lappend currents {*}[lmap port $receive_ports {string cat vrx_${state}_${drive}_$port}]
-        }
-    }
-
-    # TRIM STEPS
-    foreach code {1 2 4} {
-        lappend lines [transmit_copy tx_code$code j 0 $code]
-        lappend currents {*}[lmap port $transmit_ports {string cat vtx_code${code}_j_$port}]
     }
 
     # LINE INDUCTORS AND LOADS OF THE TOP LEVEL
@@ -133,35 +158,58 @@ proc ::model::blocks_deck {header netlist top} {
 
 # PARAMETERS
 
+proc ::model::element_values {result name element} {
+    dict set result g_$name [dict get $element g]
+    dict set result c_$name [dict get $element c]
+}
+
+# The ladder's parameters and, apart, what the ladder leaves out: the
+# couplings between ports that it does not join, by state, and the part of
+# J's load with both lines high that the base and the two steps miss
 proc ::model::parameters {data top} {
     variable omega
     variable f_q
-    variable transmit_ports
-    variable receive_ports
+    variable ports
+    variable series
     set result [dict create]
-    set couplings [dict create]
-    foreach {block ports arm} [list tx $transmit_ports {tx t1 t2} rx $receive_ports {rx r1 r2}] {
-        lassign $arm side inner shunt
-        foreach state {on off} {
-            set pi [admittance::three_port [admittance::matrix $data ${block}_$state $ports] $omega $ports]
-            foreach {name key} [list series_$side series j_$side load_j $inner load_$inner $shunt load_$shunt] {
-                dict set result g_${name}_$state [dict get $pi $key g]
-                dict set result c_${name}_$state [dict get $pi $key c]
-            }
-            foreach key [dict keys $pi coupling_*] {
-                dict set couplings ${key}_$state [dict get $pi $key]
-            }
+    set left_out [dict create]
+
+    # SERIES CELLS, LOADS AND COUPLINGS
+    # All on gives every value with the cell's own control high, all off
+    # every value with it low.
+    foreach state {on off} {
+        set matrix($state) [admittance::matrix $data all_$state $ports]
+        set network [admittance::network $matrix($state) $omega $ports $series]
+        foreach {side inner} {tx t1 rx r1} {
+            set result [element_values $result series_${side}_$state [dict get $network series_j_$inner]]
+        }
+        foreach node {t1 t2 r1 r2} {
+            set result [element_values $result ${node}_$state [dict get $network load_$node]]
+        }
+        foreach key [dict keys $network coupling_*] {
+            dict set left_out ${key}_$state [dict get $network $key]
         }
     }
-    set base [admittance::load $data tx_off j $transmit_ports]
-    foreach bit {0 1 2} {
-        set step [admittance::load $data tx_code[expr {1 << $bit}] j $transmit_ports]
-        lassign $step real imaginary
-        lassign $base base_real base_imaginary
-        set element [admittance::element [list [expr {$real - $base_real}] [expr {$imaginary - $base_imaginary}]] $omega]
-        dict set result g_trim$bit [dict get $element g]
-        dict set result c_trim$bit [dict get $element c]
+
+    # J
+    # The base is J's row sum with every cell off. Each step and each trim
+    # branch is J's load in its copy less that in the all-off copy, both
+    # from the copies driven at J.
+    set base {0.0 0.0}
+    foreach value [lindex $matrix(off) 0] {
+        set base [admittance::Add $base $value]
     }
+    set result [element_values $result j_off [admittance::element $base $omega]]
+    set off [admittance::load $data all_off j $ports]
+    foreach {name block} {j_tx_step ctx_on j_rx_step crx_on trim0 code1 trim1 code2 trim2 code4} {
+        set step($name) [admittance::Subtract [admittance::load $data $block j $ports] $off]
+        set result [element_values $result $name [admittance::element $step($name) $omega]]
+    }
+    set overlap [admittance::Subtract [admittance::load $data all_on j $ports] $base]
+    set overlap [admittance::Subtract $overlap [admittance::Add $step(j_tx_step) $step(j_rx_step)]]
+    dict set left_out j_overlap [admittance::element $overlap $omega]
+
+    # LINE INDUCTORS
     set quality {}
     foreach name [dict keys [dict get $top inductors]] {
         set inductor [admittance::inductor [admittance::driven $data v$name] $omega $f_q]
@@ -176,7 +224,9 @@ proc ::model::parameters {data top} {
     }
     dict set result q $q
     dict set result f_q $f_q
-    foreach node {j r1 r2} {
+
+    # LOADS OF THE TOP LEVEL
+    foreach node $ports {
         set wire {g 0.0 c 0.0}
         if {[dict exists $top loads $node]} {
             set wire [admittance::element [admittance::driven $data vwire_$node] $omega]
@@ -188,7 +238,7 @@ proc ::model::parameters {data top} {
         }
         dict set result c_wire_$node [dict get $wire c]
     }
-    list $result $couplings
+    list $result $left_out
 }
 
 # LADDER DECK
@@ -228,6 +278,7 @@ proc ::model::main {} {
     set transistors [losses [file join $folder corner] $code]
 
     # BLOCKS
+    check_core $netlist
     set top [admittance::subcircuit [file join $root cells urbswt.sp] urbswt]
     dict set top inductors [admittance::inductors [dict get $top elements]]
     dict set top loads [admittance::loads [dict get $top elements]]
@@ -240,7 +291,7 @@ proc ::model::main {} {
     if {abs([dict get $data frequency] - $frequency) > 1e-6 * $frequency} {
         error "the block runs are at [dict get $data frequency] Hz"
     }
-    lassign [parameters $data $top] values couplings
+    lassign [parameters $data $top] values left_out
 
     # CARD
     set card [file join $folder ladder.sp]
@@ -289,8 +340,8 @@ proc ::model::main {} {
             set trim [expr {$trim + [set c_trim$bit]}]
         }
     }
-    measure::figure c_j_tx_ff [expr {($c_j_tx_on + $c_t1_on + $c_j_rx_off + $c_series_rx_off + $c_wire_j + $trim) * 1e15}]
-    measure::figure c_j_rx_ff [expr {($c_j_rx_on + $c_r1_on + $c_j_tx_off + $c_series_tx_off + $c_wire_j + $trim) * 1e15}]
+    measure::figure c_j_tx_ff [expr {($c_j_off + $c_j_tx_step + $c_t1_on + $c_series_rx_off + $c_wire_j + $trim) * 1e15}]
+    measure::figure c_j_rx_ff [expr {($c_j_off + $c_j_rx_step + $c_r1_on + $c_series_tx_off + $c_wire_j + $trim) * 1e15}]
     foreach bit {0 1 2} {
         measure::figure c_trim${bit}_ff [expr {[set c_trim$bit] * 1e15}]
     }
@@ -300,8 +351,10 @@ proc ::model::main {} {
     measure::figure q $q
 
     # LEFT OUT OF THE LADDER
-    # Each coupling's admittance as a capacitance, so that a conductance shows too
-    dict for {name element} $couplings {
+    # Each admittance as a capacitance, so that a conductance shows too.
+    # j_overlap is J's load with both lines high less the base and both
+    # steps, which is near zero when each arm loads J on its own.
+    dict for {name element} $left_out {
         measure::figure ${name}_ff [expr {hypot([dict get $element g], $omega * [dict get $element c]) / $omega * 1e15}]
     }
 }

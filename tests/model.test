@@ -43,46 +43,55 @@ proc round {value} {
     format %.4f $value
 }
 
-# Currents that ngspice would give for the copies of a three-port pi a, b,
-# c, one copy for each driven port, each element a list of G and C
-proc pi_currents {block ports elements omega} {
-    lassign $ports a b c
+# Currents that ngspice would give for the copies of a network of ports
+# driven at each port in drives. Each element is a list of G and C, a load
+# named load_PORT and any other named KIND_A_B between ports A and B.
+proc network_currents {block ports elements omega drives} {
     set y [dict map {name element} $elements {
         lassign $element g capacitance
         list $g [expr {$omega * $capacitance}]
     }]
-    set add {{x y} {list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]}}
-    set negate {{x} {list [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}]}}
-    set series [dict get $y series]
-    set ac [dict get $y coupling_${a}_$c]
-    set bc [dict get $y coupling_${b}_$c]
-    set matrix [list \
-        [list [apply $add [apply $add [dict get $y load_$a] $series] $ac] [apply $negate $series] [apply $negate $ac]] \
-        [list [apply $negate $series] [apply $add [apply $add [dict get $y load_$b] $series] $bc] [apply $negate $bc]] \
-        [list [apply $negate $ac] [apply $negate $bc] [apply $add [apply $add [dict get $y load_$c] $ac] $bc]]]
+    set matrix {}
+    foreach a $ports {
+        set row {}
+        foreach b $ports {
+            lappend row {0.0 0.0}
+        }
+        lappend matrix $row
+    }
+    dict for {name value} $y {
+        set parts [split $name _]
+        if {[lindex $parts 0] eq "load"} {
+            set i [lsearch -exact $ports [lindex $parts 1]]
+            lset matrix $i $i [admittance::Add [lindex $matrix $i $i] $value]
+            continue
+        }
+        set i [lsearch -exact $ports [lindex $parts 1]]
+        set k [lsearch -exact $ports [lindex $parts 2]]
+        lset matrix $i $i [admittance::Add [lindex $matrix $i $i] $value]
+        lset matrix $k $k [admittance::Add [lindex $matrix $k $k] $value]
+        lset matrix $i $k [admittance::Subtract [lindex $matrix $i $k] $value]
+        lset matrix $k $i [admittance::Subtract [lindex $matrix $k $i] $value]
+    }
     set vectors [dict create]
     foreach port $ports row $matrix {
         foreach drive $ports value $row {
-            dict set vectors v${block}_${drive}_$port [apply $negate $value]
+            if {$drive in $drives} {
+                dict set vectors v${block}_${drive}_$port [admittance::Negate $value]
+            }
         }
     }
     return $vectors
 }
 
-# Known elements of every block, distinct so that a swap shows
-proc known_blocks {omega} {
-    set vectors [dict create]
-    set number 0
-    foreach {block ports} {tx_on {j t1 t2} tx_off {j t1 t2} rx_on {j r1 r2} rx_off {j r1 r2}} {
-        lassign $ports a b c
-        set elements [dict create]
-        foreach name [list series load_$a load_$b load_$c coupling_${a}_$c coupling_${b}_$c] {
-            incr number
-            dict set elements $name [list [expr {1e-3 * $number}] [expr {1e-15 * (10 + $number)}]]
-        }
-        set vectors [dict merge $vectors [pi_currents $block $ports $elements $omega]]
-    }
-    return $vectors
+# Known elements of a five-port, all distinct so that a swap shows
+set five_port {
+    series_j_t1 {0.25 100e-15} series_j_r1 {0.2 90e-15}
+    load_j {1e-4 240e-15} load_t1 {0.0 120e-15} load_t2 {0.16666666667 500e-15}
+    load_r1 {0.0 130e-15} load_r2 {0.125 480e-15}
+    coupling_j_t2 {0.0 3e-15} coupling_j_r2 {0.0 4e-15} coupling_t1_t2 {0.0 5e-15}
+    coupling_t1_r1 {0.0 2e-15} coupling_t1_r2 {2e-6 1e-15} coupling_t2_r1 {0.0 6e-15}
+    coupling_t2_r2 {0.0 7e-15} coupling_r1_r2 {0.0 8e-15}
 }
 
 set omega [expr {2 * acos(-1) * 2.4e9}]
@@ -116,45 +125,52 @@ test driven-sign {a source's admittance is minus its current} -body {
     admittance::driven [admittance::read_vectors [case vectors good.txt]] va
 } -match close -result {0.02 0.0150796447}
 
-test three-port-known {a pi of known elements decomposes back to them} -body {
-    set elements {
-        series {0.25 100e-15} load_j {1e-4 240e-15} load_t1 {0.0 120e-15}
-        load_t2 {0.16 500e-15} coupling_j_t2 {0.0 3e-15} coupling_t1_t2 {0.0 5e-15}
-    }
-    set data [dict create vectors [pi_currents tx_on {j t1 t2} $elements $omega]]
-    set pi [admittance::three_port [admittance::matrix $data tx_on {j t1 t2}] $omega {j t1 t2}]
-    lmap name [dict keys $elements] {dict values [dict get $pi $name]}
-} -match close -result {{0.25 100e-15} {1e-4 240e-15} {0.0 120e-15} {0.16 500e-15} {0.0 3e-15} {0.0 5e-15}}
+test network-known {a network of known elements decomposes back to them} -body {
+    set ports {j t1 t2 r1 r2}
+    set data [dict create vectors [network_currents all_on $ports $five_port $omega $ports]]
+    set network [admittance::network [admittance::matrix $data all_on $ports] $omega $ports {{j t1} {r1 j}}]
+    lmap name [dict keys $five_port] {dict values [dict get $network $name]}
+} -match close -result [dict values $five_port]
 
-test three-port-ngspice {the same pi simulated by ngspice, read from its file} -setup {
-    file copy -force [case pi.sp] $scratch
+test network-names {series pairs and couplings named in the order of the ports} -body {
+    set ports {j t1 t2 r1 r2}
+    set data [dict create vectors [network_currents all_on $ports $five_port $omega $ports]]
+    lsort [dict keys [admittance::network [admittance::matrix $data all_on $ports] $omega $ports {{t1 j} {j r1}}]]
+} -result [lsort [dict keys $five_port]]
+
+test network-ngspice {the same network simulated by ngspice, read from its file} -setup {
+    file copy -force [case network.sp] $scratch
 } -body {
-    exec sh -c "cd '$scratch' && ngspice -b pi.sp > pi.log 2>&1"
-    set data [admittance::read_vectors [file join $scratch pi.txt]]
-    set pi [admittance::three_port [admittance::matrix $data tx_on {j t1 t2}] $omega {j t1 t2}]
-    list [dict get $data frequency] {*}[lmap name {series load_j load_t1 load_t2 coupling_j_t2 coupling_t1_t2} {
-        dict values [dict get $pi $name]
-    }]
-} -match close -result {2.4e9 {0.25 100e-15} {1e-4 240e-15} {0.0 120e-15} {0.16666666667 500e-15} {0.0 3e-15} {0.0 5e-15}}
+    exec sh -c "cd '$scratch' && ngspice -b network.sp > network.log 2>&1"
+    set ports {j t1 t2 r1 r2}
+    set data [admittance::read_vectors [file join $scratch network.txt]]
+    set network [admittance::network [admittance::matrix $data all_on $ports] $omega $ports {{j t1} {j r1}}]
+    list [dict get $data frequency] {*}[lmap name [dict keys $five_port] {dict values [dict get $network $name]}]
+} -match close -result [list 2.4e9 {*}[dict values $five_port]]
 
-test three-port-load {a port's load is the column's sum from its one driven copy} -body {
-    set elements {
-        series {0.25 100e-15} load_j {1e-4 240e-15} load_t1 {0.0 120e-15}
-        load_t2 {0.16 500e-15} coupling_j_t2 {0.0 3e-15} coupling_t1_t2 {0.0 5e-15}
-    }
-    set data [dict create vectors [pi_currents tx_code1 {j t1 t2} $elements $omega]]
-    admittance::element [admittance::load $data tx_code1 j {j t1 t2}] $omega
+test network-load {a port's load is the column's sum from its one driven copy} -body {
+    set ports {j t1 t2 r1 r2}
+    set data [dict create vectors [network_currents code1 $ports $five_port $omega j]]
+    admittance::element [admittance::load $data code1 j $ports] $omega
 } -match close -result {g 1e-4 c 240e-15}
 
-test three-port-size {a matrix that is not 3 by 3 fails} -body {
-    admittance::three_port {{{1 0} {0 0}} {{0 0} {1 0}}} $omega {j t1}
-} -returnCodes error -match glob -result {*three ports*}
+test network-size {a matrix that is not square fails} -body {
+    admittance::network {{{1 0} {0 0}} {{0 0} {1 0}}} $omega {j t1 t2} {}
+} -returnCodes error -match glob -result {*3 by 3 matrix*}
+
+test network-row {a short row fails} -body {
+    admittance::network {{{1 0} {0 0}} {{0 0}}} $omega {j t1} {}
+} -returnCodes error -match glob -result {*2 by 2 matrix*}
+
+test network-pair {a series pair that is not two of the ports fails} -body {
+    admittance::network {{{1 0} {0 0}} {{0 0} {1 0}}} $omega {j t1} {{j r1}}
+} -returnCodes error -match glob -result {*series pair "j r1" is not two of the ports*}
 
 test inductor-ngspice {1.5 nH at Q of 12 at 5 GHz, simulated} -setup {
-    file copy -force [case pi.sp] $scratch
+    file copy -force [case network.sp] $scratch
 } -body {
-    exec sh -c "cd '$scratch' && ngspice -b pi.sp > pi.log 2>&1"
-    set data [admittance::read_vectors [file join $scratch pi.txt]]
+    exec sh -c "cd '$scratch' && ngspice -b network.sp > network.log 2>&1"
+    set data [admittance::read_vectors [file join $scratch network.txt]]
     set inductor [admittance::inductor [admittance::driven $data vl_tx1] $omega 5e9]
     list [dict get $inductor l] [dict get $inductor r] [dict get $inductor q]
 } -match close -result {1.5e-9 3.92699081698724 12.0}
@@ -165,80 +181,111 @@ test inductor-capacitive {a capacitive admittance is no inductor} -body {
 
 # PARAMETERS OF THE BENCH
 
+# The core's elements with every control high and with every control low.
+# J's load with both lines high is the base, both steps and 1e-5 S beside
+# 25 fF more.
+set core_on {
+    series_j_t1 {0.095 31e-15} series_j_r1 {0.096 29e-15}
+    load_j {1.4e-4 330e-15} load_t1 {5e-5 96e-15} load_t2 {0.102 490e-15}
+    load_r1 {4.8e-5 94e-15} load_r2 {0.097 488e-15}
+    coupling_j_t2 {0.0 1e-15} coupling_j_r2 {0.0 2e-15} coupling_t1_t2 {0.0 3e-15}
+    coupling_t1_r1 {0.0 4e-15} coupling_t1_r2 {0.0 5e-15} coupling_t2_r1 {0.0 6e-15}
+    coupling_t2_r2 {0.0 7e-15} coupling_r1_r2 {1e-6 8e-15}
+}
+set core_off {
+    series_j_t1 {-8e-6 68e-15} series_j_r1 {-7e-6 67e-15}
+    load_j {8e-5 300e-15} load_t1 {3.3e-5 82e-15} load_t2 {3.1e-5 520e-15}
+    load_r1 {3.4e-5 81e-15} load_r2 {3.2e-5 519e-15}
+    coupling_j_t2 {0.0 11e-15} coupling_j_r2 {0.0 12e-15} coupling_t1_t2 {0.0 13e-15}
+    coupling_t1_r1 {0.0 14e-15} coupling_t1_r2 {0.0 15e-15} coupling_t2_r1 {0.0 16e-15}
+    coupling_t2_r2 {0.0 17e-15} coupling_r1_r2 {2e-6 18e-15}
+}
+
 # Top level with the five inductors and its loads, and ngspice currents of
-# every block from known elements
+# every copy from the known elements. Each copy driven at J alone is the
+# all-off core with J's load moved by its step.
 proc known_data {} {
-    global omega
+    global omega core_on core_off
     set top [admittance::subcircuit [case top switch.sp] urbswt]
     dict set top inductors [admittance::inductors [dict get $top elements]]
     dict set top loads [admittance::loads [dict get $top elements]]
-    set vectors [known_blocks $omega]
-    set off {
-        series {7e-3 17e-15} load_j {2e-4 200e-15} load_t1 {9e-3 19e-15}
-        load_t2 {10e-3 20e-15} coupling_j_t2 {0.0 21e-15} coupling_t1_t2 {0.0 22e-15}
-    }
-    set vectors [dict merge $vectors [pi_currents tx_off {j t1 t2} $off $omega]]
-    foreach code {1 2 4} step {{1e-5 20e-15} {2e-5 40e-15} {4e-5 80e-15}} {
-        set elements [dict replace $off load_j [lmap base {2e-4 200e-15} value $step {expr {$base + $value}}]]
-        dict for {name value} [pi_currents tx_code$code {j t1 t2} $elements $omega] {
-            if {[string match vtx_code${code}_j_* $name]} {
-                dict set vectors $name $value
-            }
-        }
+    set ports {j t1 t2 r1 r2}
+    set vectors [network_currents all_on $ports $core_on $omega $ports]
+    set vectors [dict merge $vectors [network_currents all_off $ports $core_off $omega $ports]]
+    foreach {block step} {ctx_on {2e-5 -6e-15} crx_on {3e-5 11e-15} code1 {1e-5 20e-15} code2 {2e-5 40e-15} code4 {4e-5 80e-15}} {
+        set elements [dict replace $core_off load_j [lmap base [dict get $core_off load_j] value $step {expr {$base + $value}}]]
+        set vectors [dict merge $vectors [network_currents $block $ports $elements $omega j]]
     }
     foreach {name inductance} {l_ant 0.75e-9 l_tx1 1.5e-9 l_tx2 0.8e-9 l_rx1 1.6e-9 l_rx2 0.7e-9} {
         set resistance [expr {2 * acos(-1) * 5e9 * $inductance / 12}]
         set y [admittance::Inverse [list $resistance [expr {$omega * $inductance}]]]
         dict set vectors v$name [admittance::Negate $y]
     }
-    foreach {node g c} {j 1e-5 22e-15 r1 0.0 30e-15 r2 0.0 40e-15} {
+    foreach {node g c} {j 1e-5 22e-15 t1 0.0 25e-15 t2 0.0 35e-15 r1 0.0 30e-15 r2 0.0 40e-15} {
         dict set vectors vwire_$node [list [expr {-$g}] [expr {-$omega * $c}]]
     }
     list [dict create frequency 2.4e9 vectors $vectors] $top
 }
 
-test parameters-blocks {each block's elements go to the ladder's parameters} -body {
+proc known_values {names} {
     lassign [known_data] data top
     lassign [model::parameters $data $top] values
-    lmap name {
-        g_series_tx_on c_series_tx_on g_j_tx_on c_j_tx_on g_t1_on c_t1_on g_t2_on c_t2_on
-        g_series_rx_on c_series_rx_on g_j_rx_on c_j_rx_on g_r1_on c_r1_on g_r2_on c_r2_on
-        g_series_rx_off c_series_rx_off g_j_rx_off c_j_rx_off g_r1_off c_r1_off g_r2_off c_r2_off
-    } {dict get $values $name}
-} -match close -result {
-    1e-3 11e-15 2e-3 12e-15 3e-3 13e-15 4e-3 14e-15
-    13e-3 23e-15 14e-3 24e-15 15e-3 25e-15 16e-3 26e-15
-    19e-3 29e-15 20e-3 30e-15 21e-3 31e-15 22e-3 32e-15
+    lmap name $names {dict get $values $name}
 }
 
-test parameters-transmit-off {the off transmit core's series cell, t1 and t2} -body {
-    lassign [known_data] data top
-    lassign [model::parameters $data $top] values
-    lmap name {g_series_tx_off c_series_tx_off g_t1_off c_t1_off g_t2_off c_t2_off g_j_tx_off c_j_tx_off} {
-        dict get $values $name
+test parameters-on {every on value from the copies with both lines high} -body {
+    known_values {
+        g_series_tx_on c_series_tx_on g_series_rx_on c_series_rx_on
+        g_t1_on c_t1_on g_t2_on c_t2_on g_r1_on c_r1_on g_r2_on c_r2_on
     }
-} -match close -result {7e-3 17e-15 9e-3 19e-15 10e-3 20e-15 2e-4 200e-15}
+} -match close -result {0.095 31e-15 0.096 29e-15 5e-5 96e-15 0.102 490e-15 4.8e-5 94e-15 0.097 488e-15}
 
-test parameters-trim {each trim branch is its code's j load less code 0's} -body {
+test parameters-off {every off value from the copies with both lines low} -body {
+    known_values {
+        g_series_tx_off c_series_tx_off g_series_rx_off c_series_rx_off
+        g_t1_off c_t1_off g_t2_off c_t2_off g_r1_off c_r1_off g_r2_off c_r2_off
+    }
+} -match close -result {-8e-6 68e-15 -7e-6 67e-15 3.3e-5 82e-15 3.1e-5 520e-15 3.4e-5 81e-15 3.2e-5 519e-15}
+
+test parameters-j {J's base with every cell off and a step for each line, the first negative} -body {
+    known_values {g_j_off c_j_off g_j_tx_step c_j_tx_step g_j_rx_step c_j_rx_step}
+} -match close -result {8e-5 300e-15 2e-5 -6e-15 3e-5 11e-15}
+
+test parameters-j-overlap {J's load with both lines high less the base and both steps} -body {
     lassign [known_data] data top
-    lassign [model::parameters $data $top] values
-    lmap name {g_trim0 c_trim0 g_trim1 c_trim1 g_trim2 c_trim2} {dict get $values $name}
+    lassign [model::parameters $data $top] values left_out
+    dict get $left_out j_overlap
+} -match close -result {g 1e-5 c 25e-15}
+
+test parameters-trim {each trim branch is its code's J load less the all-off copy's} -body {
+    known_values {g_trim0 c_trim0 g_trim1 c_trim1 g_trim2 c_trim2}
 } -match close -result {1e-5 20e-15 2e-5 40e-15 4e-5 80e-15}
 
 test parameters-lines {inductors by their nets, one Q, and the top level's loads} -body {
+    known_values {l_ant l_tx1 l_tx2 l_rx1 l_rx2 q f_q g_wire_j c_wire_j c_wire_t1 c_wire_t2 c_wire_r1 c_wire_r2}
+} -match close -result {0.75e-9 1.5e-9 0.8e-9 1.6e-9 0.7e-9 12.0 5e9 1e-5 22e-15 25e-15 35e-15 30e-15 40e-15}
+
+test parameters-couplings {the couplings left out, by pair and state} -body {
+    lassign [known_data] data top
+    lassign [model::parameters $data $top] values left_out
+    dict map {name element} [dict remove $left_out j_overlap] {dict values $element}
+} -match close -result {
+    coupling_j_t2_on {0.0 1e-15} coupling_j_r2_on {0.0 2e-15} coupling_t1_t2_on {0.0 3e-15}
+    coupling_t1_r1_on {0.0 4e-15} coupling_t1_r2_on {0.0 5e-15} coupling_t2_r1_on {0.0 6e-15}
+    coupling_t2_r2_on {0.0 7e-15} coupling_r1_r2_on {1e-6 8e-15}
+    coupling_j_t2_off {0.0 11e-15} coupling_j_r2_off {0.0 12e-15} coupling_t1_t2_off {0.0 13e-15}
+    coupling_t1_r1_off {0.0 14e-15} coupling_t1_r2_off {0.0 15e-15} coupling_t2_r1_off {0.0 16e-15}
+    coupling_t2_r2_off {0.0 17e-15} coupling_r1_r2_off {2e-6 18e-15}
+}
+
+test parameters-card {every parameter of the card is measured} -body {
     lassign [known_data] data top
     lassign [model::parameters $data $top] values
-    lmap name {l_ant l_tx1 l_tx2 l_rx1 l_rx2 q f_q g_wire_j c_wire_j c_wire_r1 c_wire_r2} {dict get $values $name}
-} -match close -result {0.75e-9 1.5e-9 0.8e-9 1.6e-9 0.7e-9 12.0 5e9 1e-5 22e-15 30e-15 40e-15}
-
-test parameters-couplings {the couplings left out, by block and state} -body {
-    lassign [known_data] data top
-    lassign [model::parameters $data $top] values couplings
-    dict map {name element} $couplings {dict get $element c}
-} -match close -result {
-    coupling_j_t2_on 15e-15 coupling_t1_t2_on 16e-15 coupling_j_t2_off 21e-15 coupling_t1_t2_off 22e-15
-    coupling_j_r2_on 27e-15 coupling_r1_r2_on 28e-15 coupling_j_r2_off 33e-15 coupling_r1_r2_off 34e-15
-}
+    lmap name $model::card_names {
+        if {[dict exists $values $name]} continue
+        set name
+    }
+} -result {}
 
 test parameters-quality {inductors of different Q fail, since the ladder has one} -body {
     lassign [known_data] data top
@@ -247,17 +294,39 @@ test parameters-quality {inductors of different Q fail, since the ladder has one
     model::parameters $data $top
 } -returnCodes error -match glob -result {*Q differ*}
 
-test parameters-conducting-wire {a conductance at r1 fails, since the ladder has none there} -body {
+test parameters-conducting-wire {a conductance at t2 fails, since the ladder has none there} -body {
     lassign [known_data] data top
-    dict set data vectors vwire_r1 [list -1e-5 [expr {-$omega * 30e-15}]]
+    dict set data vectors vwire_t2 [list -1e-5 [expr {-$omega * 35e-15}]]
     model::parameters $data $top
-} -returnCodes error -match glob -result {*load at r1 conducts*}
+} -returnCodes error -match glob -result {*load at t2 conducts*}
 
-test parameters-missing-block {a block that did not run fails} -body {
+test parameters-missing-step {a step's copy that did not run fails} -body {
     lassign [known_data] data top
-    dict unset data vectors vrx_off_r2_r1
+    dict unset data vectors vcrx_on_j_r2
     model::parameters $data $top
-} -returnCodes error -match glob -result {*no current of source vrx_off_r2_r1*}
+} -returnCodes error -match glob -result {*no current of source vcrx_on_j_r2*}
+
+test parameters-missing-drive {a copy of the all-off matrix that did not run fails} -body {
+    lassign [known_data] data top
+    dict unset data vectors vall_off_r2_t1
+    model::parameters $data $top
+} -returnCodes error -match glob -result {*no current of source vall_off_r2_t1*}
+
+# SUPPLIED CORE
+
+test core-ports {a core with the ports that the copies use, on continuation lines} -body {
+    model::check_core [case core good.sp]
+} -result {}
+
+foreach {name file message} {
+    swapped swapped.sp {*the core's ports are "j t1 t2 r1 r2 txrx trim0 trim1 trim2 vdd vss crx ctx *", need "* vss ctx crx *"}
+    short short.sp {*the core's ports are "*qh3 qh4", need "*qh4 eh"}
+    absent none.sp {*: no core}
+    missing nowhere.sp {*no such file*}
+} {
+    test core-$name "a $name core fails" -body [list model::check_core [case core $file]] \
+        -returnCodes error -match glob -result $message
+}
 
 # TOP LEVEL
 
@@ -268,12 +337,12 @@ test top-inductors {the five line inductors by their nets, continuations joined}
 
 test top-loads {loads from one line node to vss, by node} -body {
     admittance::loads [dict get [admittance::subcircuit [case top switch.sp] urbswt] elements]
-} -result {j {{xbleed j vss vss sky130_fd_pr__res_high_po_0p35 l=120} {cwj j vss 20f}} r1 {{cwr1 vss r1 30f}} r2 {{cwr2 r2 vss 40f}}}
+} -result {j {{xbleed j vss vss sky130_fd_pr__res_high_po_0p35 l=120} {cwj j vss 20f}} t1 {{cwt1 t1 vss 25f}} t2 {{cwt2 vss t2 35f}} r1 {{cwr1 vss r1 30f}} r2 {{cwr2 r2 vss 40f}}}
 
 test top-project {the project's top level has its five inductors and its loads} -body {
     set top [admittance::subcircuit [file join $root cells urbswt.sp] urbswt]
     list [dict keys [admittance::inductors [dict get $top elements]]] [dict keys [admittance::loads [dict get $top elements]]]
-} -result {{l_ant l_tx1 l_tx2 l_rx1 l_rx2} {j r1 r2}}
+} -result {{l_ant l_tx1 l_tx2 l_rx1 l_rx2} {j t1 t2 r1 r2}}
 
 foreach {name file message} {
     missing-inductor missing_inductor.sp {*no inductor from t2 to tx for l_tx2*}
@@ -289,9 +358,9 @@ test top-no-loads {a top level without loads fails} -body {
     admittance::loads [dict get [admittance::subcircuit [case top no_loads.sp] urbswt] elements]
 } -returnCodes error -match glob -result {*no load of the top level*}
 
-test top-load-at-t2 {a load where the ladder has none fails} -body {
-    admittance::loads [dict get [admittance::subcircuit [case top load_at_t2.sp] urbswt] elements]
-} -returnCodes error -match glob -result {*carries no load of the top level at t2*}
+test top-load-at-tx {a load at a port of the line, where the ladder has none, fails} -body {
+    admittance::loads [dict get [admittance::subcircuit [case top load_at_tx.sp] urbswt] elements]
+} -returnCodes error -match glob -result {*"cwtx tx vss 10f": the ladder carries no load of the top level at tx*}
 
 test top-no-ends {a subcircuit without .ends fails} -body {
     admittance::subcircuit [case top no_ends.sp] urbswt
@@ -311,25 +380,63 @@ test renamed-nodes {an element renamed with its nodes mapped and its values kept
 
 # DECKS
 
+# The body and well nodes of a copy, in the core's port order
+proc bodies {copy} {
+    set pins {
+        ps1 ps2 ps3 ps4 ds ph1 ph2 ph3 ph4 dh p0_1 p0_2 p0_3 p0_4 d0 p1_1 p1_2 p1_3 p1_4 d1
+        p2_1 p2_2 p2_3 p2_4 d2 qs1 qs2 qs3 qs4 es qh1 qh2 qh3 qh4 eh
+    }
+    join [lmap pin $pins {string cat ${copy}_$pin}]
+}
+
+proc ports {copy} {
+    join [lmap port {j t1 t2 r1 r2} {string cat ${copy}_$port}]
+}
+
 test blocks-deck {copies, sources, inductors and loads of the block deck} -body {
     set top [admittance::subcircuit [case top switch.sp] urbswt]
     dict set top inductors [admittance::inductors [dict get $top elements]]
     dict set top loads [admittance::loads [dict get $top elements]]
     set deck [split [model::blocks_deck header.spice cells.spice $top] \n]
     list \
-        [llength [lsearch -all -regexp $deck {^x\S+ .* txcore$}]] \
-        [llength [lsearch -all -regexp $deck {^x\S+ .* rxarm$}]] \
-        [lsearch -inline -regexp $deck {^xtx_on_t1 }] \
-        [lsearch -inline -regexp $deck {^xtx_code4_j }] \
-        [lsearch -inline -regexp $deck {^xrx_off_r2 }] \
-        [lsearch -all -inline -regexp $deck {^vrx_on_r1_}] \
-        [lsearch -all -inline -regexp $deck {^(\.param|xltx2_alone|vl_tx2 |cwr1_wire|xbleed_wire)}]
-} -result [list 9 6 \
-    "xtx_on_t1 tx_on_t1_j tx_on_t1_t1 tx_on_t1_t2 vdd vdd 0 0 0 vdd 0 [join [lmap group {series shunt trim0 trim1 trim2} {join [lmap pin {b1 b2 b3 b4 well} {string cat tx_on_t1_${group}_$pin}]}]] txcore" \
-    "xtx_code4_j tx_code4_j_j tx_code4_j_t1 tx_code4_j_t2 0 0 0 0 vdd vdd 0 [join [lmap group {series shunt trim0 trim1 trim2} {join [lmap pin {b1 b2 b3 b4 well} {string cat tx_code4_j_${group}_$pin}]}]] txcore" \
-    "xrx_off_r2 rx_off_r2_j rx_off_r2_r1 rx_off_r2_r2 0 0 vdd 0 [join [lmap group {series shunt} {join [lmap pin {b1 b2 b3 b4 well} {string cat rx_off_r2_${group}_$pin}]}]] rxarm" \
-    {{vrx_on_r1_j rx_on_r1_j 0 dc 0 ac 0} {vrx_on_r1_r1 rx_on_r1_r1 0 dc 0 ac 1} {vrx_on_r1_r2 rx_on_r1_r2 0 dc 0 ac 0}} \
-    {{.param lscale=1} {.param wide=2} {xltx2_alone l_tx2_a l_tx2_b inductor l={0.75n*lscale}} {vl_tx2 l_tx2_a 0 dc 0 ac 1} {xbleed_wire wire_j 0 0 sky130_fd_pr__res_high_po_0p35 l=120} {cwr1_wire 0 wire_r1 30f}}]
+        [lmap line [lsearch -all -inline -regexp $deck { core$}] {lindex $line 0}] \
+        [llength [lsearch -all -regexp $deck { junctions_\w+$}]] \
+        [lsearch -inline -regexp $deck {^xall_on_t1 }] \
+        [lsearch -inline -regexp $deck {^xall_off_r2 }] \
+        [lsearch -inline -regexp $deck {^xctx_on_j }] \
+        [lsearch -inline -regexp $deck {^xcrx_on_j }] \
+        [lsearch -inline -regexp $deck {^xcode4_j }] \
+        [lsearch -inline -regexp $deck {^xall_off_r2_junctions_rx_shunt }] \
+        [lsearch -all -inline -regexp $deck {^vall_off_r1_}] \
+        [lsearch -all -inline -regexp $deck {^(\.param|xltx2_alone|vl_tx2 |cwt1_wire|cwt2_wire|cwr1_wire|xbleed_wire)}]
+} -result [list \
+    [list xall_on_j xall_on_t1 xall_on_t2 xall_on_r1 xall_on_r2 xall_off_j xall_off_t1 xall_off_t2 xall_off_r1 xall_off_r2 \
+        xctx_on_j xcrx_on_j xcode1_j xcode2_j xcode4_j] \
+    105 \
+    "xall_on_t1 [ports all_on_t1] 0 0 0 0 vdd 0 vdd vdd [bodies all_on_t1] core" \
+    "xall_off_r2 [ports all_off_r2] 0 0 0 0 vdd 0 0 0 [bodies all_off_r2] core" \
+    "xctx_on_j [ports ctx_on_j] 0 0 0 0 vdd 0 vdd 0 [bodies ctx_on_j] core" \
+    "xcrx_on_j [ports crx_on_j] 0 0 0 0 vdd 0 0 vdd [bodies crx_on_j] core" \
+    "xcode4_j [ports code4_j] 0 0 0 vdd vdd 0 0 0 [bodies code4_j] core" \
+    "xall_off_r2_junctions_rx_shunt [join [lrange [bodies all_off_r2] end-4 end]] 0 junctions_rx_shunt" \
+    [list {vall_off_r1_j all_off_r1_j 0 dc 0 ac 0} {vall_off_r1_t1 all_off_r1_t1 0 dc 0 ac 0} \
+        {vall_off_r1_t2 all_off_r1_t2 0 dc 0 ac 0} {vall_off_r1_r1 all_off_r1_r1 0 dc 0 ac 1} \
+        {vall_off_r1_r2 all_off_r1_r2 0 dc 0 ac 0}] \
+    [list {.param lscale=1} {.param wide=2} {xltx2_alone l_tx2_a l_tx2_b inductor l={0.75n*lscale}} \
+        {vl_tx2 l_tx2_a 0 dc 0 ac 1} {xbleed_wire wire_j 0 0 sky130_fd_pr__res_high_po_0p35 l=120} \
+        {cwt1_wire wire_t1 0 25f} {cwt2_wire 0 wire_t2 35f} {cwr1_wire 0 wire_r1 30f}]]
+
+test blocks-deck-currents {the deck writes the currents of its own sources, every one that the parameters read} -body {
+    set top [admittance::subcircuit [case top switch.sp] urbswt]
+    dict set top inductors [admittance::inductors [dict get $top elements]]
+    dict set top loads [admittance::loads [dict get $top elements]]
+    set deck [split [model::blocks_deck header.spice cells.spice $top] \n]
+    set written [lmap name [lrange [lsearch -inline -regexp $deck {^wrdata }] 2 end] {string map {#branch {}} $name}]
+    set sources [lmap line [lsearch -all -inline -regexp $deck {^v\S+ \S+ 0 dc }] {lindex $line 0}]
+    lassign [known_data] data
+    list [llength $written] [lmap name $written {expr {$name in $sources ? [continue] : $name}}] \
+        [lmap name [dict keys [dict get $data vectors]] {expr {$name in $written ? [continue] : $name}}]
+} -result {85 {} {}}
 
 test ladder-deck {the ladder at code 5 in both states, without kit models} -body {
     set deck [split [model::ladder_deck 1.62 5] \n]
