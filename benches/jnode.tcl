@@ -5,8 +5,9 @@ source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
 
 # ESTIMATED WIRING AT J
-# The top level's wire load from J to the antenna inductor (cwj)
-set wiring 5e-15
+# The top level's wire loads at J and at the on arm's inner end, which the
+# on series cell joins to J (cwj with cwt1 or cwr1)
+set wiring 10e-15
 
 # The schematic of the whole core and every block that it uses
 set schematic_files {cells/core.sp cells/txcore.sp cells/rxarm.sp cells/ctlbuf.sp cells/trimbank.sp cells/stack4.sp}

@@ -1,5 +1,5 @@
 # Drawn by Magic for tests/junctions.test, which sets gds before sourcing it.
-# Cell c (0 to 4) is a deep n-well of 27 + c um square with four holes in its
+# Cell c (0 to 6) is a deep n-well of 27 + c um square with four holes in its
 # n-well ring. Hole k of cell c is 3 + c + k/2 um wide and 4 + k + c/4 um high,
 # its lower left corner 2 + 13 (k mod 2) um right and 2 + 13 (k div 2) um up
 # from the deep n-well's.
@@ -25,8 +25,10 @@ set cells {
     {p0_1 p0_2 p0_3 p0_4 d0}
     {p1_1 p1_2 p1_3 p1_4 d1}
     {p2_1 p2_2 p2_3 p2_4 d2}
+    {qs1 qs2 qs3 qs4 es}
+    {qh1 qh2 qh3 qh4 eh}
 }
-for {set c 0} {$c < 5} {incr c} {
+for {set c 0} {$c < 7} {incr c} {
     set x [expr {40 * $c}]
     set size [expr {27 + $c}]
     set ports [lindex $cells $c]
