@@ -20,9 +20,9 @@ xc2d j m2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * Width scales with the branch, 40 um a unit: Ron stays under a tenth of the
 * unit's reactance at 5 GHz, and Coff under a third of the unit when off.
 * A 200 um gate resistor (about 190 kohm) costs nothing, since the code is static.
-xs0 m0 m0_1 m0_2 m0_3 vss trim0 vss p0_1 p0_2 p0_3 p0_4 stack4 w=40 nf=8 lg=200 lb=200
-xs1 m1 m1_1 m1_2 m1_3 vss trim1 vss p1_1 p1_2 p1_3 p1_4 stack4 w=80 nf=16 lg=200 lb=200
-xs2 m2 m2_1 m2_2 m2_3 vss trim2 vss p2_1 p2_2 p2_3 p2_4 stack4 w=160 nf=32 rows=2 lg=200 lb=200
+xs0 m0 m0_1 m0_2 m0_3 vss trim0 vss p0_1 p0_2 p0_3 p0_4 stack4 width=40 fingers=8 lg=200 lb=200
+xs1 m1 m1_1 m1_2 m1_3 vss trim1 vss p1_1 p1_2 p1_3 p1_4 stack4 width=80 fingers=16 lg=200 lb=200
+xs2 m2 m2_1 m2_2 m2_3 vss trim2 vss p2_1 p2_2 p2_3 p2_4 stack4 width=160 fingers=32 rows=2 lg=200 lb=200
 
 * DIVISION CAPACITORS
 * An off switch's inner nodes load its stack through the bodies and islands,

@@ -13,7 +13,7 @@
 * 85 um gate resistors are 80 kohm against 0.75 pF, a 60 ns gate time
 * constant. The body resistors match them, which keeps the body time
 * constant shorter.
-xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=500 nf=100 lg=85 lb=85 rows=4
+xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 width=500 fingers=100 lg=85 lb=85 rows=4
 
 * SHUNT CELL
 * 600 um a device, far more than the line needs, since the on shunt cell sets
@@ -23,7 +23,7 @@ xseries j s1 s2 s3 t1 ctx vss ps1 ps2 ps3 ps4 stack4 w=500 nf=100 lg=85 lb=85 ro
 * resistance). The gate and body resistors shrink as the width grows, 86 um
 * at 500 um and 72 um now, which holds the gate time constant within 1%
 * (.ac of the gate pin at tt, extracted core).
-xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 w=600 nf=120 lg=72 lb=72 rows=3
+xshunt t2 h1 h2 h3 vss crx vss ph1 ph2 ph3 ph4 stack4 width=600 fingers=120 lg=72 lb=72 rows=3
 
 * LINE CAPACITOR
 * About 330 fF at tt. It is 21 fF smaller than the 13.1 um square that went
