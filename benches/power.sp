@@ -40,10 +40,11 @@ option method=gear
 * LEVELS
 * Available power in dBm. Each level runs 960 cycles from the operating point,
 * five times the slowest gate or body time constant at ss_hot, and keeps its
-* last 24 cycles at 32 points a cycle. The top level is 24 dBm, and 23 dBm is
-* left out, because the transient stops at some corners from 23 dBm on, where
-* the bodies of the off cells forward-bias their junctions on every peak.
-set levels = ( 0 12 16 18 20 22 24 )
+* last 24 cycles at 32 points a cycle. The top level is 23 dBm. At 24 dBm the
+* transient stopped at ss_cold on the whole core, where the bodies of the off
+* transmit shunt cell forward-bias their junctions on every peak, and the
+* off devices are past their rating there anyway.
+set levels = ( 0 12 16 18 20 22 23 )
 
 * PROBES
 * The source, the antenna and every node of the off stacks in transmit state:

@@ -135,8 +135,9 @@ The ladder ends in half sections, whose image impedance falls towards the
 cutoff, so the best node capacitance at 5 GHz lies below Z0 squared times
 C. Centring code 4 would need about 110 fF less fixed capacitance at J, which
 only a smaller series cell could give, at a cost in loss. We kept 1.5 nH and
-the 13.1 um capacitor, which give the least loss, and the trim range stays on
-the pending list.
+the 13.1 um capacitor, which give the least loss, and the trim range stayed
+on the pending list until the whole core centred it with narrower series
+cells (see Trim centred by the series width).
 
 Receive shunt fault no longer applied
 -------------------------------------
@@ -289,8 +290,9 @@ On the extracted core, at ss, 1.98 V and -40 C, the power bench stopped at its
 inductor (``make crossings``). At that level the off receive series cell's
 bodies forward-bias their junctions on the peaks, as at 26 dBm at tt. The 20
 and 24 dBm levels ran. Six integration settings under ``signoff sim`` stopped
-at the same node, so there is no fix yet, and the crossing stays on the
-pending list. The crossings note gives the runs.
+at the same node, so there was no fix, and the crossing stayed on the
+pending list. On the whole core with 500 um series cells the bench runs
+every level at that crossing (crossings note).
 
 Wiring resistance of the RF nets
 --------------------------------
@@ -608,3 +610,284 @@ run with "there is no file build/model/urbswt.osdi", since the copies of the
 project under build/crossings linked build/layout but not build/model, which
 sign-off now loads in every run. The target now links the model and its
 source, and builds the model first.
+
+Fingers behind one body network
+-------------------------------
+
+The kit's nfet_01v8 gives each instance one body network of fixed 50 ohm
+resistors (``rbodymod = 1``), whatever its nf. The extraction used to write
+each device as one instance with its whole width and nf = 160, which put the
+junctions of all its fingers behind that one network. Every kit transistor
+is now one finger repeated, with w the finger width, nf = 1, and m and mult
+the finger count, in the stack cell, the buffer pair and layout/extract.tcl.
+The kit's mismatch term divides by mult, so the device keeps its whole
+sigma. Two runs check the form.
+
+The first run is the arm bench at tt on the extracted transmit core as it
+was then drawn, with 800 um series cells (``signoff sim CONFIG arm --corner
+tt --samples 0``, with a scratch copy of signoff/txcore.toml whose
+``extracted`` names each netlist). All three
+netlists come from the same GDS without wiring resistance and without the
+well plates, so the junction file counts each junction once. Magic's finger
+netlist keeps each of its 1344 transistor fingers as its own device, with
+Magic's own junction areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Transistors
+     - il_max_db
+     - s11_max_db
+   * - Finger form (layout/extract.tcl without ``-resistance``)
+     - 20
+     - 1.163
+     - -19.96
+   * - Magic's fingers
+     - 1344
+     - 1.164
+     - -19.96
+   * - Merged form of the previous commit (w = 800, nf = 160)
+     - 20
+     - 1.284
+     - -20.00
+
+The finger form agrees with Magic's fingers within 0.001 dB. The merged form
+read 0.12 dB more loss.
+
+The second run is a one-device deck at tt with 20 fixed-seed mismatch samples
+(``signoff sim CONFIG threshold --corner tt --samples 20``, with a scratch
+configuration of kind models). It holds an 800 um device with L = 0.15 um as
+160 separate instances of w = 5 and as one instance of w = 5 with m = mult =
+160, and a single 5 um finger for scale. We take the threshold as the gate
+voltage at 0.1 uA per um of width with the drain at 0.05 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Mean threshold
+     - Standard deviation
+   * - 160 separate instances
+     - 581.03 mV
+     - 0.51 mV
+   * - One finger with m = mult = 160
+     - 581.38 mV
+     - 0.44 mV
+   * - One 5 um finger
+     - 579.69 mV
+     - 5.59 mV
+
+The two spreads differ by a ratio of 0.86. Two equal spreads give a ratio
+between 0.63 and 1.59 in 95% of pairs of 20 samples, and the kit's model
+card gives 0.47 mV for the whole device, so the spreads agree. One instance
+with m = 160 and no mult gave 5.46 mV, a single finger's spread.
+
+The separate fingers read 0.40 mV below the nominal threshold, where the
+repeated finger stays within 0.05 mV of it. Near threshold the fingers with
+the lowest threshold carry most of the current, and one repeated draw cannot
+show that. At 10 uA per um, well above threshold, both means lie within
+0.05 mV of nominal.
+
+The merged form had been reading isolation optimistic. On that core, with
+the receive arm still a schematic, the trim bench at ss_hot (``signoff sim
+signoff/urbswt.toml trim --corner ss_hot --samples 0``) gave 26.1 dB of
+isolation, 2.09 dB of loss and -15.4 dB of S11 after trim in the finger
+form, against 27.0 dB, 2.12 dB and -16.2 dB in the merged form. Isolation had
+1.1 dB of margin left, not 2.0 dB. The series width below wins it back.
+
+The whole core around a J hub
+-----------------------------
+
+The whole core (layout/core.tcl) places the transmit core above a hub and
+the receive arm, flipped, below it, so that the two series cells face each
+other across J. Each arm's cells stand on a band that holds the J bar with
+the trim units, the trim lines, the control tracks and a vss line on metal
+5. The series cells' J straps meet across a 2 um gap and reach the left edge
+at pin j, t1 and t2 leave on the top edge and r1 and r2 on the bottom edge,
+and the buffer pair sits at the right, where the controls enter. The receive
+arm (layout/rxarm.tcl) and the transmit core share one arm drawing
+(layout/arm.tcl), and the buffer pair is drawn from the kit's generators
+(layout/ctlbuf.tcl). The receive arm's schematic now holds its devices only,
+since the drawn arm carries its finger metal and wiring.
+
+The hub was the first attempt at centring the trim. It did not shorten J's
+wiring. The jnode bench at tt gives the transmit core's wiring at J as
+97.7 fF on the previous layout and 104.3 fF on the hub's transmit core, both
+with 800 um series cells and the receive arm as a schematic (``signoff sim
+signoff/urbswt.toml jnode --corner tt --samples 0``, extracted transmit
+core). The J straps now run down from each series cell's top device through
+its row of gate and body resistors to the band, which is about as long as
+the strap that used to rise to the core's edge. On the whole extracted core
+J came to 699.8 fF at code 4 against 669.4 fF before (same bench), with
+179 fF of extracted wiring at J. That wiring now includes the drawn
+receive arm's finger metal, which the schematic arm carried as an estimate
+under its own share.
+
+Trim centred by the series width
+--------------------------------
+
+With 800 um series cells the whole extracted core left the trim at code 0
+at tt and ss_hot, with 1.54 and 1.89 dB of worst loss, 27.4 and 25.4 dB of
+isolation and -16.3 and -13.8 dB of S11 after trim (trim bench, ``signoff
+sim signoff/urbswt.toml trim --corner C --samples 0``). Isolation at
+ss_hot was 0.4 dB above the limit.
+
+A first sweep of the series width ran on the transmit core of the previous
+layout with the receive arm as a schematic (its finger metal and wiring
+scaled to each width), one copy of the project for each width, with the
+gate and body resistors at 42,400 um divided by the width, which holds the
+gate time constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Code at tt
+     - Code at ss_hot
+     - il_max_db at ss_hot
+     - iso_min_db at ss_hot
+     - J at tt
+   * - 500 um
+     - 5
+     - 1
+     - 2.08
+     - 31.3
+     - 566 fF
+   * - 560 um
+     - 4
+     - 1
+     - 2.06
+     - 30.1
+     - 585 fF
+   * - 600 um
+     - 3
+     - 1
+     - 2.05
+     - 29.4
+     - 598 fF
+   * - 640 um
+     - 3
+     - 0
+     - 1.97
+     - 28.6
+     - 611 fF
+   * - 700 um
+     - 1
+     - 0
+     - 1.99
+     - 27.6
+     - 630 fF
+   * - 760 um
+     - 0
+     - 0
+     - 2.06
+     - 26.7
+     - 657 fF
+   * - 800 um
+     - 0
+     - 0
+     - 2.09
+     - 26.1
+     - 669 fF
+
+A narrower cell loads J less and couples less across the off cell, and its
+higher on resistance is partly paid back by the better match at J, so the
+loss at ss_hot barely moves. The switching time at ss_hot went from 130 to
+153 ns between 800 and 500 um (sequence bench).
+
+The second attempt took the width to the whole extracted core, one copy of
+the project for each width, with the trim bench at the four corners and
+the jnode bench at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Codes at tt, ss_hot, ss_cold, ff_hot
+     - il_max_db at ss_hot
+     - iso_min_db at ss_hot
+     - J at tt
+   * - 800 um
+     - 0, 0, not run, not run
+     - 1.89
+     - 25.4
+     - 700 fF
+   * - 600 um
+     - 2, 0, 0, 4
+     - 1.83
+     - 28.5
+     - 625 fF
+   * - 560 um
+     - 2, 0, 0, 4
+     - 1.85
+     - 29.2
+     - not run
+   * - 520 um
+     - 3, 0, 0, 5
+     - 1.89
+     - 30.0
+     - 600 fF
+   * - 500 um
+     - 3, 1, 1, 6
+     - 2.01
+     - 30.5
+     - 593 fF
+
+At 500 um the trim picks code 3 at tt and codes 1 to 6 over the corners, so
+it has steps left on both sides, and isolation at ss_hot keeps 5.5 dB of
+margin. We took 500 um for both series cells, with 85 um gate and body
+resistors. The off trim switches and the line inductors, the levers after
+the width, were not needed.
+
+Wiring resistance of the whole core
+-----------------------------------
+
+Three things went wrong when the extraction took the whole core's wiring
+resistance.
+
+- Magic 8.3.629 crashed (segmentation fault) in ``extresist`` on the
+  flattened whole core with every label made a port (``port makeall``). The
+  transmit core and the receive arm alone extracted, and so did the whole
+  core without the buffer pair or without either arm. The whole core's
+  subcells label the same nets as its own ports. The extraction now makes
+  ports of the listed nets alone (``findlabel`` and ``port make``), and the
+  arms' strap labels stand back from the edge where the core's own labels
+  sit, since Magic cannot make a port of one of two labels on top of each
+  other.
+- The flattened core names some nodes of a net's network after its
+  subcells' labels, such as ``xtx.j`` on j. The reduction took each net as
+  the nodes whose names began with the net's, so it lost the link from the
+  port to the rest and gave resistances of the order of 1e11 ohm. A net is
+  now the nodes that the network's resistors join to its port.
+- Two nfets of the buffer pair share their input gate on vss, so Magic's
+  network gives one resistance for both and none for either alone. They keep
+  their terminals on vss, and the extraction says so in its report. They
+  carry microamperes, so this costs nothing.
+
+Ground return of the shunt cells
+--------------------------------
+
+The whole core's vss pin is at its right edge, on the transmit core's vss
+line on metal 5. The shunt cells' bottom devices reach it through 1.5 and
+2.1 ohm of wiring (extraction with resistance, 500 um series cells),
+against 0.45 ohm from the transmit core's shunt cell to its own vss line on
+the previous layout. Each ohm beside an on shunt cell costs about 1 dB of
+isolation. The narrower series cells more than pay for it, and isolation at
+ss_hot is 30.5 dB, but an integrator must tie vss to the chip's ground at
+that pin with little resistance of its own.
+
+The stack cell's parameters read as the device's own
+----------------------------------------------------
+
+The stack cell took its width and finger count as parameters named w and nf
+and wrote each device as ``w={w/nf} nf=1 m={nf}``. On a device line ngspice
+reads nf in those expressions as the device's own nf = 1, so every schematic
+stack device came out as one finger of the whole width with m = 1 (``show``
+of a device in a one-stack deck at tt gave w = 500 um and m = 1). The
+extracted netlists carry numbers and were not touched, so no sign-off row
+moved, but the schematic's J read 16.7 fF more than the extracted devices'
+(jnode bench, c_core_unexplained_ff, tt). The cell's parameters are now
+called width and fingers, the junctions follow the drawn strips of odd and
+even rows, and the schematic's J is within 0.2 fF of the extracted
+devices'.
