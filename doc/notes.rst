@@ -891,3 +891,17 @@ moved, but the schematic's J read 16.7 fF more than the extracted devices'
 called width and fingers, the junctions follow the drawn strips of odd and
 even rows, and the schematic's J is within 0.2 fF of the extracted
 devices'.
+
+Power bench stopped at 24 dBm on the whole core
+-----------------------------------------------
+
+The first sign-off run of the whole core with 500 um series cells
+(``signoff run signoff/urbswt.toml``) lost the P1dB row at ss_cold. The power
+bench stopped 30 ns into its 24 dBm level with "timestep too small" at the
+body of the off transmit shunt cell's top device, whose junctions
+forward-bias on the peaks there. The levels up to 22 dBm ran. A scratch copy
+of the bench with 23 dBm as its top level ran at all four corners, with
+0.61 to 0.70 dB of gain drop at 23 dBm and every off device within its
+1.8 V rating up to that level (``signoff sim CONFIG power --corner C
+--samples 0``, extracted core). The bench now stops at 23 dBm, so its P1dB is
+a lower bound of 23 dBm, still 8 dB above the stretch row.
