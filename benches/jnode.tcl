@@ -3,6 +3,7 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
+source [file join $root layout junctions.tcl]
 
 # ESTIMATED WIRING AT J
 # The top level's wire loads at J and at the on arm's inner end, which the
@@ -12,16 +13,9 @@ set wiring 10e-15
 # The schematic of the whole core and every block that it uses
 set schematic_files {cells/core.sp cells/txcore.sp cells/rxarm.sp cells/ctlbuf.sp cells/trimbank.sp cells/stack4.sp}
 
-# Each block's body and well ports with the junction subcircuit that hangs on them
-set junctions {
-    junctions_series {ps1 ps2 ps3 ps4 ds}
-    junctions_shunt {ph1 ph2 ph3 ph4 dh}
-    junctions_trim0 {p0_1 p0_2 p0_3 p0_4 d0}
-    junctions_trim1 {p1_1 p1_2 p1_3 p1_4 d1}
-    junctions_trim2 {p2_1 p2_2 p2_3 p2_4 d2}
-    junctions_rx_series {qs1 qs2 qs3 qs4 es}
-    junctions_rx_shunt {qh1 qh2 qh3 qh4 eh}
-}
+# Each block's body and well ports with the junction subcircuit that hangs
+# on them, as the junction file's generator measures them
+set junction_groups $::junctions::cells
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -35,11 +29,11 @@ proc need {name} {
 # the groups given. With bare set the island junctions are left off, and
 # with tied every deep n-well is vdd.
 proc block {name cell nodes groups {junction_mode hung}} {
-    global junctions
+    global junction_groups
     set bodies {}
     set lines {}
     foreach subcircuit $groups {
-        set body [lmap pin [dict get $junctions $subcircuit] {string cat ${name}_$pin}]
+        set body [lmap pin [dict get $junction_groups $subcircuit] {string cat ${name}_$pin}]
         if {$junction_mode eq "tied"} {
             lset body end vdd
         }
@@ -58,17 +52,17 @@ proc bits {code} {
 # The whole core in the transmit state at a code, J driven with t1 tied to it
 # and r1 held behind the receive arm's on shunt cell
 proc transmit {name cell code {junction_mode hung}} {
-    global junctions
+    global junction_groups
     set nodes [list ${name}_j ${name}_j ${name}_t2 0 ${name}_r2 vdd {*}[bits $code] vdd 0 ${name}_ctx ${name}_crx]
-    join [list [block $name $cell $nodes [dict keys $junctions] $junction_mode] "v$name ${name}_j 0 dc 0 ac 1"] \n
+    join [list [block $name $cell $nodes [dict keys $junction_groups] $junction_mode] "v$name ${name}_j 0 dc 0 ac 1"] \n
 }
 
 # The receive state, J driven with r1 tied to it and t1 held by a source,
 # whose current is the coupling across the off transmit series cell
 proc receive {name cell code} {
-    global junctions
+    global junction_groups
     set nodes [list ${name}_j ${name}_t1 ${name}_t2 ${name}_j ${name}_r2 0 {*}[bits $code] vdd 0 ${name}_ctx ${name}_crx]
-    join [list [block $name $cell $nodes [dict keys $junctions]] \
+    join [list [block $name $cell $nodes [dict keys $junction_groups]] \
         "v$name ${name}_j 0 dc 0 ac 1" "v${name}_t1 ${name}_t1 0 dc 0 ac 0"] \n
 }
 

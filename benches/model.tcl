@@ -6,6 +6,7 @@ source [file join $root benches sparams.tcl]
 source [file join $root benches sweeps.tcl]
 source [file join $root benches admittance.tcl]
 source [file join $root benches measure.tcl]
+source [file join $root layout junctions.tcl]
 
 namespace eval ::model {
     variable root $::root
@@ -17,17 +18,10 @@ namespace eval ::model {
     variable series {{j t1} {j r1}}
 
     # The supplied core's ports before its body and well nodes, and the
-    # junction groups that hang on those, in port order
+    # junction groups that hang on those, in port order, as the junction
+    # file's generator measures them
     variable core_ports {j t1 t2 r1 r2 txrx trim0 trim1 trim2 vdd vss ctx crx}
-    variable junctions {
-        junctions_series {ps1 ps2 ps3 ps4 ds}
-        junctions_shunt {ph1 ph2 ph3 ph4 dh}
-        junctions_trim0 {p0_1 p0_2 p0_3 p0_4 d0}
-        junctions_trim1 {p1_1 p1_2 p1_3 p1_4 d1}
-        junctions_trim2 {p2_1 p2_2 p2_3 p2_4 d2}
-        junctions_rx_series {qs1 qs2 qs3 qs4 es}
-        junctions_rx_shunt {qh1 qh2 qh3 qh4 eh}
-    }
+    variable junctions $::junctions::cells
 
     # Copies of the core by ctx, crx, trim code and driven ports
     variable blocks {

@@ -161,41 +161,37 @@ copies, and ngspice keeps the first, which is the same file.
 CPU budget on the extracted core
 --------------------------------
 
-Magic writes 1323 devices for the drawn core, one for each finger: 1264
-transistor fingers, 45 resistors and 14 MIM capacitors. layout/extract.tcl
-merges the fingers into 20 transistors, so the extracted core has 79 devices,
-as many as the schematic, and about 480 wiring capacitors. Each bench's time for
-one run at tt, from ``signoff sim signoff/urbswt.toml BENCH --corner tt
---samples 0`` on one ngspice thread, is below.
+Magic writes 2079 devices for the whole core, one for each finger.
+layout/extract.tcl merges the fingers of each transistor into one finger
+repeated, so the extracted whole core has 115 devices (36 of them
+transistors), with 697 wiring capacitors and 37 wiring resistors. Each
+bench's time for one run at tt, from ``time signoff sim signoff/urbswt.toml
+BENCH --corner tt --samples 0 -j 1`` on one ngspice thread, is below. The
+times include sign-off's own start-up of a few seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Extracted core
-     - Schematic core
+     - CPU time
    * - trim (16 sweeps of 50 points)
-     - 7.7 s
-     - 1.5 s
+     - 11 s
    * - sequence (1.5 us at 32 points a cycle)
-     - 47 s
-     - 33 s
+     - 65 s
+   * - power (7 levels of 960 cycles)
+     - 114 s
    * - quiescent (4 us)
-     - 7.6 s
-     - 1.9 s
-   * - power (8 levels of 960 cycles)
-     - 92 s
-     - 83 s
-   * - model (the trim sweeps, one .ac of the blocks, one ladder run)
-     - 7.6 s
-     - 3.1 s
+     - 13 s
+   * - model (the trim sweeps, one .ac of 15 copies of the core, one ladder run)
+     - 14 s
+   * - jnode (one .ac of 13 copies)
+     - 13 s
+   * - isolation of signoff/core.toml (two sweeps of 50 points)
+     - 12 s
 
-The bench times were measured before the extracted core carried its 19
-wiring resistors, and the model bench's after. A whole ``signoff run
-signoff/urbswt.toml`` on 8 cores takes about 110 s for its rows and 10 s for
-its two faults, ``signoff run signoff/txcore.toml`` about 45 s with DRC, LVS,
-the pex check and the layout fault, and the whole of ``.ci/run`` on a clean
-clone 3 minutes.
+A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 3 min 29 s
+with its two faults, whose build steps remake the layout and the extracted
+core.
 
 Finger metal took the isolation margin
 --------------------------------------
