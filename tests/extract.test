@@ -306,6 +306,14 @@ test extract-6.2a {a net of three devices keeps each arm from its label} -body {
     list [dict get $arms g1#] [dict get $arms g2#] [dict get $arms g3#]
 } -match close -result {2.0 4.0 6.0}
 
+test extract-6.2b {a net holds the nodes named after a subcell's label that join its port to the rest} -body {
+    dict get [wires j [case wires_label_res_ext.txt]] g1#
+} -match close -result 3.5
+
+test extract-6.2c {a net's network stops at its own nodes, whatever their names} -body {
+    dict get [wires s [case wires_label_res_ext.txt]] g1#
+} -match close -result 7.0
+
 test extract-6.3 {a resist line with a word for its value fails} -body {
     error_code {wires j [variant wires_res_ext.txt {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
 } -result {EXTRACT NUMBER}
