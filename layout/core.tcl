@@ -32,8 +32,6 @@ proc draw_core {cell} {
     set tx_pins [moved_pins [dict get $tx pins] $placed(tx)]
     set rx_pins [moved_pins [dict get $rx pins] $placed(rx)]
     set buffer_pins [moved_pins $buffer $placed(buffer)]
-    set tx_right [lindex [placed_box $placed(tx)] 2]
-    set rx_right [lindex [placed_box $placed(rx)] 2]
 
     # J
     # The two series cells' J straps meet across the hub, and the pad
