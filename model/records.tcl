@@ -323,14 +323,18 @@ cutoff.
 The ladder holds each cell's conductance and capacitance at their 2.4 GHz
 values, where the model bench holds it to the transistors. The loss in the off
 cells' gate and body resistors grows with frequency, so the ladder's loss
-reads low above 2.4 GHz. At code 0 the worst loss from 0.1 to 5 GHz is
-1.73 dB at tt and 2.12 dB at ss_hot for the transistors on the extracted core
-with its wiring resistance (trim bench, ``signoff run signoff/urbswt.toml``),
-about 0.25 and 0.3 dB above the ladder's figures below, and the
-transistors' isolation is 0.5 to 0.7 dB above the ladder's. The trim bits
-are measured one at a time. On the extracted core code 7 adds 8 fF less at
-J than its three bits do alone (model bench at tt), so codes with more than
-one bit set carry a few femtofarads too many at J.
+reads low above 2.4 GHz. At the code that the trim picks (3 at tt, 1 at both
+ss corners and 6 at ff_hot) the worst loss from 0.1 to 5 GHz is 1.78, 2.01,
+1.78 and 1.92 dB at tt, ss_hot, ss_cold and ff_hot for the transistors on
+the whole extracted core with its wiring resistance (trim bench, ``signoff
+run signoff/urbswt.toml``). That is 0.06 to 0.16 dB above the ladder's
+figures below, and the transistors' isolation is within 0.2 dB of the
+ladder's. The trim bits are measured one at a time, and at tt they add 22.0,
+53.3 and 105.3 fF at J (model bench). The jnode bench at tt (``signoff sim
+signoff/urbswt.toml jnode --corner tt --samples 0``) gives the core 481.9 fF
+at J at code 0 and 649.8 fF at code 7, a rise of 167.9 fF against 180.6 fF
+for the three bits added up. Codes with more than one bit set therefore carry
+up to about 13 fF too many at J in the ladder.
     }] \n] {}
     foreach {name result} $results {
         lappend lines $name [string repeat - [string length $name]] {}
