@@ -10,32 +10,43 @@ artificial line. Every switch element is a stack of four nfet_01v8 devices
 with floating gates and bodies, each body in its own p-well island in a deep
 n-well. A 3-bit MIM trim bank at J is set once at production.
 
+The switch is built around one hard macro, the whole core, which holds every
+switch cell, the trim bank, the buffer pair and the J bleed. The integrator
+places it and adds the five line inductors outside it.
+
 ::
 
-                  L_ant           S_tx            L_tx1              L_tx2
-    ANT o---^^^^^^^---+---[stack]---+---^^^^^^^---+---^^^^^^^---o TX
-                      J             t1            t2
-                      |                           |
-                 [trim bank]              [shunt] + [MIM]
-                      |                           |
-                     VSS                         VSS
-                      J   S_rx            L_rx1              L_rx2
-                      +---[stack]---+---^^^^^^^---+---^^^^^^^---o RX
-                                    r1            r2
-                                                  |
-                                          [shunt] + [MIM]
-                                                  |
-                                                 VSS
+                  L_ant                     L_tx1                L_tx2
+    ANT o---^^^^^^^---+               +---^^^^^^^---+---^^^^^^^---o TX
+                      |               |             |
+      . . . . . . . . j . . . . . . . t1 . . . . . t2 . . . . . . . . . . core .
+      :               |    S_tx       |             |                         :
+      :               +---[stack]-----+     [shunt] + [MIM]                   :
+      :               J                             |                         :
+      :   [trim bank]-+-[bleed]                    VSS                        :
+      :               |    S_rx                                               :
+      :               +---[stack]-----+     [shunt] + [MIM]                   :
+      :                               |             |                         :
+      :          ctx, crx --[buffer pair]-------------------------------------:--- TXRX
+      :                         trim lines -----------------------------------:--- TRIM[2:0]
+      . . . . . . . . . . . . . . . . r1 . . . . . r2 . . . . . . . . . . . . .
+                                      |             |
+                                      +---^^^^^^^---+---^^^^^^^---o RX
+                                           L_rx1         L_rx2
 
-    TXRX o--[buffer pair]--> ctx (S_tx and RX shunt gates), crx (S_rx and TX shunt gates)
-    TRIM[2:0] o------------> trim switch gate resistors
+    ctx drives S_tx and the RX shunt, crx drives S_rx and the TX shunt
+    TRIM[2:0] drive the trim switches' gate resistors
 
-The line inductors are 0.75 nH at the ports and 1.5 nH between J and each
-shunt node, with Q = 12 at 5 GHz. They lie outside the drawn core and are
-lumped models in every run.
+The dotted box is the whole core. The five line inductors land on its pins j,
+t1, t2, r1 and r2 from outside. They are 0.75 nH at the ports and 1.5 nH
+between J and each shunt node, with Q = 12 at 5 GHz, and they are lumped
+models in every run (Line inductors and ground, below).
 
 Pins
 ----
+
+These are the switch's pins, at the far ends of the line inductors. The
+macro's own pins are listed under The macro.
 
 .. list-table::
    :header-rows: 1
@@ -43,27 +54,35 @@ Pins
    * - Pin
      - Direction
      - Function
+     - Macro pins
    * - ANT
      - RF
      - antenna, 50 ohm
+     - j through L_ant
    * - TX
      - RF
      - from the PA, 50 ohm, on when TXRX = 1
+     - t2 through L_tx2, with L_tx1 from t2 to t1
    * - RX
      - RF
      - to the LNA, 50 ohm, on when TXRX = 0
+     - r2 through L_rx2, with L_rx1 from r2 to r1
    * - TXRX
      - in
      - CMOS level, 1 = transmit
+     - txrx
    * - TRIM[2:0]
      - in
      - CMOS level, static trim code, 4 before trim
+     - trim2, trim1, trim0
    * - VDD
      - supply
      - control and deep n-well
+     - vdd
    * - VSS
      - supply
      - ground, body and RF return
+     - vss
 
 Operating conditions
 --------------------
@@ -84,13 +103,13 @@ Operating conditions
    * - TXRX and TRIM levels
      - VSS for 0, VDD for 1
    * - available input power at TX, in transmit
-     - at most 22.8 dBm, the lowest rated input of the corners
+     - at most 23 dBm, the highest level that the power bench runs
 
-Every RF node sits at 0 V DC, held there by a 110 kohm bleed from J to VSS, so
-no DC may be applied to a port. No stack carries DC current. The benches drive
-TXRX and TRIM through 1 kohm with 1 ns edges. TXRX loads only a small inverter,
-and each TRIM bit drives the gate resistors of its trim switch. The input
-thresholds of TXRX have not been characterised.
+Every RF node sits at 0 V DC, held there by a bleed of about 110 kohm from J
+to VSS inside the core, so no DC may be applied to a port. No stack carries
+DC current. The benches drive TXRX and TRIM through 1 kohm with 1 ns edges.
+TXRX loads only a small inverter, and each TRIM bit drives the gate resistors
+of its trim switch. The input thresholds of TXRX have not been characterised.
 
 Normal operation
 ----------------
@@ -99,15 +118,15 @@ With TXRX = 1 the transmit series cell and the receive shunt cell are on, and
 ANT connects to TX. With TXRX = 0 the receive series cell and the transmit
 shunt cell are on, and ANT connects to RX. The buffer pair turns TXRX into the
 two gate drives, and each gate settles through its res_high_po gate resistors
-with a time constant of about 60 ns at tt (design value of the series
-cell). The switching time, from the 50%
-control edge until the on port is within 0.1 dB of its final value, is 92 ns
-at tt and 129 ns at ss_hot (sequence bench, sign-off run, extracted core).
+with a time constant of about 60 ns at tt (design value of the series cell).
+The switching time, from the 50% control edge until the on port is within
+0.1 dB of its final value, is 109 ns at tt and 158 ns at ss_hot (sequence
+bench, sign-off run, whole extracted core).
 
 The sequence bench powers the switch up from a supply ramp with TXRX high and
 then runs TX, RX, TX with a -10 dBm tone at 2.4 GHz at ANT. The switch powers
 up into transmit, and the settled tone at each output matches the .ac gain
-within 0.012 dB at every corner (the same run).
+within 0.0052 dB at every corner (the same run).
 
 Throw overlap
 -------------
@@ -130,22 +149,23 @@ again the higher of the two changes of state. The sequence bench prints both
      - Crossover
    * - tt
      - 0 ns
-     - -12.1 dB
+     - -12.5 dB
    * - ss_hot
      - 0 ns
-     - -9.5 dB
+     - -10.6 dB
    * - ss_cold
      - 0 ns
-     - -9.2 dB
+     - -10.5 dB
    * - ff_hot
      - 0 ns
-     - -12.8 dB
+     - -13.0 dB
 
 The outputs never both carry half of their on amplitude. One output has
-fallen below half before the other rises above it, and at the crossing each
-carries 0.23 to 0.35 of its on amplitude. These figures come from the
-sequence bench in the last whole sign-off run, on the extracted core. The bench drives ANT, so the coupling from TX to RX during
-the change is not measured directly.
+fallen below half before the other rises above it, and where they cross each
+is 10.5 to 13.0 dB below its on amplitude. These figures come from the
+sequence bench in the last whole sign-off run, on the whole extracted core.
+The bench drives ANT, so the coupling from TX to RX during the change is not
+measured directly.
 
 Power handling
 --------------
@@ -153,7 +173,7 @@ Power handling
 The rated input is the highest available power at TX, in transmit, at which
 every off device stays within its 1.8 V rating. The power bench runs at trim
 code 0, where all three trim switches are off and their stacks are stressed
-most, and steps the level from 0 to 24 dBm.
+most, and steps the level from 0 to 23 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -161,35 +181,34 @@ most, and steps the level from 0 to 24 dBm.
    * - Corner
      - Rated input
      - Worst off device at 12 dBm
-     - Gain drop at 24 dBm
+     - Gain drop at 23 dBm
    * - tt
-     - 23.7 dBm
-     - 0.58 V
-     - 0.73 dB
+     - at least 23 dBm
+     - 0.65 V
+     - 0.61 dB
    * - ss_hot
-     - 22.8 dBm
-     - 0.63 V
-     - 0.69 dB
+     - at least 23 dBm
+     - 0.66 V
+     - 0.70 dB
    * - ss_cold
-     - 23.5 dBm
-     - 0.52 V
-     - 0.74 dB
+     - at least 23 dBm
+     - 0.54 V
+     - 0.66 dB
    * - ff_hot
-     - at least 24 dBm
-     - 0.60 V
-     - 0.81 dB
+     - at least 23 dBm
+     - 0.62 V
+     - 0.68 dB
 
-The transmit shunt cell and the receive series cell put 36% and 35% of
-their swing on their top devices (schematic at tt, measured with the
-earlier 500 um shunt cells), against 25% for an even
-division, and the shunt cell sets the rated input.
-
-The gain has not dropped by 1 dB at 24 dBm at any corner, so P1dB is given as
-at least 24 dBm. Above the rated input the off devices exceed 1.8 V, so the
-compression there describes the simulation and not a level at which the
-switch may be used. The figures come from the last whole sign-off run on the
+Every off device stays within its rating up to 23 dBm at every corner, and
+the gain has not dropped by 1 dB there, so both the rated input and P1dB are
+given as at least 23 dBm. The bench stops at 23 dBm because its 24 dBm level
+did not run at ss_cold. There the body junctions of the off transmit shunt
+cell's top device forward-bias on the peaks, and ngspice stopped with
+"timestep too small" (design notes, Power bench stopped at 24 dBm on the
+whole core). The figures come from the last whole sign-off run on the whole
 extracted core. The power bench run by ``make plots`` at tt gives the same
-23.7 dBm.
+figures, and its waveforms show the worst off device at 1.75 V at 23 dBm,
+close to its rating (Plots, below).
 
 Production trim
 ---------------
@@ -212,7 +231,8 @@ It prints the chosen code and the worst S11 before trim (code 4) and after.
 The trim bench runs this procedure at each corner's process and then judges
 the chosen code at the corner's supply and temperature. In the table below the
 first two S11 columns are the procedure's own figures at 27 C and 1.8 V, and
-the last two are the worst S11 from 0.1 to 5 GHz at the corner.
+the last two are the worst S11 from 0.1 to 5 GHz at the corner. All come from
+the trim bench in the last whole sign-off run, on the whole extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -224,50 +244,51 @@ the last two are the worst S11 from 0.1 to 5 GHz at the corner.
      - Corner S11, code 4
      - Corner S11, chosen code
    * - tt
-     - 0
-     - -14.3 dB
-     - -18.3 dB
-     - -14.3 dB
-     - -18.2 dB
+     - 3
+     - -16.4 dB
+     - -16.5 dB
+     - -16.4 dB
+     - -16.4 dB
    * - ss_hot
-     - 0
-     - -12.4 dB
-     - -16.9 dB
-     - -12.2 dB
-     - -16.2 dB
+     - 1
+     - -14.4 dB
+     - -16.4 dB
+     - -14.1 dB
+     - -15.5 dB
    * - ss_cold
-     - 0
-     - -12.4 dB
-     - -16.9 dB
-     - -12.5 dB
-     - -17.1 dB
+     - 1
+     - -14.4 dB
+     - -16.4 dB
+     - -14.6 dB
+     - -16.4 dB
    * - ff_hot
-     - 2
+     - 6
      - -16.6 dB
-     - -18.2 dB
-     - -16.6 dB
-     - -17.5 dB
+     - -16.7 dB
+     - -15.9 dB
+     - -15.9 dB
 
 The two ss corners share one trim, since the trim runs at 27 C and 1.8 V.
-The trim lands at code 0 at tt and at both ss corners, so the bank has no step
-left below nominal there.
+The trim picks code 3 at tt and codes 1 to 6 over the corners, so it keeps a
+step on each side at every corner.
 
-The three bits add 23, 53 and 109 fF at J at tt (model bench), so the steps
-are not exactly binary. The off switches and their division capacitors do not
-scale with the branch. Added up, the codes still rise by 23 to 33 fF a step.
+The three bits add 22.0, 53.3 and 105.3 fF at J at tt (model bench, sign-off
+run), so the steps are not exactly binary. The off switches and their
+division capacitors do not scale with the branch. In the transmit state the
+core alone carries 481.9 fF at J at code 0, 587.6 fF at code 4 and 649.8 fF
+at code 7 at tt (jnode bench, ``signoff sim signoff/urbswt.toml jnode
+--corner tt --samples 0``, whole extracted core).
 
 Results
 -------
 
 The figures below come from the last whole sign-off run, ``signoff run
 signoff/urbswt.toml``, at the four corners, unless the run column names
-another. In every run the transmit core is the netlist extracted from its
-layout, with its wiring capacitance, the wiring resistance of its RF nets
-and of vss, and its island junctions measured on the drawn core. The receive
-arm and the buffer pair are schematics, and the receive arm carries the
-transmit core's finger metal and wiring as estimates. The netlist column calls this the
-extracted core. Sign-off's own table calls these rows met on the schematic,
-because not every listed cell is drawn. The limits are the specification's.
+another. Every row runs on the whole core extracted from its layout, with
+its wiring capacitance, the wiring resistance of its RF nets and of vss, and
+its island junctions measured on the drawn core. No row is simulated from a
+schematic. The run ended in SIGNOFF PASS. The limits are the
+specification's.
 
 .. list-table::
    :header-rows: 1
@@ -280,86 +301,86 @@ because not every listed cell is drawn. The limits are the specification's.
      - Run
    * - insertion loss, 0.1 to 5 GHz, after trim
      - at most 2.5 dB
-     - 2.12 dB
+     - 2.01 dB
      - ss_hot
-     - extracted core
+     - whole extracted core
      - sign-off, trim bench
    * - return loss (S11), 0.1 to 5 GHz, after trim
      - at most -10 dB
-     - -16.2 dB
+     - -15.5 dB
      - ss_hot
-     - extracted core
+     - whole extracted core
      - sign-off, trim bench
    * - isolation, 0.1 to 5 GHz
      - at least 25 dB
-     - 27.0 dB
+     - 30.5 dB
      - ss_hot
-     - extracted core
+     - whole extracted core
      - sign-off, trim bench
    * - insertion loss, 20 mismatch samples at tt and ss_hot
      - at most 2.5 dB
-     - 2.12 dB
-     - ss_hot, sample 12
-     - extracted core
+     - 2.01 dB
+     - ss_hot, sample 20
+     - whole extracted core
      - sign-off, trim bench
    * - isolation, 20 mismatch samples at tt and ss_hot
      - at least 25 dB
-     - 27.0 dB
+     - 30.5 dB
      - ss_hot, sample 14
-     - extracted core
+     - whole extracted core
      - sign-off, trim bench
    * - input P1dB at 2.4 GHz
      - at least 12 dBm
-     - at least 24 dBm
+     - at least 23 dBm
      - every corner
-     - extracted core
+     - whole extracted core
      - sign-off, power bench
    * - switching time
      - at most 250 ns
-     - 129 ns
+     - 158 ns
      - ss_hot
-     - extracted core
+     - whole extracted core
      - sign-off, sequence bench
    * - quiescent current, judged at tt
      - at most 2 uA
-     - 0.0028 uA
+     - 0.0029 uA
      - tt
-     - extracted core
+     - whole extracted core
      - sign-off, quiescent bench
    * - TX-RX-TX gain error at tt
      - at most 0.2 dB
-     - 0.008 dB
+     - 0.003 dB
      - tt
-     - extracted core
+     - whole extracted core
      - sign-off, sequence bench
    * - TX-RX-TX gain error
      - at most 0.2 dB
-     - 0.011 dB
+     - 0.005 dB
      - ss_cold
-     - extracted core
+     - whole extracted core
      - sign-off, sequence bench
    * - model insertion loss at 2.4 GHz against the transistors
      - at most 0.25 dB
-     - 0.0007 dB
+     - 0.008 dB
      - ff_hot
-     - model against the extracted core
+     - model against the whole extracted core
      - sign-off, model bench
    * - stretch: input P1dB
      - at least 15 dBm
-     - at least 24 dBm
+     - at least 23 dBm
      - every corner
-     - extracted core
+     - whole extracted core
      - sign-off, power bench
    * - stretch: insertion loss at 5 GHz
      - at most 1.8 dB
-     - 2.12 dB, missed
+     - 2.01 dB, missed
      - ss_hot
-     - extracted core
+     - whole extracted core
      - sign-off, trim bench
 
 The figures at each corner are below, from the same run. The quiescent
 current at ss_hot, ss_cold and ff_hot comes from ``signoff sim
-signoff/urbswt.toml quiescent --corner C --samples 0`` on the same netlists,
+signoff/urbswt.toml quiescent --corner C --samples 0`` on the same netlist,
 since sign-off judges the quiescent current at tt only.
 
 .. list-table::
@@ -371,85 +392,320 @@ since sign-off judges the quiescent current at tt only.
      - ss_cold
      - ff_hot
    * - insertion loss, 0.1 to 5 GHz, after trim
-     - 1.73 dB
-     - 2.12 dB
+     - 1.78 dB
+     - 2.01 dB
+     - 1.78 dB
      - 1.92 dB
-     - 1.74 dB
    * - insertion loss at 5 GHz, after trim
-     - 1.73 dB
-     - 2.12 dB
+     - 1.78 dB
+     - 2.01 dB
+     - 1.78 dB
      - 1.92 dB
-     - 1.74 dB
    * - S11, 0.1 to 5 GHz, after trim
-     - -18.2 dB
-     - -16.2 dB
-     - -17.1 dB
-     - -17.5 dB
+     - -16.4 dB
+     - -15.5 dB
+     - -16.4 dB
+     - -15.9 dB
    * - isolation, 0.1 to 5 GHz
-     - 28.9 dB
-     - 27.0 dB
-     - 29.0 dB
-     - 28.2 dB
+     - 32.5 dB
+     - 30.5 dB
+     - 32.3 dB
+     - 32.0 dB
    * - trim code
-     - 0
-     - 0
-     - 0
-     - 2
+     - 3
+     - 1
+     - 1
+     - 6
    * - input P1dB at 2.4 GHz
-     - at least 24 dBm
-     - at least 24 dBm
-     - at least 24 dBm
-     - at least 24 dBm
+     - at least 23 dBm
+     - at least 23 dBm
+     - at least 23 dBm
+     - at least 23 dBm
    * - rated input
-     - 23.7 dBm
-     - 22.8 dBm
-     - 23.5 dBm
-     - at least 24 dBm
+     - at least 23 dBm
+     - at least 23 dBm
+     - at least 23 dBm
+     - at least 23 dBm
    * - switching time
-     - 92 ns
-     - 129 ns
-     - 108 ns
-     - 93 ns
+     - 109 ns
+     - 158 ns
+     - 137 ns
+     - 98 ns
    * - TX-RX-TX gain error
-     - 0.008 dB
-     - 0.009 dB
-     - 0.011 dB
-     - 0.004 dB
+     - 0.0030 dB
+     - 0.0041 dB
+     - 0.0052 dB
+     - 0.0012 dB
    * - quiescent current
-     - 0.0028 uA
-     - 0.0071 uA (signoff sim)
-     - 0.00068 uA (signoff sim)
-     - 0.47 uA (signoff sim)
+     - 0.0029 uA
+     - 0.0072 uA (signoff sim)
+     - 0.00091 uA (signoff sim)
+     - 0.48 uA (signoff sim)
    * - throw overlap
      - 0 ns
      - 0 ns
      - 0 ns
      - 0 ns
    * - crossover
-     - -12.1 dB
-     - -9.5 dB
-     - -9.2 dB
-     - -12.8 dB
+     - -12.5 dB
+     - -10.6 dB
+     - -10.5 dB
+     - -13.0 dB
 
-Over the 20 mismatch samples the insertion loss moves by at most 0.0004 dB
-and the isolation by at most 0.007 dB, at tt and at ss_hot. At ff_hot the
-quiescent current is almost all the buffer pair's leakage (design notes), and
-it is still within the 2 uA that the specification gives at tt.
+Over the 20 mismatch samples the insertion loss runs from 1.7761 to
+1.7770 dB at tt and from 2.0098 to 2.0108 dB at ss_hot, and the isolation from
+32.458 to 32.460 dB at tt and from 30.450 to 30.452 dB at ss_hot. At ff_hot
+the quiescent current is mostly the buffer pair's leakage (design notes,
+Buffer pair slowed the gate edge, found on the schematic buffer pair), and it
+is still within the 2 uA that the specification gives at tt.
 
-Drawn core
-----------
+The same run plants two circuit faults in the schematic and the layout
+script together, rebuilds the layout and the extracted core, and checks that
+a row fails. Shunt cells drawn at 60 um fail the isolation row (19.05 dB at
+ss_hot, 19.05 to 20.11 dB over the corners). A receive shunt cell whose gate
+hangs on crx fails the model agreement row (11.55 dB at tt, 10.35 to
+11.55 dB over the corners).
 
-The transmit core (S_tx, the TX shunt cell with its line capacitor, the trim
-bank and every gate, body and well-feed resistor) is drawn in Magic from the
-kit's device generators. Its area is 43,206 um2, 266 by 162 um (``signoff run
-signoff/txcore.toml``). The receive arm, the buffer pair and the five line
-inductors are not drawn, so the area of the whole macro is not known yet.
+Two more configurations hold the drawn cells on their own.
 
-.. figure:: txcore.png
+.. list-table::
+   :header-rows: 1
 
-   The drawn transmit core from the built GDS, with S_tx on the left, the trim
-   switches in the middle under the row of unit capacitors, and the shunt cell
-   with its line capacitor on the right (``make picture``).
+   * - Configuration
+     - Checks
+     - Row
+     - Worst
+   * - ``signoff run signoff/core.toml``, the whole core
+     - DRC in Magic and KLayout clean, LVS match, pex check and LEF check
+       pass. The planted layout fault (the buffer pair's outputs swapped where
+       the core routes them) is caught by LVS.
+     - isolation from the antenna to the off port, with the line inductors
+       between 50 ohm ports, code 4, both states, 0.1 to 5 GHz, at least
+       25 dB
+     - 30.87 dB at ss_hot, 32.67 dB at the best corner
+   * - ``signoff run signoff/txcore.toml``, the transmit core
+     - PASS. The planted layout fault (a well ring strapped to vdd) is caught
+       by LVS.
+     - transmit arm loss between 50 ohm ports, code 4, at most 2.5 dB
+     - 2.07 dB at ss_hot, 1.67 dB at the best corner
+
+The crossings of process with supply and of the line inductors at 0.9 and
+1.1 times their value meet every binding row on the whole extracted core, and
+the power bench runs every level at ss, 1.98 V and -40 C (doc/crossings.rst).
+
+The macro
+---------
+
+The whole core is the hard macro that an integrator places. It holds S_tx,
+S_rx, both shunt cells with their line capacitors, the trim bank, the buffer
+pair and the J bleed, with every gate, body and well-feed resistor. It is
+drawn in Magic Tcl from the kit's device generators. The transmit core stands
+above a hub and the receive arm, flipped, below it, so that the two series
+cells face each other across J. Each arm's cells stand on a band that holds
+the J bar with the seven trim units, the trim lines, the control tracks and a
+vss line on metal 5. The buffer pair sits at the right, where txrx and the
+trim lines enter, away from the RF straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - size
+     - 296.000 by 315.440 um (build/layout/core.lef)
+   * - area
+     - 93,370 um2 (``signoff run signoff/core.toml``)
+   * - series cells, S_tx and S_rx
+     - 500 um a device, 100 fingers of 5 um in 4 rows, 85 um gate and body
+       resistors
+   * - shunt cells
+     - 600 um a device, 120 fingers in 3 rows, 72 um gate and body resistors
+   * - line capacitors
+     - MIM, 12.7 um square
+   * - trim bank
+     - units 4.3 um square, switches of 40, 80 and 160 um with 200 um
+       resistors and division capacitors
+   * - buffer pair
+     - 10.1 by 9.8 um
+   * - J bleed
+     - res_high_po, 120 um long, about 110 kohm
+
+The transmit core alone, without the receive arm, the buffer pair and the
+bleed, is 43,614 um2 (``signoff run signoff/txcore.toml``).
+
+.. figure:: core.png
+
+   The whole core from its built GDS (``make picture``). The transmit core
+   stands above the J hub and the receive arm, flipped, below it. The series
+   cells are at the left, the shunt cells beside them, the three trim
+   switches at the upper right, and the seven trim units sit in a row at the
+   hub. The buffer pair is the small cell to the right of the hub.
+
+The integrator's pins are below. Every RF pin is a 10 um wide strap on
+metal 4, and each line inductor lands on its pin from outside the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Function
+   * - j
+     - metal4
+     - left, at the hub between the two arms
+     - J, where L_ant lands
+   * - t1
+     - metal4
+     - top
+     - inner end of the transmit arm, where L_tx1 lands
+   * - t2
+     - metal4
+     - top
+     - transmit shunt node, where L_tx1 and L_tx2 land
+   * - r1
+     - metal4
+     - bottom
+     - inner end of the receive arm, where L_rx1 lands
+   * - r2
+     - metal4
+     - bottom
+     - receive shunt node, where L_rx1 and L_rx2 land
+   * - txrx
+     - metal2
+     - right
+     - TXRX, 1 = transmit
+   * - trim0, trim1, trim2
+     - metal3
+     - right
+     - TRIM[2:0]
+   * - vdd
+     - metal4
+     - right
+     - supply, a strap
+   * - vss
+     - metal5
+     - right
+     - ground, the transmit core's band vss line
+
+Magic's LEF (``lef write -hide``) writes every port of the layout as a pin,
+with the rest of the metal as one obstruction. So the LEF also lists the
+internal nodes below. They are ports only so that the junction file and the
+model bench can reach them, and the integrator must leave them open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Nodes
+     - Layer
+   * - buffer pair outputs
+     - ctx, crx
+     - metal2
+   * - S_tx bodies and well
+     - ps1 to ps4, ds
+     - metal1, inside the core
+   * - TX shunt bodies and well
+     - ph1 to ph4, dh
+     - metal1, inside the core
+   * - trim switch 0 bodies and well
+     - p0_1 to p0_4, d0
+     - metal1, inside the core
+   * - trim switch 1 bodies and well
+     - p1_1 to p1_4, d1
+     - metal1, inside the core
+   * - trim switch 2 bodies and well
+     - p2_1 to p2_4, d2
+     - metal1, inside the core
+   * - S_rx bodies and well
+     - qs1 to qs4, es
+     - metal1, inside the core
+   * - RX shunt bodies and well
+     - qh1 to qh4, eh
+     - metal1, inside the core
+
+Magic writes 2079 devices for the whole core, one for each finger. The
+project's extracted netlist (layout/extract.tcl) writes each transistor as
+one finger repeated, with m and mult the finger count, so it holds 115
+devices (36 transistors), 697 wiring capacitors and 37 wiring resistors. It
+keeps 66.5% of Magic's capacitance, leaving out only the well plates that the
+island junctions replace.
+
+Line inductors and ground
+-------------------------
+
+The five line inductors are the integrator's. Every run models each one as a
+lumped inductor with a series loss of 2 pi 5 GHz L / 12, which gives Q = 12
+at 5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - From
+     - To
+     - Value
+   * - L_ant
+     - ANT
+     - j
+     - 0.75 nH
+   * - L_tx1
+     - t1
+     - t2
+     - 1.5 nH
+   * - L_tx2
+     - t2
+     - TX
+     - 0.75 nH
+   * - L_rx1
+     - r1
+     - r2
+     - 1.5 nH
+   * - L_rx2
+     - r2
+     - RX
+     - 0.75 nH
+
+Every figure of this datasheet holds for inductors with a Q of 12 at 5 GHz.
+The crossings cover a tolerance of all five together at 0.9 and 1.1 times
+their value, at tt (``make crossings``, doc/crossings.rst, whole extracted
+core), and every binding row is met at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.9 times
+     - 1.1 times
+   * - insertion loss after trim
+     - 1.57 dB
+     - 1.97 dB
+   * - S11 after trim
+     - -16.7 dB
+     - -16.1 dB
+   * - isolation
+     - 32.7 dB
+     - 32.2 dB
+   * - trim code
+     - 0
+     - 5
+   * - switching time
+     - 110 ns
+     - 108 ns
+
+With the inductors 10% low the trim picks code 0, so it has no step left
+below nominal there.
+
+The top level carries an estimated 5 fF of wiring from each core pin (j, t1,
+t2, r1 and r2) to its inductor. The wiring that the integrator draws there
+should stay near that figure.
+
+The shunt cells return their RF current through vss. Their bottom devices
+reach the vss pin through 1.5 and 2.1 ohm of wiring inside the core
+(extraction with resistance), and any resistance beside an on shunt cell
+costs isolation. The integrator must therefore tie vss to the chip's ground
+at its pin with little resistance of its own (design notes, Ground return of
+the shunt cells).
 
 Behavioural model
 -----------------
@@ -464,17 +720,20 @@ same order, and its card comes from the model bench, which writes it as
     nswitch ant tx rx txrx trim0 trim1 trim2 vdd vss ladder
 
 It holds the five line inductors with their loss for Q = 12 at 5 GHz, each
-switch cell as a conductance beside a capacitance, the loads of each block at
-J, t1, t2, r1 and r2, the three trim branches at J and the top level's own
-loads. Each cell moves between its on and off values with a smooth function
-of its gate control, and the buffer pair maps TXRX to the two gate controls,
-each with a 60 ns lag. Without a card the module runs on design values at tt.
+switch cell as a conductance beside a capacitance, the loads at J, t1, t2, r1
+and r2, the three trim branches at J and the top level's own loads. The
+ladder holds J as its load with every cell off and a step for each series
+cell that turns on. Each cell moves between its on and off values with a
+smooth function of its gate control, and the buffer pair maps TXRX to the two
+gate controls, each with a 60 ns lag. Without a card the module runs on
+design values at tt.
 
-The model bench measures every block at 2.4 GHz at the corner, with the
-transmit core extracted, and compares the ladder with the transistors at the
-trim code that the corner's process gets. The figures below come from the
-model bench in the last whole sign-off run. The resistances include the
-cells' wiring.
+The model bench measures every block at 2.4 GHz at the corner on copies of
+the whole extracted core, with ctx and crx held by sources in the copies so
+that each cell is measured with both controls equal. It then compares the
+ladder with the transistors at the trim code that the corner's process gets.
+The figures below come from the model bench in the last whole sign-off run.
+The resistances include the cells' wiring.
 
 .. list-table::
    :header-rows: 1
@@ -485,142 +744,163 @@ cells' wiring.
      - ss_cold
      - ff_hot
    * - trim code
-     - 0
-     - 0
-     - 0
-     - 2
+     - 3
+     - 1
+     - 1
+     - 6
    * - model against transistors, worst state
-     - 0.0005 dB
-     - 0.0006 dB
-     - 0.0006 dB
-     - 0.0007 dB
-   * - insertion loss at 2.4 GHz, transmit, transistors
-     - 1.309 dB
-     - 1.473 dB
-     - 1.344 dB
-     - 1.368 dB
-   * - insertion loss at 2.4 GHz, receive, transistors
-     - 1.309 dB
-     - 1.469 dB
-     - 1.341 dB
-     - 1.377 dB
-   * - series cell on resistance, transmit
-     - 6.87 ohm
-     - 8.38 ohm
-     - 6.85 ohm
-     - 7.68 ohm
-   * - series cell off capacitance, transmit
-     - 112 fF
-     - 121 fF
-     - 115 fF
-     - 108 fF
+     - 0.0039 dB
+     - 0.0010 dB
+     - 0.0020 dB
+     - 0.0080 dB
+   * - insertion loss at 2.4 GHz, transmit, model / transistors
+     - 1.532 / 1.528 dB
+     - 1.710 / 1.711 dB
+     - 1.524 / 1.524 dB
+     - 1.643 / 1.635 dB
+   * - insertion loss at 2.4 GHz, receive, model / transistors
+     - 1.520 / 1.518 dB
+     - 1.700 / 1.701 dB
+     - 1.511 / 1.513 dB
+     - 1.634 / 1.626 dB
+   * - series cell on resistance, transmit / receive
+     - 10.52 / 10.39 ohm
+     - 12.97 / 12.83 ohm
+     - 10.50 / 10.37 ohm
+     - 11.80 / 11.67 ohm
+   * - series cell off capacitance
+     - 68.1 fF
+     - 73.5 fF
+     - 70.1 fF
+     - 65.6 fF
    * - series cell off conductance, transmit
-     - 95 uS
-     - 141 uS
-     - 125 uS
-     - 61 uS
-   * - shunt cell on resistance, transmit arm
-     - 8.72 ohm
-     - 10.73 ohm
-     - 8.69 ohm
-     - 9.80 ohm
-   * - t2 with the shunt cell off
-     - 517 fF
-     - 580 fF
-     - 574 fF
-     - 461 fF
-   * - J in transmit, at the trim code
-     - 552 fF
-     - 630 fF
-     - 613 fF
-     - 530 fF
+     - -8.06 uS
+     - -5.47 uS
+     - -6.39 uS
+     - -10.35 uS
+   * - shunt cell on resistance, transmit / receive arm
+     - 9.79 / 10.40 ohm
+     - 11.82 / 12.44 ohm
+     - 9.77 / 10.39 ohm
+     - 10.85 / 11.46 ohm
+   * - t2 / r2 with the shunt cell off
+     - 519.9 / 519.5 fF
+     - 582.9 / 582.5 fF
+     - 576.6 / 576.1 fF
+     - 464.0 / 463.5 fF
+   * - J in transmit / receive, at the trim code
+     - 565.1 / 557.7 fF
+     - 575.8 / 575.3 fF
+     - 566.5 / 558.5 fF
+     - 565.6 / 565.1 fF
    * - trim steps, bits 0, 1 and 2
-     - 23, 53, 109 fF
-     - 26, 61, 126 fF
-     - 27, 62, 128 fF
-     - 19, 45, 92 fF
+     - 22.0, 53.3, 105.3 fF
+     - 25.2, 60.9, 121.5 fF
+     - 26.0, 62.5, 124.2 fF
+     - 18.3, 45.0, 88.3 fF
+
+The off series conductance is negative because the cell's wiring resistance
+sits at both ends of the measured pi section, and the ladder takes it without
+a bound. Every coupling that the ladder leaves out reads 0 fF, since the
+extraction has no capacitance between those port nets and the nets that they
+share are held by sources. The planted receive shunt control fault moves the
+model error to 10.35 to 11.55 dB over the corners, and sign-off's fault check
+catches it on the model agreement row.
 
 The ladder holds each cell at its 2.4 GHz values, while the loss of the off
-cells' gate and body resistors grows with frequency. Its loss therefore reads
-about 0.3 dB low at 5 GHz. ``make records`` sweeps the ladder from 0.1 to
-10 GHz at every trim code with each corner's card and writes the model
-records note, which gives the comparison.
+cells' gate and body resistors grows with frequency. ``make records`` sweeps
+the ladder from 0.1 to 10 GHz at every trim code with each corner's card and
+writes the model records note (doc/records.rst). At each corner's trim code
+the ladder's worst loss from 0.1 to 5 GHz reads 0.06 to 0.16 dB below the
+transistors' in the sign-off run (1.67 against 1.78 dB at tt, 1.94 against
+2.01 dB at ss_hot), and its isolation lies within 0.2 dB of theirs. These
+ladder figures come from one ``make records`` on the design of commit
+7e82ee5.
 
 Plots
 -----
 
 ``make plots`` runs the trim bench at tt and at ss_hot, the sequence bench at
 tt and the power bench at tt with ``signoff sim`` into build/plots, and
-doc/plots.tcl draws the PNGs below from those runs with gnuplot. Every plot is
-from the extracted core with the schematic receive arm and buffer pair. The
-script checks the loss, isolation and S11 that it reads from the Touchstone
-files, and the gain drop and the worst off device that it reads from the
-power waveforms, against the figures that the benches printed.
+doc/plots.tcl draws the PNGs below from those runs with gnuplot. The PNGs
+here were made by one ``make plots`` on the design of commit 7e82ee5, on the
+whole extracted core. The script checks the loss, isolation and S11 that it
+reads from the Touchstone files, and the gain drop and the worst off device
+that it reads from the power waveforms, against the figures that the benches
+printed. Those figures are the sign-off run's: the trim picks code 3 at tt
+and code 1 at ss_hot, with 1.78 and 2.01 dB of worst loss, 32.5 and 30.5 dB
+of isolation and -16.4 and -15.5 dB of S11.
 
 .. figure:: loss.png
 
    Insertion loss after trim, both states, at tt and ss_hot, from the
-   Touchstone files of the trim bench at the chosen code (make plots, trim
-   bench).
+   Touchstone files of the trim bench at the chosen code. The loss is worst
+   at 5 GHz, and the two states lie on top of each other. The key hides the
+   ss_hot curves below 2.6 GHz, where they lie between 1.67 and 1.72 dB
+   (make plots, trim bench).
 
 .. figure:: match.png
 
-   S11 at the antenna after trim, both states, at tt and ss_hot (make plots,
-   trim bench).
+   S11 at the antenna after trim, both states, at tt and ss_hot. It is worst
+   at the low end of the band, -16.4 dB at tt and -15.5 dB at ss_hot at
+   0.1 GHz (make plots, trim bench).
 
 .. figure:: isolation.png
 
-   Isolation from the antenna to the off port, both states, at tt and ss_hot
-   (make plots, trim bench).
+   Isolation from the antenna to the off port, both states, at tt and
+   ss_hot. It falls with frequency and is lowest at 5 GHz (make plots, trim
+   bench).
 
 .. figure:: sequence.png
 
    The TX-RX-TX sequence at tt. The upper panel gives each output's tone
    amplitude cycle by cycle, with half of the on amplitude dashed, and the
-   lower panel the control at the TXRX pin (make plots, sequence bench).
+   lower panel the control at the TXRX pin. The switch powers up into
+   transmit in the first 50 ns, and at each change the two outputs cross
+   below the dashed line, so the throw overlap is 0 ns (make plots, sequence
+   bench).
 
 .. figure:: compression.png
 
    Output power at ANT and gain against available input power at TX, in
-   transmit at trim code 0 at tt. The dashed line is 1 dB below the gain at
-   0 dBm (make plots, power bench).
+   transmit at trim code 0 at tt. The gain is -1.51 dB at 0 dBm and
+   -2.12 dB at 23 dBm, 0.61 dB lower. The dashed line for 1 dB of
+   compression, at -2.51 dB, lies below the gain axis, so it shows only at
+   its bottom edge (make plots, power bench).
 
 .. figure:: stress.png
 
    Peak drain-source swing of the worst off device against available input
-   power, with the 1.8 V rating and the rated input, at tt (make plots, power
-   bench).
+   power, with the 1.8 V rating, at tt. The swing is 0.65 V at 12 dBm and
+   1.75 V at 23 dBm. The dotted line marks 23 dBm, the power bench's top
+   level, so the rated input that the plot labels is a lower bound (make
+   plots, power bench).
 
 Estimates and open items
 ------------------------
 
 These figures rest on estimates in the following places.
 
-- The receive arm is schematic. It carries its drain and source finger metal
-  as capacitors of about 0.15 fF per um of device width, its wiring as
-  resistors at the ends of each cell with the transmit core's measured
-  values, and its island junctions are those measured on the transmit core's
-  cells.
-- J carries an estimated 20 fF of wiring outside the core, and r1 and r2
-  carry 20 fF each.
-- The buffer pair is schematic, and its wiring to the core carries no
-  estimate.
+- The wiring from each core pin (j, t1, t2, r1 and r2) to its inductor is an
+  estimated 5 fF, carried beside the top level.
+- The five line inductors are lumped models with Q = 12 at 5 GHz. Magic
+  extracts no inductance, and the inductors are not drawn.
 - The extracted core carries Magic's wiring resistance at the metals'
-  nominal sheet resistance. With every wiring resistor 1.31 times higher, as
-  hot metal at the high end of its spread would be, the trim bench at ss_hot
-  gave 2.21 dB of loss and 26.3 dB of isolation in a scratch run (design
-  notes, Isolation margin after the wiring resistance).
+  nominal sheet resistance. Hot metal at the high end of its spread would add
+  loss and take isolation, and this has not been run on the whole core.
 
-These items are open.
+These items are open, as listed in signoff/pending.
 
-- The 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot (2.12 dB) and
-  ss_cold (1.92 dB). Most of the series cell's 3.1 ohm of wiring lies inside
-  the kit's finger devices.
-- The trim sits at code 0 at tt and at both ss corners, so it has no step
-  below nominal there.
-- At the crossing of ss, 1.98 V and -40 C the power bench stops at its 22 dBm
-  level and gives no P1dB there (the crossings note).
-- P1dB is known only as a lower bound of 24 dBm.
+- The 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot (2.01 dB) and
+  ff_hot (1.92 dB), and met at tt and ss_cold (1.78 dB). The 500 um series
+  cells that centre the trim carry 10.52 ohm with their wiring at tt (model
+  bench). Wider series cells lose less at ss_hot but leave the trim at code
+  0. The row stays open after three recorded attempts (design notes, Wiring
+  resistance of the RF nets, and Trim centred by the series width).
+- The three-throw variant with its isolate state (urbswt3) is not built yet.
+
+These are not characterised.
+
+- P1dB and the rated input are known only as lower bounds of 23 dBm.
 - The coupling from TX to RX during a change of state is not measured.
-- The area of the receive arm, the buffer pair and the inductors is not known.
 - The TXRX input thresholds have not been characterised.
