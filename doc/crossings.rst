@@ -168,7 +168,11 @@ specification's.
      -
 
 The jnode runs at the crossings added only the antenna pin's 5 fF wire load
-to the core, so the table gives the core alone.
+to the core, so the table gives the core alone. The power runs at the
+crossings were made while the power bench still stepped up to 24 dBm, and
+every level ran, so their P1dB bound, gain drop and rated input are at
+24 dBm. The bench now stops at 23 dBm (design notes, Power bench stopped at
+24 dBm on the whole core).
 
 Failures
 --------

@@ -491,7 +491,7 @@ Two more configurations hold the drawn cells on their own.
 
 The crossings of process with supply and of the line inductors at 0.9 and
 1.1 times their value meet every binding row on the whole extracted core, and
-the power bench runs every level at ss, 1.98 V and -40 C (doc/crossings.rst).
+the power bench runs every level at ss, 1.98 V and -40 C (crossings note).
 
 The macro
 ---------
@@ -668,7 +668,7 @@ at 5 GHz.
 
 Every figure of this datasheet holds for inductors with a Q of 12 at 5 GHz.
 The crossings cover a tolerance of all five together at 0.9 and 1.1 times
-their value, at tt (``make crossings``, doc/crossings.rst, whole extracted
+their value, at tt (``make crossings``, crossings note, whole extracted
 core), and every binding row is met at both.
 
 .. list-table::
@@ -810,7 +810,7 @@ catches it on the model agreement row.
 The ladder holds each cell at its 2.4 GHz values, while the loss of the off
 cells' gate and body resistors grows with frequency. ``make records`` sweeps
 the ladder from 0.1 to 10 GHz at every trim code with each corner's card and
-writes the model records note (doc/records.rst). At each corner's trim code
+writes the model records note. At each corner's trim code
 the ladder's worst loss from 0.1 to 5 GHz reads 0.06 to 0.16 dB below the
 transistors' in the sign-off run (1.67 against 1.78 dB at tt, 1.94 against
 2.01 dB at ss_hot), and its isolation lies within 0.2 dB of theirs. These
@@ -823,8 +823,7 @@ Plots
 ``make plots`` runs the trim bench at tt and at ss_hot, the sequence bench at
 tt and the power bench at tt with ``signoff sim`` into build/plots, and
 doc/plots.tcl draws the PNGs below from those runs with gnuplot. The PNGs
-here were made by one ``make plots`` on the design of commit 7e82ee5, on the
-whole extracted core. The script checks the loss, isolation and S11 that it
+here were drawn from one such set of runs on the whole extracted core. The script checks the loss, isolation and S11 that it
 reads from the Touchstone files, and the gain drop and the worst off device
 that it reads from the power waveforms, against the figures that the benches
 printed. Those figures are the sign-off run's: the trim picks code 3 at tt
@@ -835,9 +834,8 @@ of isolation and -16.4 and -15.5 dB of S11.
 
    Insertion loss after trim, both states, at tt and ss_hot, from the
    Touchstone files of the trim bench at the chosen code. The loss is worst
-   at 5 GHz, and the two states lie on top of each other. The key hides the
-   ss_hot curves below 2.6 GHz, where they lie between 1.67 and 1.72 dB
-   (make plots, trim bench).
+   at 5 GHz, and the two states lie on top of each other (make plots, trim
+   bench).
 
 .. figure:: match.png
 
@@ -864,17 +862,15 @@ of isolation and -16.4 and -15.5 dB of S11.
 
    Output power at ANT and gain against available input power at TX, in
    transmit at trim code 0 at tt. The gain is -1.51 dB at 0 dBm and
-   -2.12 dB at 23 dBm, 0.61 dB lower. The dashed line for 1 dB of
-   compression, at -2.51 dB, lies below the gain axis, so it shows only at
-   its bottom edge (make plots, power bench).
+   -2.12 dB at 23 dBm, 0.61 dB lower, short of the dashed line for 1 dB of
+   compression at -2.51 dB (make plots, power bench).
 
 .. figure:: stress.png
 
    Peak drain-source swing of the worst off device against available input
    power, with the 1.8 V rating, at tt. The swing is 0.65 V at 12 dBm and
    1.75 V at 23 dBm. The dotted line marks 23 dBm, the power bench's top
-   level, so the rated input that the plot labels is a lower bound (make
-   plots, power bench).
+   level, so the rated input is a lower bound (make plots, power bench).
 
 Estimates and open items
 ------------------------

@@ -193,7 +193,7 @@ proc sequence_plot {work png half} {
     append script "plot \"$envelopes\" using 1:2 with lines lw 2 lc rgb \"#1f5fb4\" title \"TX\", "
     append script "\"$envelopes\" using 1:3 with lines lw 2 lc rgb \"#c0392b\" title \"RX\", "
     append script "[format %.3f $half] with lines dt 2 lw 1 lc rgb \"#808080\" title \"half of the on amplitude\"\n"
-    append script "set tmargin at screen 0.36\nset bmargin at screen 0.12\n"
+    append script "set tmargin at screen 0.36\nset bmargin at screen 0.15\n"
     append script "set format x \"%g\"\nset xlabel \"time (ns)\"\n"
     append script "unset key\nset ylabel \"TXRX (V)\"\nset yrange \[-0.2:2.2\]\nset ytics 0,1,2\n"
     append script "plot \"$control\" using 1:2 with lines lw 2 lc rgb \"#404040\" notitle\n"
@@ -249,7 +249,7 @@ proc power_data {runs work} {
     agree "gain drop to the top level" [expr {[lindex $gains 0] - [lindex $gains end]}] \
         [printed_figure $figures compression_top_db $log] 1e-5
     write_text [file join $work power.dat] [join $lines \n]\n
-    list [printed_figure $figures rated_input_dbm $log] [lindex $gains 0]
+    list [printed_figure $figures rated_input_dbm $log] [lindex $gains 0] [lindex $levels end]
 }
 
 proc compression_plot {work png small_signal} {
@@ -262,7 +262,7 @@ proc compression_plot {work png small_signal} {
     append script "set xrange \[-1:25\]\nset xtics 0,4,24\n"
     append script "set ylabel \"output power at ANT (dBm)\"\n"
     append script "plot \"$data\" using 1:2 with linespoints lw 2 pt 7 lc rgb \"#1f5fb4\"\n"
-    append script "set ylabel \"gain (dB)\"\nset yrange \[-2.4:-0.8\]\n"
+    append script "set ylabel \"gain (dB)\"\nset yrange \[[expr {$small_signal - 1.4}]:[expr {$small_signal + 0.6}]\]\n"
     append script "set arrow from -1,$compressed to 25,$compressed nohead dt 2 lw 2 lc rgb \"#808080\"\n"
     append script "set label \"1 dB compression\" at 0,$compressed offset 0,0.7\n"
     append script "plot \"$data\" using 1:3 with linespoints lw 2 pt 7 lc rgb \"#1f5fb4\"\n"
@@ -270,7 +270,9 @@ proc compression_plot {work png small_signal} {
     return $script
 }
 
-proc stress_plot {work png rated} {
+# A rated input at the top level is a lower bound, since every level was
+# within the rating
+proc stress_plot {work png rated top} {
     global rated_vds
     set data [file join $work power.dat]
     set script [header $png]
@@ -282,7 +284,8 @@ proc stress_plot {work png rated} {
     append script "set arrow from -1,$rated_vds to 25,$rated_vds nohead dt 2 lw 2 lc rgb \"#808080\"\n"
     append script "set arrow from $rated,0 to $rated,$rated_vds nohead dt 3 lw 1 lc rgb \"#808080\"\n"
     append script "set label \"rating $rated_vds V\" at 0,[expr {$rated_vds + 0.1}]\n"
-    append script "set label \"rated input [format %.1f $rated] dBm\" at [expr {$rated - 0.5}],0.25 right\n"
+    set bound [expr {$rated >= $top ? "at least " : ""}]
+    append script "set label \"rated input $bound[format %.1f $rated] dBm\" at [expr {$rated - 0.5}],0.25 right\n"
     append script "plot \"$data\" using 1:4 with linespoints lw 2 pt 7 lc rgb \"#c0392b\" notitle\n"
     return $script
 }
@@ -305,16 +308,16 @@ proc main {arguments} {
         dict set codes $corner [sparameter_data $runs $corner $work]
     }
     set half [sequence_data $runs $work]
-    lassign [power_data $runs $work] rated small_signal
+    lassign [power_data $runs $work] rated small_signal top
 
     set outputs {}
     foreach {name script} [list \
-        loss [sparameter_plot $work [file join $doc loss.png] $codes 2 "insertion loss (dB)" 2.5 {0.8 2.8} "left center"] \
+        loss [sparameter_plot $work [file join $doc loss.png] $codes 2 "insertion loss (dB)" 2.5 {0.8 2.8} "right bottom"] \
         match [sparameter_plot $work [file join $doc match.png] $codes 3 "S11 at ANT (dB)" -10 {-26 -6} "left bottom"] \
         isolation [sparameter_plot $work [file join $doc isolation.png] $codes 4 "isolation (dB)" 25 {20 75} "right top"] \
         sequence [sequence_plot $work [file join $doc sequence.png] $half] \
         compression [compression_plot $work [file join $doc compression.png] $small_signal] \
-        stress [stress_plot $work [file join $doc stress.png] $rated]] {
+        stress [stress_plot $work [file join $doc stress.png] $rated $top]] {
         set png [file join $doc $name.png]
         file delete $png
         draw $work $name $script

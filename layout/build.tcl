@@ -18,6 +18,14 @@ gds write build/layout/$cell.gds
 # metal as obstruction
 if {$cell eq "core"} {
     port makeall
+    foreach {name class use} {
+        txrx input signal trim0 input signal trim1 input signal trim2 input signal
+        j inout analog t1 inout analog t2 inout analog r1 inout analog r2 inout analog
+        vdd inout power vss inout ground
+    } {
+        port $name class $class
+        port $name use $use
+    }
     lef write build/layout/$cell.lef -hide
 }
 quit -noprompt

@@ -11,7 +11,7 @@ set buffer_x 155.0
 set buffer_y -45.0
 # Supply straps beside the buffer pair and at the right edge
 set vss_strap {146.0 149.4}
-set vdd_strap {292.0 295.0}
+set vdd_strap {293.0 296.0}
 set right_edge 296.0
 
 # WHOLE CORE
