@@ -229,8 +229,8 @@ top device now takes 39%, the worst off device at 12 dBm fell from 0.73 to
 finger estimate). The capacitors raise the switches' off capacitance, so J at
 code 0 rose from 227 to 242 fF and the trim still landed on codes 1 to 5 over
 the corners (jnode and trim benches, the same schematic). On the extracted
-core the trim sits at code 0 at tt and ss (see Trim off centre on the drawn
-core).
+transmit core of that time the trim sat at code 0 at tt and ss (see Trim off
+centre on the drawn core).
 
 The transmit shunt cell and the receive series cell still put 36% and 35% of
 their swing on the top device. The shunt cell now sets the rated input. The
@@ -870,7 +870,7 @@ line on metal 5. The shunt cells' bottom devices reach it through 1.5 and
 against 0.45 ohm from the transmit core's shunt cell to its own vss line on
 the previous layout. Each ohm beside an on shunt cell costs about 1 dB of
 isolation. The narrower series cells more than pay for it, and isolation at
-ss_hot is 30.5 dB, but an integrator must tie vss to the chip's ground at
+ss_hot is 30.5 dB (trim bench, sign-off run, whole extracted core), but an integrator must tie vss to the chip's ground at
 that pin with little resistance of its own.
 
 The stack cell's parameters read as the device's own
@@ -901,3 +901,26 @@ of the bench with 23 dBm as its top level ran at all four corners, with
 1.8 V rating up to that level (``signoff sim CONFIG power --corner C
 --samples 0``, extracted core). The bench now stops at 23 dBm, so its P1dB is
 a lower bound of 23 dBm, still 8 dB above the stretch row.
+
+Drawing the whole core
+----------------------
+
+Three faults of the layout scripts were met while the whole core was first
+drawn, each caught by its own build or check.
+
+- The first build of the hub's transmit core placed the shunt cell inside
+  the series cell, whose bounding box came out 150 um wide. After Magic's
+  ``getcell`` the new use stays selected, and ``cellname list self`` then
+  names the child, so the next placement took the child for its parent.
+  The placing procedures (``put`` and ``place_origin``) now clear the
+  selection and load the parent again.
+- DRC in Magic and KLayout found metal 2 closer than 0.14 um to the buffer
+  pair's own metal where the core's control leads, 0.6 um wide, left the
+  cell's 0.3 um output pins. The leads now keep the pins' width for their
+  first micron.
+- Magic's ``lef write`` gave every port as all the metal of its net, a
+  666 kB file, and its pins had no direction or use. It now writes the rest
+  of the metal as one obstruction (``-hide``), and the build gives each of
+  the integrator's pins its direction and use. The vdd strap was also
+  carried to the right edge, which it had missed by 1 um.
+

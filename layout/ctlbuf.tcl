@@ -38,16 +38,13 @@ proc ctlbuf_inverter {x nw nnf pw pnf} {
     set ptop [expr {$pbottom + $pw}]
     set first [expr {$x - $pnf * 0.24}]
     set nfirst [expr {$first + ($pnf - $nnf) * 0.48}]
-    # A placed instance stays selected, and place_origin would take it
-    # for the parent
+    # The generators leave their new cell loaded
     set parent [cellname list self]
     set nfet [generated sky130_fd_pr__nfet_01v8 w $nw l 0.15 nf $nnf guard 0]
     set pfet [generated sky130_fd_pr__pfet_01v8 w $pw l 0.15 nf $pnf guard 0]
     load $parent
     place_origin $nfet [expr {$nfirst + $nnf * 0.24}] [expr {$ntop - $nw / 2.0}]
-    select clear
     place_origin $pfet $x [expr {$pbottom + $pw / 2.0}]
-    select clear
 
     # Gate poly
     set nlast [expr {$nfirst + $nnf * 0.48}]

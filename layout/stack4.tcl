@@ -610,7 +610,12 @@ proc place_origin {child x y} {
     units internal
     set values [lmap v [box values] {expr {$v / 200.0}}]
     load $parent
-    return [place $child [expr {[lindex $values 0] + $x}] [expr {[lindex $values 1] + $y}]]
+    set use [place $child [expr {[lindex $values 0] + $x}] [expr {[lindex $values 1] + $y}]]
+    # The new use stays selected, and cellname list self would then name
+    # the child, so the parent is loaded again
+    select clear
+    load $parent
+    return $use
 }
 
 # ORIENTED PLACEMENT
