@@ -924,3 +924,66 @@ drawn, each caught by its own build or check.
   the integrator's pins its direction and use. The vdd strap was also
   carried to the right edge, which it had missed by 1 um.
 
+
+Bodies floated in a hierarchical extraction
+-------------------------------------------
+
+Our own extraction flattens the core before Magic extracts it, and there
+every body sits on its island net. An integrator who extracts the chip
+hierarchically gets something else. Magic's ``extract all`` followed by
+``ext2spice`` with ``hierarchy off`` put the body of every stack device on
+the substrate node of its kit device cell, such as
+``xtx/txcore_shunt_0/sky130_fd_pr__nfet_01v8_ZS82A2_0/VSUBS``, and no tap
+reaches that node. The p-well islands and their tap rings are drawn in the
+stack cell, one level above the device cells that the kit's generator makes,
+so Magic never joins a device's body to its island. A chip-level LVS would
+fail on every stack device.
+
+We now flatten each generated transistor and MIM capacitor into the cell
+that places it, with Magic's ``flatten -doinplace`` as soon as it is placed.
+The stack devices then lie in the stack cell with their islands, and the
+division capacitors, the trim units and the line capacitors in the cells that
+wire them. The capacitors need it too. With the transistors alone flattened,
+``ext2spice`` took a capacitor cell's floating substrate as the substrate for
+every node capacitance of the core. The buffer pair's bodies were already
+tied, through the substrate and the n-well that the buffer pair draws, but a
+hierarchical netlist named its ground after a pfet cell's substrate, so its
+devices are flattened as well. The resistors keep their own cells, since each
+generated resistor carries its guard ring and so ties its own body.
+
+The table counts what Magic's hierarchical extraction of
+build/layout/core.gds gives without coupling capacitance, as
+tests/hierarchy.test runs it, on the core built before and after the change.
+Both netlists hold the same 2079 kit devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted layout
+     - Bodies on a floating substrate node
+     - Floating substrate nodes
+     - Capacitors to a floating substrate node
+   * - Before
+     - 1984
+     - 28
+     - 77
+   * - After
+     - 0
+     - 0
+     - 0
+
+The test fails on any device with a terminal on a subcell's substrate node.
+Magic 8.3.629 also marks ``**FLOATING`` on the node capacitances of nets that
+do reach devices, such as ctx and the island nets, so the test judges the
+nodes and not that mark.
+
+The flat extraction is unchanged. After ``make all`` the extracted
+build/layout/core.spice, build/layout/txcore.spice and the junction file are
+the same byte for byte as before, and a comparison of the flattened GDS finds
+every layer the same except the kit's boundary marker (235/4) of the
+capacitor cells, which flattening drops. ``signoff extract`` matches both
+cores, and DRC, LVS and pex pass on both, with the LEF check on the whole
+core (``signoff run CONFIG --only drc,lvs,lef,pex``). The trim bench at tt
+gives the same figures as before, trim code 3 with 1.7765 dB of loss,
+32.459 dB of isolation and -16.403 dB of S11 (``signoff sim
+signoff/urbswt.toml trim --corner tt --samples 0``, extracted layout).

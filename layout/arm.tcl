@@ -155,7 +155,7 @@ proc draw_arm {cell side} {
     lassign [pin_of $pins(series) vss] sx1 sy1 sx2 sy2
     set cx [expr {$nx1 - 2.0 - ($line_cap + 0.4)}]
     set cy [expr {$shunt_top - $line_cap - 8.0}]
-    place $capacitor $cx $cy h
+    place_flat $capacitor $cx $cy h
     set middle [expr {$cy + 0.2 + $line_cap / 2.0}]
     area metal4 [expr {$cx + $line_cap / 2.0}] [expr {$middle - 1.0}] $nx1 [expr {$middle + 1.0}]
     area metal3 $sx2 $cy [expr {$cx - 1.46}] [expr {$cy + 2.0}]

@@ -43,8 +43,8 @@ proc ctlbuf_inverter {x nw nnf pw pnf} {
     set nfet [generated sky130_fd_pr__nfet_01v8 w $nw l 0.15 nf $nnf guard 0]
     set pfet [generated sky130_fd_pr__pfet_01v8 w $pw l 0.15 nf $pnf guard 0]
     load $parent
-    place_origin $nfet [expr {$nfirst + $nnf * 0.24}] [expr {$ntop - $nw / 2.0}]
-    place_origin $pfet $x [expr {$pbottom + $pw / 2.0}]
+    flatten_use [place_origin $nfet [expr {$nfirst + $nnf * 0.24}] [expr {$ntop - $nw / 2.0}]]
+    flatten_use [place_origin $pfet $x [expr {$pbottom + $pw / 2.0}]]
 
     # Gate poly
     set nlast [expr {$nfirst + $nnf * 0.48}]

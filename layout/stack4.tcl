@@ -38,6 +38,19 @@ proc place {cell x y {orient 0}} {
     return [getcell $cell $orient]
 }
 
+# Generated devices are flattened into the cell that places them. A device
+# left in its own cell extracts hierarchically with its body on that cell's
+# floating substrate, since its island or well is drawn in the cell above.
+proc flatten_use {use} {
+    select cell $use
+    flatten -doinplace
+    select clear
+}
+
+proc place_flat {cell x y {orient 0}} {
+    flatten_use [place $cell $x $y $orient]
+}
+
 # RESISTORS
 # A snake of an even number of segments keeps both heads at one end. The
 # heads are 0.35 um by 2.16 um, 0.565 um in from the fixed box, and
@@ -128,7 +141,7 @@ proc head_contact {head} {
 proc draw_device {x y fingers rows a_side gate_side strap exit margin {bus_width 0.0}} {
     set width [expr {$fingers * 0.48 + 0.29}]
     set height [expr {$rows * 6.09 - 0.21}]
-    place [generated sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers m $rows guard 0] $x $y
+    place_flat [generated sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers m $rows guard 0] $x $y
     set x1 $x
     set y1 $y
     set x2 [expr {$x + $width}]
@@ -570,7 +583,7 @@ proc draw_stack {cell w nf lg lb rows side strap feed {margin 1.0} {ring 3.0} {d
     if {[llength $capacitors]} {
         foreach size $division rect $capacitors {
             lassign $rect x1 y1
-            place [generated sky130_fd_pr__cap_mim_m3_1 w $size l $size] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+            place_flat [generated sky130_fd_pr__cap_mim_m3_1 w $size l $size] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
         }
         foreach link $links {
             area metal4 {*}$link

@@ -62,7 +62,7 @@ proc draw_txcore {cell} {
     load $cell
     set cx [expr {$jx2 + 3.0}]
     foreach group $units {
-        place $unit $cx $cap_y
+        place_flat $unit $cx $cap_y
         set ly [dict get [band m_lines] $group]
         set sx1 [expr {$cx + $unit_cap + 1.36}]
         set sx2 [expr {$cx + $unit_cap + 1.84}]

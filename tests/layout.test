@@ -140,6 +140,10 @@ proc place {cell x y {orient 0}} {
     return $cell
 }
 
+proc place_flat {cell x y {orient 0}} {
+    return $cell
+}
+
 proc upper_devices {fingers rows} {
     set ::painted {}
     set width [expr {$fingers * 0.48 + 0.29 + 1.6}]
