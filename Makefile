@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff crossings clean extracted picture model records plots
+.PHONY: all layout run test unit signoff crossings clean extracted picture model records plots power-characterisation
 
 all: layout extracted model
 
@@ -142,6 +142,26 @@ plots: extracted
 		grep "^$$bench " $$log; \
 	done
 	tclsh doc/plots.tcl $(PLOTS) doc
+
+# POWER CHARACTERISATION
+# Run outside CI. Each corner runs the characterisation bench of
+# characterisation/power.toml into build/characterisation, one at a time, and
+# benches/power_table.tcl writes the table of P1dB and rated input that the
+# datasheet quotes to build/characterisation/power.rst.
+CHARACTERISATION := build/characterisation
+CHARACTERISATION_CORNERS := tt ss_hot ss_cold ff_hot
+
+power-characterisation: extracted
+	@rm -rf $(CHARACTERISATION); mkdir -p $(CHARACTERISATION)
+	@for corner in $(CHARACTERISATION_CORNERS); do \
+		log=$(CHARACTERISATION)/$$corner.log; \
+		echo "$(SIGNOFF) sim characterisation/power.toml power_characterisation --corner $$corner --samples 0" | tee $$log; \
+		$(SIGNOFF) sim characterisation/power.toml power_characterisation --corner $$corner --samples 0 \
+			--out $(CHARACTERISATION)/$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
+		grep "^power_characterisation " $$log; \
+	done
+	tclsh benches/power_table.tcl $(CHARACTERISATION) $(CHARACTERISATION_CORNERS) > $(CHARACTERISATION)/power.rst
+	@cat $(CHARACTERISATION)/power.rst
 
 clean:
 	rm -rf build

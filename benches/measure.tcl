@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_table column tone crossings segments settling_time overlap \
-        gain_db available_dbm p1db rated_level peak_difference average maximum capacitance figure
+        gain_db available_dbm p1db rated_level peak_difference swing average maximum capacitance figure
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -401,7 +401,8 @@ proc ::measure::overlap {times a b frequency edge end settled_a settled_b fracti
 
 # Input level where the gain has fallen 1 dB below the gain at the lowest
 # level, interpolated in dB. The result is a dict with dbm and compressed;
-# without compression, dbm is the highest level and compressed is 0.
+# without compression, dbm is the highest level and compressed is 0. With
+# compression, below and above are the two levels that bracket it.
 proc ::measure::p1db {levels gains} {
     CheckNumbers levels $levels
     CheckNumbers gains $gains
@@ -423,7 +424,7 @@ proc ::measure::p1db {levels gains} {
         lassign $pair level gain
         if {$gain <= $target} {
             set dbm [expr {$previous_level + ($target - $previous_gain) / ($gain - $previous_gain) * ($level - $previous_level)}]
-            return [dict create dbm $dbm compressed 1]
+            return [dict create dbm $dbm compressed 1 below $previous_level above $level]
         }
         set previous_level $level
         set previous_gain $gain
@@ -433,9 +434,10 @@ proc ::measure::p1db {levels gains} {
 
 # Highest level at which a stress stays within limit, interpolated in dB of
 # the stress between the last level within and the first beyond. The result
-# is a dict with dbm and bound: none when interpolated, lower when no level
-# goes beyond (dbm is then the highest level), upper when even the lowest
-# level is beyond (dbm is then the lowest level).
+# is a dict with dbm and bound: none when interpolated, with below and above
+# the two levels that bracket it, lower when no level goes beyond (dbm is then
+# the highest level), upper when even the lowest level is beyond (dbm is then
+# the lowest level).
 proc ::measure::rated_level {levels stresses limit} {
     CheckNumbers levels $levels
     CheckNumbers stresses $stresses
@@ -469,7 +471,7 @@ proc ::measure::rated_level {levels stresses limit} {
         if {$stress > $limit} {
             set rise [expr {20.0 * log10($stress / $previous_stress)}]
             set dbm [expr {$previous_level + 20.0 * log10($limit / $previous_stress) / $rise * ($level - $previous_level)}]
-            return [dict create dbm $dbm bound none]
+            return [dict create dbm $dbm bound none below $previous_level above $level]
         }
         set previous_level $level
         set previous_stress $stress
@@ -489,6 +491,23 @@ proc ::measure::peak_difference {times a b from to} {
         set peak [expr {max($peak, abs($x - $y))}]
     }
     return $peak
+}
+
+# Swing of a - b over from to to, as a dict: peak, the largest |a - b|; mean,
+# its time average; and about_mean, the largest |a - b - mean|
+proc ::measure::swing {times a b from to} {
+    CheckSeries $times $a
+    CheckSeries $times $b
+    set difference [lmap x $a y $b {expr {$x - $y}}]
+    set mean [average $times $difference $from $to]
+    lassign [Span $times $from $to] low high
+    set peak 0.0
+    set about_mean 0.0
+    foreach value [lrange $difference $low $high] {
+        set peak [expr {max($peak, abs($value))}]
+        set about_mean [expr {max($about_mean, abs($value - $mean))}]
+    }
+    dict create peak $peak mean $mean about_mean $about_mean
 }
 
 # Time average over from to to, by the trapezoid rule

@@ -90,6 +90,13 @@ proc write_file {path text} {
     return $path
 }
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Run a post script with SIGNOFF_DIR set to directory and return its exit
 # status and standard error
 proc run_post {script directory} {
@@ -433,6 +440,18 @@ test p1db-2 {levels in any order} -body {
     dict get [measure::p1db $levels [compression $levels]] dbm
 } -match close -result 20.0
 
+test p1db-10 {the two levels that bracket the compression point} -body {
+    set levels {0 10 14 18 22}
+    set result [measure::p1db $levels [compression $levels]]
+    list [dict get $result below] [dict get $result above]
+} -result {18 22}
+
+test p1db-11 {the bracket follows the level, not the list order} -body {
+    set levels {22 18 0 14 10}
+    set result [measure::p1db $levels [compression $levels]]
+    list [dict get $result below] [dict get $result above]
+} -result {18 22}
+
 test p1db-3 {without compression the highest level is a lower bound} -body {
     set levels {0 10 14 18}
     set result [measure::p1db $levels [compression $levels]]
@@ -477,6 +496,20 @@ test rated_level-2 {levels in any order} -body {
     set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
     dict get [measure::rated_level $levels $stresses 1.8] dbm
 } -match close -result 19.0
+
+test rated_level-12 {the two levels that bracket the rated input} -body {
+    set levels {0 12 16 18 20 22}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    set result [measure::rated_level $levels $stresses 1.8]
+    list [dict get $result below] [dict get $result above]
+} -result {18 20}
+
+test rated_level-13 {the bracket follows the level, not the list order} -body {
+    set levels {20 22 0 18 16 12}
+    set stresses [lmap level $levels {expr {1.8 * 10.0 ** (($level - 19.0) / 20.0)}}]
+    set result [measure::rated_level $levels $stresses 1.8]
+    list [dict get $result below] [dict get $result above]
+} -result {18 20}
 
 test rated_level-3 {a quarter of the way in dB between two levels} -body {
     dict get [measure::rated_level {10 20} [list 1.0 [expr {1.0 * 10.0 ** (4.0 / 20.0)}]] [expr {10.0 ** (1.0 / 20.0)}]] dbm
@@ -535,6 +568,42 @@ test peak_difference-2 {a spike outside the window does not count} -body {
 test peak_difference-3 {a garbled node fails} -body {
     error_code {measure::peak_difference {0.0 1.0} {0.0 1.0} {0.0 {}} 0.0 1.0}
 } -result {MEASURE NUMBER}
+
+test swing-1 {a tone with an offset across a device} -body {
+    set times [uneven_times 0.0 20 200 21]
+    set top [tone_values $times 1.0 0.0 0.3]
+    set bottom [tone_values $times 0.5 $pi -0.1]
+    set result [measure::swing $times $top $bottom 0.0 [expr {20 * $period}]]
+    list [dict get $result peak] [dict get $result mean] [dict get $result about_mean]
+} -match millidb -result {1.9 0.4 1.5}
+
+test swing-2 {a negative offset gives the same peak with its sign in the mean} -body {
+    set times [uneven_times 0.0 20 200 22]
+    set top [tone_values $times 1.5 0.0 -0.4]
+    set result [measure::swing $times $top [lrepeat [llength $times] 0.0] 0.0 [expr {20 * $period}]]
+    list [dict get $result peak] [dict get $result mean] [dict get $result about_mean]
+} -match millidb -result {1.9 -0.4 1.5}
+
+test swing-3 {the ends swapped give the mean's other sign} -body {
+    set times [uneven_times 0.0 20 200 21]
+    set top [tone_values $times 1.0 0.0 0.3]
+    set bottom [tone_values $times 0.5 $pi -0.1]
+    set result [measure::swing $times $bottom $top 0.0 [expr {20 * $period}]]
+    list [dict get $result peak] [dict get $result mean] [dict get $result about_mean]
+} -match millidb -result {1.9 -0.4 1.5}
+
+test swing-4 {a spike outside the window does not count} -body {
+    set result [measure::swing {0.0 1.0 2.0 3.0 4.0} {9.0 0.5 -0.5 0.5 9.0} {0.0 0.0 0.0 0.0 0.0} 1.0 3.0]
+    list [dict get $result peak] [dict get $result mean] [dict get $result about_mean]
+} -match close -result {0.5 0.0 0.5}
+
+test swing-5 {a garbled node fails} -body {
+    error_code {measure::swing {0.0 1.0} {0.0 1.0} {0.0 x} 0.0 1.0}
+} -result {MEASURE NUMBER}
+
+test swing-6 {nodes of unequal length fail} -body {
+    error_code {measure::swing {0.0 1.0 2.0} {0.0 1.0 2.0} {0.0 1.0} 0.0 2.0}
+} -result {MEASURE LENGTH}
 
 test average-1 {a ramp averages to its middle on uneven steps} -body {
     set times {0.0 1.0 1.5 4.0 6.0 7.0}
@@ -627,6 +696,14 @@ set power_nodes {
 }
 
 proc write_power_run {directory levels worst other} {
+    foreach level $levels {
+        write_power_level [file join $directory power_$level] $level $worst $other
+    }
+    write_file [file join $directory power_levels] "[join $levels { }]\n"
+}
+
+# One level's file, with the worst node's swing scaled by scale
+proc write_power_level {path level worst other {scale 1.0}} {
     set omega [expr {2.0 * $::pi * $::frequency}]
     set end [expr {960 * $::period}]
     set step [expr {$::period / 32}]
@@ -634,24 +711,21 @@ proc write_power_run {directory levels worst other} {
     for {set k 0} {$k <= 24 * 32} {incr k} {
         lappend times [expr {$end - (24 * 32 - $k) * $step}]
     }
-    foreach level $levels {
-        set source [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
-        set gain [expr {$level > 20 ? -1.0 - 0.25 * ($level - 20) : -1.0}]
-        set output [expr {0.5 * $source * 10.0 ** ($gain / 20.0)}]
-        set stress [expr {1.8 * 10.0 ** (($level - 21.0) / 20.0)}]
-        set lines [list " time [join $::power_nodes { }]"]
-        foreach t $times {
-            set phase [expr {$omega * $t}]
-            set row [list [format %.12e $t] [format %.9e [expr {$source * sin($phase)}]] [format %.9e [expr {$output * sin($phase + 0.3)}]]]
-            foreach node [lrange $::power_nodes 2 end] {
-                set amplitude [expr {$node eq $worst ? $stress : ($node eq $other ? 0.5 * $stress : 0.0)}]
-                lappend row [format %.9e [expr {$amplitude * sin($phase - 0.2)}]]
-            }
-            lappend lines " [join $row { }]"
+    set source [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
+    set gain [expr {$level > 20 ? -1.0 - 0.25 * ($level - 20) : -1.0}]
+    set output [expr {0.5 * $source * 10.0 ** ($gain / 20.0)}]
+    set stress [expr {1.8 * 10.0 ** (($level - 21.0) / 20.0)}]
+    set lines [list " time [join $::power_nodes { }]"]
+    foreach t $times {
+        set phase [expr {$omega * $t}]
+        set row [list [format %.12e $t] [format %.9e [expr {$source * sin($phase)}]] [format %.9e [expr {$output * sin($phase + 0.3)}]]]
+        foreach node [lrange $::power_nodes 2 end] {
+            set amplitude [expr {$node eq $worst ? $scale * $stress : ($node eq $other ? 0.5 * $stress : 0.0)}]
+            lappend row [format %.9e [expr {$amplitude * sin($phase - 0.2)}]]
         }
-        write_file [file join $directory power_$level] [join $lines \n]\n
+        lappend lines " [join $row { }]"
     }
-    write_file [file join $directory power_levels] "[join $levels { }]\n"
+    write_file $path [join $lines \n]\n
 }
 
 # Figures that a post script printed, as a dict
@@ -709,6 +783,187 @@ test post-power-missing-node {a run without the last trim switch fails} -setup {
     list $status [string match "power: *no column v(xdut.xcore.xtx_m2)*" $output]
 } -cleanup {
     removeDirectory short-power
+} -result {1 1}
+
+# POWER CHARACTERISATION
+
+# A characterisation run folder: the levels of a power run, the levels left
+# out, and the stress level again at the fine step with the worst node's
+# swing scaled by fine_scale
+proc write_characterisation_run {directory levels left_out worst other fine_scale} {
+    write_power_run $directory $levels $worst $other
+    write_file [file join $directory power_left_out] "[join $left_out { }]\n"
+    write_power_level [file join $directory power_fine] 12 $worst $other $fine_scale
+    write_file [file join $directory power_fine_settings] "12 128\n"
+}
+
+proc run_characterisation {directory} {
+    set command [list env SIGNOFF_DIR=$directory SIGNOFF_CORNER=ss_cold SIGNOFF_VDD=1.62 \
+        [info nameofexecutable] [file join $::root benches power.tcl] characterisation]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+set characterisation_levels {0 12 16 20 22 23 23.5 25}
+
+test post-characterisation-known {bracketed P1dB and rated input, the device that sets it and the row} -setup {
+    set directory [makeDirectory known-characterisation]
+    write_characterisation_run $directory $characterisation_levels {21 24} v(xdut.xcore.xtx_h1) v(xdut.j) 1.01
+} -body {
+    lassign [run_characterisation $directory] status output
+    set result [figures $output]
+    set row [read_file [file join $directory power_characterisation]]
+    list $status [format %.3f [dict get $result p1db_dbm]] [dict get $result p1db_below_dbm] [dict get $result p1db_above_dbm] \
+        [format %.3f [dict get $result rated_input_dbm]] [dict get $result rated_below_dbm] [dict get $result rated_above_dbm] \
+        [format %.4f [expr {[dict get $result vds_off_peak_fine_v] / [dict get $result vds_off_peak_v]}]] \
+        [string match "*21 dBm is left out at ss_cold*" $output] \
+        [dict get $row corner] [dict get $row p1db_between] [dict get $row rated_between] [dict get $row left_out] \
+        [dict get $row limiting_device]
+} -cleanup {
+    removeDirectory known-characterisation
+} -result {0 24.000 23.5 25 21.000 20 22 1.0100 1 ss_cold {23.5 25} {20 22} {21 24} {v(xdut.t2) to v(xdut.xcore.xtx_h1)}}
+
+test post-characterisation-other-order {the device that sets the rated input wherever it sits} -setup {
+    set directory [makeDirectory swapped-characterisation]
+    write_characterisation_run $directory $characterisation_levels {} v(xdut.j) v(xdut.xcore.xtx_h1) 1.0
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [dict get [read_file [file join $directory power_characterisation]] limiting_device]
+} -cleanup {
+    removeDirectory swapped-characterisation
+} -result {0 {v(xdut.j) to v(xdut.xcore.xrx_s1)}}
+
+test post-characterisation-uncompressed {a P1dB beyond the top level fails} -setup {
+    set directory [makeDirectory uncompressed-characterisation]
+    write_characterisation_run $directory {0 12 16 20 22 23} {} v(xdut.j) v(xdut.t2) 1.0
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *P1dB is not bracketed*" $output]
+} -cleanup {
+    removeDirectory uncompressed-characterisation
+} -result {1 1}
+
+test post-characterisation-unrated {a rated input beyond the top level fails} -setup {
+    set directory [makeDirectory unrated-characterisation]
+    write_characterisation_run $directory $characterisation_levels {} v(xdut.j) v(xdut.t2) 1.0
+    foreach level $characterisation_levels {
+        write_power_level [file join $directory power_$level] $level v(xdut.j) v(xdut.t2) 0.2
+    }
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *lower bound*not bracketed*" $output]
+} -cleanup {
+    removeDirectory unrated-characterisation
+} -result {1 1}
+
+test post-characterisation-step {a swing that moves at the fine step fails} -setup {
+    set directory [makeDirectory step-characterisation]
+    write_characterisation_run $directory $characterisation_levels {} v(xdut.j) v(xdut.t2) 1.05
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *moves by 5.0% at 128 points a cycle*" $output]
+} -cleanup {
+    removeDirectory step-characterisation
+} -result {1 1}
+
+test post-characterisation-left-out-run {a level both run and left out fails} -setup {
+    set directory [makeDirectory both-characterisation]
+    write_characterisation_run $directory $characterisation_levels {23.5} v(xdut.j) v(xdut.t2) 1.0
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: 23.5 dBm is both run and left out*" $output]
+} -cleanup {
+    removeDirectory both-characterisation
+} -result {1 1}
+
+test post-characterisation-no-fine {a run without the fine step fails} -setup {
+    set directory [makeDirectory coarse-characterisation]
+    write_characterisation_run $directory $characterisation_levels {} v(xdut.j) v(xdut.t2) 1.0
+    file delete [file join $directory power_fine_settings]
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *power_fine_settings: no such file*" $output]
+} -cleanup {
+    removeDirectory coarse-characterisation
+} -result {1 1}
+
+test post-characterisation-garbled-left-out {a garbled list of levels left out fails} -setup {
+    set directory [makeDirectory garbled-characterisation]
+    write_characterisation_run $directory $characterisation_levels {23.75} v(xdut.j) v(xdut.t2) 1.0
+    write_file [file join $directory power_left_out] "23.75 twenty-four\n"
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *not a level*" $output]
+} -cleanup {
+    removeDirectory garbled-characterisation
+} -result {1 1}
+
+# POWER TABLE
+
+proc write_power_row {folder corner row} {
+    set directory [file join $folder $corner spec power_characterisation $corner]
+    file mkdir $directory
+    write_file [file join $directory power_characterisation] $row\n
+}
+
+proc power_row {corner p1db rated} {
+    dict create corner $corner p1db_dbm $p1db p1db_between {24.25 24.5} rated_input_dbm $rated \
+        rated_between {23 23.25} limiting_device {v(xdut.t2) to v(xdut.xcore.xtx_h1)} left_out {23.75 24} \
+        vds_off_peak_v 0.5473 vds_off_peak_fine_v 0.5471 fine_points 128
+}
+
+proc run_table {folder args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root benches power_table.tcl] $folder {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+test power-table-known {one row a corner, in the order given} -setup {
+    set folder [makeDirectory table-known]
+    write_power_row $folder tt [power_row tt 24.59 23.52]
+    write_power_row $folder ss_cold [power_row ss_cold 24.37 23.10]
+} -body {
+    lassign [run_table $folder ss_cold tt] status output
+    list $status [regexp -all {\* - (ss_cold|tt)} $output] \
+        [regexp {\* - ss_cold\s+- 24.37 dBm\s+- 24.25 and 24.5 dBm\s+- 23.10 dBm\s+- 23 and 23.25 dBm\s+- 23.75, 24 dBm} $output] \
+        [expr {[string first "- ss_cold" $output] < [string first "- tt" $output]}]
+} -cleanup {
+    removeDirectory table-known
+} -result {0 4 1 1}
+
+test power-table-missing {a corner without a row fails} -setup {
+    set folder [makeDirectory table-missing]
+    write_power_row $folder tt [power_row tt 24.59 23.52]
+} -body {
+    lassign [run_table $folder tt ff_hot] status output
+    list $status [string match "power_table: *ff_hot*no such file*" $output]
+} -cleanup {
+    removeDirectory table-missing
+} -result {1 1}
+
+test power-table-garbled {a row without its rated input fails} -setup {
+    set folder [makeDirectory table-garbled]
+    write_power_row $folder tt [dict remove [power_row tt 24.59 23.52] rated_input_dbm]
+} -body {
+    lassign [run_table $folder tt] status output
+    list $status [string match "power_table: *no rated_input_dbm*" $output]
+} -cleanup {
+    removeDirectory table-garbled
+} -result {1 1}
+
+test power-table-wrong-corner {a row of another corner fails} -setup {
+    set folder [makeDirectory table-wrong]
+    write_power_row $folder tt [power_row ss_hot 24.68 23.09]
+} -body {
+    lassign [run_table $folder tt] status output
+    list $status [string match "power_table: *a row of ss_hot, not tt*" $output]
+} -cleanup {
+    removeDirectory table-wrong
 } -result {1 1}
 
 # SEQUENCE BENCH
