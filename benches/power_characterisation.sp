@@ -2,7 +2,7 @@
 
 * LEVELS
 * Available power in dBm at 32 points a cycle: the binding bench's low levels,
-* then a level every 0.25 dB from 22 to 25 dBm, which brackets P1dB and the
+* then a level every 0.25 dB from 23 to 25 dBm, which brackets P1dB and the
 * rated input at every corner. At ss_cold the transient stops with "timestep
 * too small" at 23.75, 24, 24.75 and 25 dBm while 23.5, 24.25 and 24.5 dBm
 * run, so the cold corner leaves those four out. Its P1dB stays bracketed by

@@ -31,11 +31,10 @@ set wr_vecnames
 * With the default trapezoidal rule the transient stops with "timestep too
 * small" at 26 dBm at tt, at the body of the off receive series cell's top
 * device, whose drain junction is forward-biased on the negative peaks. Gear
-* integration carries every corner to 24 dBm. Looser absolute tolerances
+* integration carries every corner to 23.5 dBm. Looser absolute tolerances
 * carry some corners further, but they move the slowly settling DC of the
 * off stacks' inner nodes and with it the peak swings.
 option method=gear
-
 
 * PROBES
 * The source, the antenna and every node of the off stacks in transmit state:
@@ -60,7 +59,7 @@ save $probes
 * path but leakage, and at the default tolerance each time point's residual
 * charges them. Their DC then drifts with the number of steps: 0.19 V across
 * the shunt cell's top device after 960 cycles at ss_cold for four times the
-* points a cycle, against 10 mV at the tighter tolerance. At the higher
+* points a cycle, against 0.004 V at the tighter tolerance. At the higher
 * levels the junctions set that DC within a few hundred cycles, and the
 * tighter tolerance stops the transient at 22 dBm at ss_cold.
 let step = 1 / (2.4e9 * $points)

@@ -178,8 +178,8 @@ times include sign-off's own start-up of a few seconds.
      - 11 s
    * - sequence (1.5 us at 32 points a cycle)
      - 65 s
-   * - power (7 levels of 960 cycles)
-     - 114 s
+   * - power (7 levels of 960 cycles at 32 points a cycle)
+     - 105 s
    * - quiescent (4 us)
      - 13 s
    * - model (the trim sweeps, one .ac of 15 copies of the core, one ladder run)
@@ -188,6 +188,11 @@ times include sign-off's own start-up of a few seconds.
      - 13 s
    * - isolation of signoff/core.toml (two sweeps of 50 points)
      - 12 s
+
+The power characterisation bench (``make power-characterisation``) carries
+no row and runs outside CI, one corner at a time. At tt it runs 13 levels of
+960 cycles at 32 points a cycle and the 12 dBm level again at 128 points a
+cycle, in about 270 s. At ss_cold it leaves four levels out and takes 195 s.
 
 A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 3 min 29 s
 with its two faults, whose build steps remake the layout and the extracted
@@ -924,3 +929,134 @@ drawn, each caught by its own build or check.
   the integrator's pins its direction and use. The vdd strap was also
   carried to the right edge, which it had missed by 1 um.
 
+Swing figure drifted with the time step
+---------------------------------------
+
+The power bench prints the worst off device's peak drain-source swing at
+12 dBm. At ss_cold it read 0.542 V at the bench's 32 points a cycle and
+0.725 V at 128, while the swing about its own mean stayed at 0.54 V in both
+(scratch copies of the bench, ``signoff sim``, whole extracted core). The
+difference was a DC voltage across the devices that grew through the 960
+cycles of the level. Across the transmit shunt cell's top device it was
+0.07 V after 400 cycles and 0.19 V after 960 at the finer step.
+
+The inner nodes of an off stack have no DC path but leakage. At 12 dBm no
+junction conducts, so nothing in the circuit sets their DC within a level,
+and the residual that ngspice leaves at each time point at its default
+relative tolerance of 1e-3 charges them. More time points charge them more.
+At a relative tolerance of 1e-4 the same two runs kept that DC below
+0.012 V.
+
+We kept the DC in the figure, because the device's rating holds for its
+instantaneous voltage, and at higher levels the rectified swing sets a real
+DC within a few hundred cycles. At 20 dBm and ss_cold it is 0.25 V across the
+receive series cell's top device at both steps, and the swing about the mean
+would leave it out. The bench now runs its 12 dBm level at a relative
+tolerance of 1e-4 and the other levels at the default. At 1e-4 every level
+from 22 dBm up stopped at ss_cold with "timestep too small", also with the
+tone ramped in over 20 cycles.
+
+The characterisation bench runs the 12 dBm level again at 128 points a cycle
+and fails if the figure moves by more than 3% (``make
+power-characterisation``, whole extracted core). The warm corners keep a DC
+part of about 0.1 V that agrees within 0.012 V between the two steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing at 32 points a cycle
+     - Swing at 128 points a cycle
+     - DC part at 32 and 128 points
+   * - tt
+     - 0.622 V
+     - 0.634 V
+     - 0.088 and 0.100 V
+   * - ss_hot
+     - 0.662 V
+     - 0.669 V
+     - 0.110 and 0.117 V
+   * - ss_cold
+     - 0.552 V
+     - 0.548 V
+     - 0.010 and 0.004 V
+   * - ff_hot
+     - 0.616 V
+     - 0.618 V
+     - 0.091 and 0.093 V
+
+Binding power bench held to 22 dBm
+----------------------------------
+
+The binding power bench stopped at 23 dBm, 1 dB below the level that stopped
+at ss_cold. That was too little margin. A scratch copy of the bench that
+kept every time point from the start of the level stopped at 23 dBm at
+ss_cold, 0.73 ns into the level, at the inner node of the antenna inductor.
+A run with a level every 0.25 dB from 23 to 25.5 dBm at ss_cold ran 23, 23.25
+and 23.5 dBm, stopped at 23.75 and 24 dBm, and ran 24.25 and 24.5 dBm again
+(default tolerance, whole extracted core). A level that stops voids the run and fails the P1dB row, and
+the extraction's wiring will still change.
+
+The binding bench now runs 0, 12, 16, 18, 20, 21 and 22 dBm, and gives P1dB
+and the rated input as lower bounds of 22 dBm at every corner, 7 dB above the
+stretch row (``signoff sim signoff/urbswt.toml power --corner C --samples
+0`` at each corner, whole extracted core). The gain has dropped 0.48 to
+0.55 dB at 22 dBm. The measured figures come from the characterisation
+bench.
+
+Measured P1dB and rated input
+-----------------------------
+
+The characterisation bench (``make power-characterisation``) runs the power
+bench's fixture and level loop with a level every 0.25 dB from 23 to 25 dBm.
+Its configuration lies outside signoff/, so no sign-off run and no CI run
+takes it. It brackets each figure between two levels that ran and fails
+when either is a bound. At ss_cold the transient stops at 23.75, 24, 24.75
+and 25 dBm, so that corner leaves them out, and its figures are still
+bracketed. The off transmit shunt cell's top device sets the rated input at
+every corner.
+
+The table comes from one run of ``make power-characterisation`` on the whole
+extracted core, which writes it to build/characterisation/power.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB
+     - Found between
+     - Rated input
+     - Found between
+     - Levels left out
+   * - tt
+     - 24.59 dBm
+     - 24.5 and 24.75 dBm
+     - 23.51 dBm
+     - 23.5 and 23.75 dBm
+     - none
+   * - ss_hot
+     - 24.69 dBm
+     - 24.5 and 24.75 dBm
+     - 23.09 dBm
+     - 23 and 23.25 dBm
+     - none
+   * - ss_cold
+     - 24.37 dBm
+     - 24.25 and 24.5 dBm
+     - 23.21 dBm
+     - 23 and 23.25 dBm
+     - 23.75, 24, 24.75, 25 dBm
+   * - ff_hot
+     - 24.34 dBm
+     - 24.25 and 24.5 dBm
+     - 23.96 dBm
+     - 23.75 and 24 dBm
+     - none
+
+The rated input is therefore 23.09 dBm at worst (ss_hot) and P1dB 24.34 dBm
+at worst (ff_hot). Between neighbouring levels above 22 dBm the worst swing
+and the gain do not always move monotonically (at ss_hot the gain drop is
+0.70 dB at 23 dBm and 0.67 dB at 23.25 dBm), so each figure takes the first
+level past its limit. The bracketing levels were chosen on today's
+extraction, and a level that stops after the extraction changes makes the
+run fail at that corner, which then needs its levels chosen again.
