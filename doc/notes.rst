@@ -992,10 +992,11 @@ The binding power bench stopped at 23 dBm, 1 dB below the level that stopped
 at ss_cold. That was too little margin. A scratch copy of the bench that
 kept every time point from the start of the level stopped at 23 dBm at
 ss_cold, 0.73 ns into the level, at the inner node of the antenna inductor.
-A run with a level every 0.25 dB from 23 to 25.5 dBm at ss_cold ran 23, 23.25
-and 23.5 dBm, stopped at 23.75 and 24 dBm, and ran 24.25 and 24.5 dBm again
-(default tolerance, whole extracted core). A level that stops voids the run and fails the P1dB row, and
-the extraction's wiring will still change.
+Such a copy ran 21 and 22 dBm there. A run with a level every 0.25 dB from
+23 to 25.5 dBm at ss_cold ran 23, 23.25 and 23.5 dBm, stopped at 23.75 and
+24 dBm, and ran 24.25 and 24.5 dBm again (default tolerance, whole extracted
+core). A level that stops voids the run and fails the P1dB row, and the
+extraction's wiring will still change.
 
 The binding bench now runs 0, 12, 16, 18, 20, 21 and 22 dBm, and gives P1dB
 and the rated input as lower bounds of 22 dBm at every corner, 7 dB above the
