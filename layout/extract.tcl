@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] network.tcl]
 
 namespace eval ::extract {
     namespace export read_ext read_technology read_netlist read_ports net_names \
@@ -357,9 +358,12 @@ proc ::extract::is_well {ext technology record} {
 
 # MAGIC'S NETLIST
 
-proc ::extract::read_netlist {path} {
+# Resistor lines are read only where they are expected, in Magic's netlist
+# with its wiring networks.
+proc ::extract::read_netlist {path {with_resistors 0}} {
     set devices {}
     set capacitors {}
+    set resistors {}
     foreach entry [SpiceLines $path] {
         lassign $entry line_number line
         set where "$path:$line_number"
@@ -396,6 +400,15 @@ proc ::extract::read_netlist {path} {
                 }
                 lappend capacitors [list {*}[lrange $fields 1 2] [SpiceNumber $where [lindex $fields 3]] $where]
             }
+            r {
+                if {!$with_resistors} {
+                    Fail GARBLED "$where: Magic wrote an element that the extraction does not handle: $line"
+                }
+                if {[llength $fields] != 4} {
+                    Fail GARBLED "$where: a resistor needs two nodes and a value"
+                }
+                lappend resistors [list {*}[lrange $fields 1 2] [SpiceNumber $where [lindex $fields 3]]]
+            }
             default {
                 Fail GARBLED "$where: Magic wrote an element that the extraction does not handle: $line"
             }
@@ -404,7 +417,7 @@ proc ::extract::read_netlist {path} {
     if {![llength $devices] && ![llength $capacitors]} {
         Fail GARBLED "$path: no devices and no capacitors"
     }
-    dict create path $path devices $devices capacitors $capacitors
+    dict create path $path devices $devices capacitors $capacitors resistors $resistors
 }
 
 # THE SCHEMATIC'S PORTS
@@ -611,8 +624,18 @@ proc ::extract::merge_devices {devices} {
         }
         set index [dict get $group_of $key]
         set group [lindex $merged $index]
+        set order {0 1 2 3}
         if {$drain ne [lindex [dict get $group nodes] 0]} {
             lassign [list $value(as) $value(ps) $value(ad) $value(pd)] value(ad) value(pd) value(as) value(ps)
+            set order {2 1 0 3}
+        }
+        # Each finger, by its place in Magic's netlist and its own terminal,
+        # under the group's terminal
+        if {[dict exists $device index]} {
+            foreach position {0 1 2 3} own $order {
+                set known [expr {[dict exists $group fingers $position] ? [dict get $group fingers $position] : {}}]
+                dict set group fingers $position [linsert $known end [list [dict get $device index] $own]]
+            }
         }
         dict incr group nf
         foreach name {w ad as pd ps} {
@@ -749,14 +772,21 @@ proc ::extract::Femto {farads} {
 
 # REWRITE
 
-# The project's netlist of one cell from Magic's flat .ext and netlist
-proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistances {}}} {
+# The project's netlist of one cell from Magic's flat .ext and netlist.
+# wiring, where given, holds Magic's netlist with the networks of the wired
+# nets (devices and resistors, see read_wiring), whose devices then stand in
+# for those of netlist, and the classes of the resistors' shares. scales
+# gives each capacitor, by the pair of its nets' records, its value at the
+# corners of high and low capacitance as a share of the nominal one.
+proc ::extract::rewrite {ext technology netlist ports cell {source ""} {wiring {}} {scales {}}} {
     CheckTechnology $ext $technology
     set naming [net_names $ext $ports]
     set names [dict get $naming names]
+    set notes [dict get $naming notes]
 
+    set found [expr {[dict size $wiring] ? [dict get $wiring run devices] : [dict get $netlist devices]}]
     set devices {}
-    foreach device [dict get $netlist devices] {
+    foreach device $found {
         set renamed {}
         foreach node [dict get $device nodes] {
             lappend renamed [dict get $names [RecordOf $ext $node [dict get $device where]]]
@@ -766,6 +796,23 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
     }
     set merged [merge_devices $devices]
     set split [split_capacitors $ext $technology [dict get $netlist capacitors]]
+
+    # Device names
+    set count [dict create]
+    set named {}
+    foreach device $merged {
+        set prefix [dict get {mos xm resistor xr capacitor xc other xd} [DeviceKind [dict get $device model]]]
+        dict incr count $prefix
+        dict set device name $prefix[dict get $count $prefix]
+        lappend named $device
+    }
+
+    set wires {}
+    if {[dict size $wiring]} {
+        lassign [wire $named [dict get $wiring run] [Summaries $named $wiring] [dict get $wiring factors] $names $ext] \
+            named wires wiring_notes
+        lappend notes {*}$wiring_notes
+    }
 
     # NETLIST TEXT
     set lines {}
@@ -781,73 +828,12 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
         append line " $port"
     }
     lappend lines $line
-    # Wiring resistance, keyed by the final names of the net and of a device's gate
-    set series [dict create]
-    dict for {net arms} $resistances {
-        set final [dict get $names [RecordOf $ext $net "wiring resistance"]]
-        dict for {gate ohms} $arms {
-            dict set series $final [dict get $names [RecordOf $ext $gate "wiring of $net"]] $ohms
-        }
+    foreach device $named {
+        lappend lines [DeviceLine $device [dict get $device name]]
     }
-    # Devices that share a gate on a wired net draw from one network, which
-    # gives no resistance to either alone, so they keep their terminal on
-    # the net and the report names them. Only the buffer pair's small
-    # devices do this on vss.
-    set sharing [dict create]
-    foreach device $merged {
-        if {[DeviceKind [dict get $device model]] ne "mos"} {
-            continue
-        }
-        lassign [dict get $device nodes] drain gate source body
-        foreach net [lsort -unique [list $drain $source]] {
-            if {[dict exists $series $net $gate]} {
-                dict incr sharing [list $net $gate]
-            }
-        }
+    if {[llength $wires]} {
+        lappend lines {*}[WiringLines $wires [dict get $wiring classes]]
     }
-    set notes [dict get $naming notes]
-    dict for {pair users} $sharing {
-        if {$users > 1} {
-            lassign $pair net gate
-            dict unset series $net $gate
-            lappend notes "$users transistors share the gate $gate on $net and carry no wiring resistance there"
-        }
-    }
-    set used [dict create]
-    set taken [lmap name [dict values $names] {string tolower $name}]
-    set wires {}
-    set count [dict create]
-    foreach device $merged {
-        set prefix [dict get {mos xm resistor xr capacitor xc other xd} [DeviceKind [dict get $device model]]]
-        dict incr count $prefix
-        set name $prefix[dict get $count $prefix]
-        if {[DeviceKind [dict get $device model]] eq "mos"} {
-            lassign [dict get $device nodes] drain gate source body
-            foreach index {0 2} {
-                set net [lindex [dict get $device nodes] $index]
-                if {![dict exists $series $net $gate]} {
-                    continue
-                }
-                dict set used $net $gate $name
-                set inner ${net}_$name
-                while {[string tolower $inner] in $taken} {
-                    append inner _
-                }
-                lappend taken [string tolower $inner]
-                dict set device nodes [lreplace [dict get $device nodes] $index $index $inner]
-                lappend wires "rw[expr {[llength $wires] + 1}] $net $inner [Short [dict get $series $net $gate]]"
-            }
-        }
-        lappend lines [DeviceLine $device $name]
-    }
-    dict for {net arms} $series {
-        dict for {gate ohms} $arms {
-            if {![dict exists $used $net $gate]} {
-                Fail WIRING "no device on $net has the gate $gate"
-            }
-        }
-    }
-    lappend lines {*}$wires
     set kept_total 0.0
     set number 0
     # Magic's order of the coupling pairs changes from run to run, so the
@@ -855,11 +841,16 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {resistan
     set pairs {}
     dict for {pair farads} [dict get $split kept] {
         lassign $pair a b
-        lappend pairs [list [dict get $names $a] [dict get $names $b] $farads]
+        lappend pairs [list [dict get $names $a] [dict get $names $b] $farads \
+            [expr {[dict exists $scales $pair] ? [dict get $scales $pair] : {}}]]
     }
     foreach pair [lsort -index 0 [lsort -index 1 $pairs]] {
-        lassign $pair a b farads
-        lappend lines "c[incr number] $a $b [Short [expr {$farads * 1e15}]]f"
+        lassign $pair a b farads scale
+        set line "c[incr number] $a $b [Short [expr {$farads * 1e15}]]f"
+        if {[llength $scale]} {
+            append line " scale=[CapacitanceScale {*}$scale]"
+        }
+        lappend lines $line
         set kept_total [expr {$kept_total + $farads}]
     }
     lappend lines ".ends $cell"
@@ -909,10 +900,18 @@ proc ::extract::default_technology {} {
 
 # Extract the cell flat with capacitance, as sign-off does, into folder.
 # Returns the paths of the .ext file and Magic's netlist.
-proc ::extract::run_magic {gds cell folder} {
+# style, where given, is a variant of the extraction style, such as
+# ngspice(hrhc) for the kit's largest wiring capacitance.
+proc ::extract::run_magic {gds cell folder {style ""}} {
+    set log [FinishMagic [start_magic $gds $cell $folder $style]]
+    CaughtMagic $folder $cell $log
+}
+
+proc ::extract::start_magic {gds cell folder {style ""}} {
     set gds [MagicFolder $gds $folder {*.ext *.spice magic.log}]
     set flat ${cell}_flat
-    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat]] {
+    set choose [expr {$style eq "" ? "" : [list extract style $style]}]
+    set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] @STYLE@ $choose] {
     drc off
     gds read @GDS@
     if {[lsearch -exact [cellname list allcells] @CELL@] < 0} {
@@ -926,6 +925,7 @@ proc ::extract::run_magic {gds cell folder} {
     expand
     flatten @FLAT@
     load @FLAT@
+    @STYLE@
     extract do local
     extract no resistance
     extract do aliases
@@ -938,7 +938,11 @@ proc ::extract::run_magic {gds cell folder} {
     ext2spice -o @FLAT@.spice
     puts "UNIT [cif scale out]"
 }]
-    set log [RunMagic $folder $body]
+    StartMagic $folder $body
+}
+
+proc ::extract::CaughtMagic {folder cell log} {
+    set flat ${cell}_flat
     if {![regexp -line {^SCRIPT FINISHED$} $log] || ![regexp -line {^UNIT (\S+)$} $log -> unit]} {
         Fail MAGIC "magic stopped early (see [file join $folder magic.log])"
     }
@@ -976,19 +980,28 @@ proc ::extract::MagicFolder {gds folder patterns} {
 # after an error in its script, so the script prints its own errors, and a
 # body that ran to its end prints SCRIPT FINISHED.
 proc ::extract::RunMagic {folder body} {
+    FinishMagic [StartMagic $folder $body]
+}
+
+# Starts Magic on the body in the background, so that several runs can share
+# the machine, and returns what FinishMagic needs to wait for it.
+proc ::extract::StartMagic {folder body} {
     set rcfile [magicrc]
     set script "crashbackups stop\nif {\[catch {\n$body} problem\]} {\n"
     append script "    puts \"Error: \$problem\"\n} else {\n    puts \"SCRIPT FINISHED\"\n}\nquit -noprompt\n"
+    set folder [file normalize $folder]
     set channel [open [file join $folder magic.tcl] w]
     puts -nonewline $channel $script
     close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        catch {exec magic -dnull -noconsole -rcfile $rcfile magic.tcl < /dev/null > magic.log 2>@1}
-    } finally {
-        cd $here
-    }
+    set command [list sh -c "cd \"\$1\" && exec magic -dnull -noconsole -rcfile \"\$2\" magic.tcl < /dev/null > magic.log 2>&1" \
+        magic $folder $rcfile]
+    list $folder [open |$command r]
+}
+
+proc ::extract::FinishMagic {started} {
+    lassign $started folder channel
+    read $channel
+    catch {close $channel}
     set log [ReadFile [file join $folder magic.log]]
     if {[regexp -line {^Error: (.*)$} $log -> problem]} {
         Fail MAGIC "magic: $problem (see [file join $folder magic.log])"
@@ -996,21 +1009,149 @@ proc ::extract::RunMagic {folder body} {
     return $log
 }
 
-# WIRING RESISTANCE
-# Magic's extresist gives each listed net as a network from its port label to
-# a terminal in each finger's diffusion. Every finger of a device draws an
-# equal share, since its channel is far above the wiring, and the network is
-# reduced to the one resistor that dissipates as much at that share. A net
-# between two devices becomes two resistors from its label that add up to the
-# resistance from one device to the other. The reduction is a DC solve in
-# ngspice, which the project needs anyway.
+# WIRING NETWORKS
+# Magic's extresist writes each wired net as a network from its label to a
+# node in each finger's diffusion, and ext2spice puts the devices on those
+# nodes. Each resistor's share of each class of sheet and contact
+# resistance comes from runs whose technology doubles one class.
 
-proc ::extract::run_resistance {gds cell folder nets} {
-    set gds [MagicFolder $gds $folder {*.ext *.res.ext magic.log}]
+# Class of wiring, the types of Magic's resist or contact lines that it
+# scales, the kit's corner parameter and its temperature coefficients. The
+# kit's typical value of each parameter is read from its typical r+c file.
+# Metal 1 and 2, metal 3 and 4, and via 2 and 3 share their parameters'
+# values at every corner, so each pair is one class with the lower layer's
+# coefficients. The wells and the substrate, which a net such as vss
+# reaches through its taps, have no r+c parameter and keep their nominal
+# resistance as the share that no class explains.
+variable ::extract::classes {
+    li    {resist (allli)/locali}              rl1    tc1rl1 tc2rl1
+    m12   {resist (allm1)/metal1 resist (allm2)/metal2} rm1 tc1sky130_fd_pr__res_generic_m1 tc2sky130_fd_pr__res_generic_m1
+    m34   {resist (allm3)/metal3 resist (allm4)/metal4} rm3 tc1sky130_fd_pr__res_generic_m3 tc2sky130_fd_pr__res_generic_m3
+    m5    {resist (allm5)/metal5}              rm5    tc1sky130_fd_pr__res_generic_m5 tc2sky130_fd_pr__res_generic_m5
+    ndiff {resist (*ndiff,nsd)/active}         rdn    tc1rsn tc2rsn
+    pdiff {resist (*pdiff,*psd)/active}        rdp    tc1rsp tc2rsp
+    ndc   {contact ndc,nsc contact ndic,ndilvtc,nndic} rcn tc1rcn tc2rcn
+    pdc   {contact pdc,psc contact pdic,pdilvtc,pdihvtc} rcp tc1rcp tc2rcp
+    mcon  {contact mcon}                       rcl1   tc1rcl1 tc2rcl1
+    via   {contact m2c}                        rcvia  tc1rvia tc2rvia
+    via23 {contact m3c contact via3 contact mimcc} rcvia2 tc1rvia2 tc2rvia2
+    via4  {contact via4 contact mim2cc}        rcvia4 tc1rvia4 tc2rvia4
+}
+
+# The factor on one class in its run. Magic's networks keep their shape
+# for a small step, and a factor of 2 on the local interconnect or the
+# contacts gave another network.
+variable ::extract::class_factor 1.1
+
+# The kit's files of typical r+c parameters and of resistor models
+proc ::extract::kit_file {args} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        Fail KIT "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined {*}$args]
+    if {![file readable $path]} {
+        Fail KIT "$path: no such file"
+    }
+    return $path
+}
+
+# Values of .param assignments in a SPICE file, plain numbers only
+proc ::extract::kit_parameters {path} {
+    set values [dict create]
+    foreach entry [SpiceLines $path] {
+        lassign $entry line_number line
+        regsub {^\.param\s+} $line {} line
+        foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)} $line] {
+            dict set values [string tolower $name] [Number "$path:$line_number" $value]
+        }
+    }
+    return $values
+}
+
+# Each class with its parameter, the typical value and its coefficients
+proc ::extract::class_table {typical models} {
+    variable classes
+    set typical [kit_parameters $typical]
+    set models [kit_parameters $models]
+    set table {}
+    foreach {name types parameter tc1 tc2} $classes {
+        foreach {key from} [list $parameter $typical $tc1 $models $tc2 $models] {
+            if {![dict exists $from [string tolower $key]]} {
+                Fail KIT "the kit gives no $key for the wiring class $name"
+            }
+        }
+        lappend table [dict create name $name types $types parameter $parameter \
+            typical [dict get $typical [string tolower $parameter]] \
+            tc1 [dict get $models [string tolower $tc1]] tc2 [dict get $models [string tolower $tc2]]]
+    }
+    return $table
+}
+
+# A copy of the technology with one class's values in the default extract
+# style times factor, rounded to Magic's whole milliohms. Only the variants
+# that Magic loads by default change. Returns the factor that the rounding
+# leaves, which must be the same for every line of the class.
+proc ::extract::scaled_technology {source target types factor} {
+    set applied {}
+    set section 0
+    set styles 0
+    set active 1
+    set changed 0
+    set out {}
+    foreach line [split [ReadFile $source] \n] {
+        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {!$section} {
+            set section [expr {$fields eq "extract"}]
+        } elseif {[lindex $fields 0] eq "end"} {
+            set section 0
+        } elseif {[lindex $fields 0] eq "style"} {
+            incr styles
+            set active 1
+        } elseif {[lindex $fields 0] eq "variants"} {
+            set names [split [join [lrange $fields 1 end] ""] ,]
+            set active [expr {$names eq "*" || "()" in $names}]
+        } elseif {$styles == 1 && $active && [llength $fields] >= 3} {
+            foreach {keyword type} $types {
+                if {[lindex $fields 0] eq $keyword && [lindex $fields 1] eq $type} {
+                    set value [Number "$source: $keyword $type" [lindex $fields 2]]
+                    set scaled [expr {round($value * $factor)}]
+                    if {$value <= 0 || $scaled == $value} {
+                        Fail TECHNOLOGY "$source: $keyword $type has $value milliohms, which a factor of $factor does not move"
+                    }
+                    lappend applied [expr {double($scaled) / $value}]
+                    set line " [string trim "[lrange $fields 0 1] $scaled [lrange $fields 3 end]"]"
+                    incr changed
+                }
+            }
+        }
+        lappend out $line
+    }
+    if {$changed != [llength $types] / 2} {
+        Fail TECHNOLOGY "$source: found $changed of the [expr {[llength $types] / 2}] lines of [join $types { }]"
+    }
+    foreach value $applied {
+        if {abs($value - [lindex $applied 0]) > 1e-9} {
+            Fail TECHNOLOGY "$source: the lines of [join $types { }] round to different factors"
+        }
+    }
+    set channel [open $target w]
+    puts -nonewline $channel [join $out \n]
+    close $channel
+    lindex $applied 0
+}
+
+# Starts Magic's extraction of the wired nets' networks into folder, with
+# the technology file given or the kit's, and returns what finish_network
+# needs.
+proc ::extract::start_network {gds cell folder nets {technology ""}} {
+    set gds [MagicFolder $gds $folder {*.ext *.res.ext *.spice magic.log}]
     set flat ${cell}_flat
+    set load [expr {$technology eq "" ? "" : [list tech load [file rootname [file normalize $technology]] -noprompt]}]
     set include [join [lmap net $nets {list extresist include $net}] \n]
     set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] \
-        @NETS@ [list $nets] @INCLUDE@ $include] {
+        @NETS@ [list $nets] @INCLUDE@ $include @LOAD@ $load] {
+    @LOAD@
     drc off
     gds read @GDS@
     load @CELL@
@@ -1037,175 +1178,592 @@ proc ::extract::run_resistance {gds cell folder nets} {
     extract do local
     extract do resistance
     extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge none
+    ext2spice extresist on
+    ext2spice -o @FLAT@_wired.spice
 }]
-    set log [RunMagic $folder $body]
-    if {![regexp -line {^SCRIPT FINISHED$} $log]
-        || ![regexp -line {^Nets output: (\d+)} $log -> output] || $output != [llength $nets]} {
-        Fail MAGIC "magic did not write the network of every listed net (see [file join $folder magic.log])"
-    }
-    file join $folder $flat.res.ext
+    list [StartMagic $folder $body] [file join $folder ${flat}_wired.spice] [file join $folder $flat.res.ext] [llength $nets]
 }
 
-# Resistors and terminals of Magic's .res.ext file. A device line gives its
-# substrate, then its gate or top plate, then its terminals, quoted.
-proc ::extract::read_resistance {path} {
+# Returns the paths of Magic's netlist and of its .res.ext file
+proc ::extract::finish_network {started} {
+    lassign $started magic path networks count
+    set log [FinishMagic $magic]
+    if {![regexp -line {^SCRIPT FINISHED$} $log]
+        || ![regexp -line {^Nets output: (\d+)} $log -> output] || $output != $count
+        || ![file exists $path] || ![file exists $networks]} {
+        Fail MAGIC "magic did not write the network of every listed net (see [file join [lindex $magic 0] magic.log])"
+    }
+    list $path $networks
+}
+
+# The resistors of Magic's .res.ext file. Its nodes keep a subcell's label
+# apart from the net's port, where ext2spice writes both under the net's
+# name and so shorts the wiring between them.
+proc ::extract::read_networks {path} {
     set resistors {}
-    set devices {}
     set line_number 0
     foreach line [split [ReadFile $path] \n] {
         incr line_number
-        set where "$path:$line_number"
-        if {[catch {lrange $line 0 end} fields]} {
-            Fail GARBLED "$where: unreadable line"
-        }
-        switch -- [lindex $fields 0] {
-            resist {
-                if {[llength $fields] != 4} {
-                    Fail GARBLED "$where: resist needs two nodes and a value"
-                }
-                lappend resistors [list {*}[lrange $fields 1 2] [Number $where [lindex $fields 3]]]
+        if {[string match "resist *" $line]} {
+            if {[catch {lrange $line 0 end} fields] || [llength $fields] != 4} {
+                Fail GARBLED "$path:$line_number: resist needs two nodes and a value"
             }
-            device {
-                set names [regexp -all -inline {"[^"]*"} $line]
-                if {[llength $names] < 3} {
-                    Fail GARBLED "$where: a device needs a substrate, a gate and a terminal"
-                }
-                lappend devices [list [lindex $fields 2] {*}[lmap name $names {string trim $name \"}]]
-            }
-            rnode - scale - "" {}
-            default {
-                Fail GARBLED "$where: unknown record [lindex $fields 0]"
-            }
+            lappend resistors [list {*}[lrange $fields 1 2] [Number "$path:$line_number" [lindex $fields 3]]]
         }
     }
     if {![llength $resistors]} {
         Fail GARBLED "$path: no resistors"
     }
-    dict create resistors $resistors devices $devices
+    return $resistors
 }
 
-# The nodes that the network's resistors join to the port node. In a
-# flattened layout a net also holds nodes named after its subcells' labels,
-# such as xtx.j on j, so the net is taken as the port's connected nodes.
-proc ::extract::NetNodes {resistors net} {
-    set neighbours [dict create]
-    foreach resistor $resistors {
-        lassign $resistor a b
-        dict lappend neighbours $a $b
-        dict lappend neighbours $b $a
+# The wired net of a node of Magic's netlist, or "" for another net. A
+# network's node is its net's label or the label with .t or .n and a number.
+proc ::extract::WiredNet {name nets} {
+    if {[dict exists $nets $name]} {
+        return $name
     }
-    set found [dict create $net 1]
-    set queue [list $net]
-    while {[llength $queue]} {
-        set queue [lassign $queue node]
-        if {![dict exists $neighbours $node]} {
-            continue
+    if {[regexp {^(.*)\.[tn]\d+$} $name -> net] && [dict exists $nets $net]} {
+        return $net
+    }
+    return ""
+}
+
+# Magic's netlist with the wired nets' networks: each device with its place
+# in the netlist, its nets and its node on each wired net, and the
+# resistors of the networks file.
+proc ::extract::read_wiring {path networks nets} {
+    set wired [dict create]
+    foreach net $nets {
+        dict set wired $net 1
+    }
+    set netlist [read_netlist $path 1]
+    set devices {}
+    set index 0
+    foreach device [dict get $netlist devices] {
+        set nodes {}
+        set wires {}
+        foreach node [dict get $device nodes] {
+            set net [WiredNet $node $wired]
+            lappend nodes [expr {$net eq "" ? $node : $net}]
+            lappend wires [expr {$net eq "" ? "" : $node}]
         }
-        foreach next [dict get $neighbours $node] {
-            if {![dict exists $found $next]} {
-                dict set found $next 1
-                lappend queue $next
+        dict set device nodes $nodes
+        dict set device wired $wires
+        dict set device index $index
+        lappend devices $device
+        incr index
+    }
+    dict create path $path devices $devices resistors [read_networks $networks]
+}
+
+# The terminals of the merged and named devices on each wired net in one
+# run of Magic, as a dict of net to a list of terminals. A terminal is its
+# device's name and position, its nodes in the run (one a finger), and
+# whether it carries RF current (transistors and capacitors do).
+proc ::extract::Terminals {devices run nets} {
+    set found [dict get $run devices]
+    set terminals [dict create]
+    foreach device $devices {
+        set name [dict get $device name]
+        set kind [DeviceKind [dict get $device model]]
+        set rf [expr {$kind in {mos capacitor}}]
+        if {[dict exists $device fingers]} {
+            dict for {position fingers} [dict get $device fingers] {
+                set nodes {}
+                foreach finger $fingers {
+                    lassign $finger index own
+                    set node [lindex [dict get [lindex $found $index] wired] $own]
+                    if {$node ne ""} {
+                        lappend nodes $node
+                    }
+                }
+                if {[llength $nodes] && [llength $nodes] != [llength $fingers]} {
+                    Fail WIRING "[dict get $run path]: $name has fingers on and off a wired net"
+                }
+                if {[llength $nodes]} {
+                    dict lappend terminals [WiredNet [lindex $nodes 0] $nets] [list $name $position $nodes $rf]
+                }
+            }
+        } else {
+            set position 0
+            foreach node [dict get [lindex $found [dict get $device index]] wired] {
+                if {$node ne ""} {
+                    dict lappend terminals [WiredNet $node $nets] [list $name $position [list $node] $rf]
+                }
+                incr position
             }
         }
     }
-    return $found
+    return $terminals
 }
 
-# Power in the network with the port at 0 V and each source drawing its
-# weight in amperes out of its node
-proc ::extract::solve_network {resistors port sources folder label} {
-    set index [dict create $port n0]
-    set lines [list "* $label" "vport n0 0 dc 0"]
+# One wired net of one run, reduced. Each terminal on one node keeps it,
+# and each device's fingers meet on a node of their own behind its cut.
+# Every other node goes where that adds no links. Returns the reduced
+# network, the node of each terminal by its key (device, position), the
+# private resistance and cut of each finger group, and the resistance from
+# each RF terminal to the label with the others open.
+proc ::extract::ReduceNet {graph net terminals {output 1}} {
+    if {![dict exists $graph $net]} {
+        Fail WIRING "$net: Magic gave no network from its label"
+    }
+    set local [dict create]
+    foreach node [::network::component $graph $net] {
+        dict set local $node [dict get $graph $node]
+    }
+    # Chains and dead ends go first, which leaves each region small
+    set ends [list $net]
+    foreach terminal $terminals {
+        lappend ends {*}[lindex $terminal 2]
+    }
+    ::network::chains local $ends
+
+    set nodes [dict create]
+    set kept [dict create $net 1]
+    set groups {}
+    foreach terminal $terminals {
+        lassign $terminal name position fingers
+        foreach finger $fingers {
+            if {![dict exists $local $finger]} {
+                Fail WIRING "$net: the node $finger of $name is not on the network from its label"
+            }
+        }
+        if {[llength [lsort -unique $fingers]] == 1} {
+            dict set nodes [list $name $position] [lindex $fingers 0]
+            dict set kept [lindex $fingers 0] 1
+        } else {
+            lappend groups $terminal
+        }
+    }
+    set private [dict create]
+    set cuts [dict create]
+    foreach group $groups {
+        lassign $group name position fingers
+        set own [dict create]
+        foreach finger $fingers {
+            dict set own $finger 1
+        }
+        set sinks {}
+        foreach node [dict keys $kept] {
+            if {![dict exists $own $node]} {
+                lappend sinks $node
+            }
+        }
+        foreach other $groups {
+            foreach finger [lindex $other 2] {
+                if {![dict exists $own $finger]} {
+                    lappend sinks $finger
+                }
+            }
+        }
+        set node "@$name.$position"
+        lassign [::network::aggregate local $fingers $node $sinks] ohms crossing
+        dict set nodes [list $name $position] $node
+        dict set private [list $name $position] $ohms
+        dict set cuts [list $name $position] $crossing
+        dict set kept $node 1
+        foreach c $crossing {
+            dict set kept $c 1
+        }
+    }
+    if {$output} {
+        ::network::eliminate local [dict keys $kept] $::network::allowance
+    }
+
+    # Each RF terminal's resistance to the label, all columns in one solve
+    set currents [dict create]
+    set rf {}
+    set region [lsearch -all -inline -not -exact [dict keys $local] $net]
+    foreach terminal $terminals {
+        lassign $terminal name position fingers carries
+        if {$carries} {
+            lappend rf [list $name $position]
+        }
+    }
+    set columns [llength $rf]
+    set k 0
+    foreach key $rf {
+        set node [dict get $nodes $key]
+        if {$node ne $net} {
+            set column [expr {[dict exists $currents $node] ? [dict get $currents $node] : [lrepeat $columns 0.0]}]
+            lset column $k 1.0
+            dict set currents $node $column
+        }
+        incr k
+    }
+    set seen [dict create]
+    if {$columns && [llength $region]} {
+        set voltages [::network::solve $local $region $currents $columns]
+        set k 0
+        foreach key $rf {
+            set node [dict get $nodes $key]
+            dict set seen $key [expr {$node eq $net ? 0.0 : [lindex [dict get $voltages $node] $k]}]
+            incr k
+        }
+    }
+    dict create graph $local nodes $nodes private $private cuts $cuts seen $seen
+}
+
+# The networks of the wired nets, with each device's fingers on one node.
+# runs holds Magic's netlists with the networks, as drawn and then with
+# one class of wiring scaled in each. Returns the devices with their
+# terminals moved onto the networks' nodes, the resistors (two nodes, ohms,
+# shares of the classes and of no class) and notes.
+# Each wired net of a run with one class scaled, reduced to what the shares
+# need: the private resistance of each finger group and the resistance that
+# each RF terminal sees.
+proc ::extract::summary {devices run} {
+    set nets [dict create]
+    foreach net [dict get $run nets] {
+        dict set nets $net 1
+    }
+    set terminals [Terminals $devices $run $nets]
+    set graph [Graph [dict get $run resistors]]
+    set result [dict create]
+    foreach net [dict keys $nets] {
+        set own [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : {}}]
+        set reduced [ReduceNet $graph $net $own]
+        dict set result $net [dict create private [dict get $reduced private] seen [dict get $reduced seen]]
+    }
+    return $result
+}
+
+proc ::extract::Graph {resistors} {
+    set graph [dict create]
     foreach resistor $resistors {
-        lassign $resistor a b value
+        lassign $resistor a b ohms
+        ::network::connect graph $a $b [list [expr {1.0 / $ohms}]]
+    }
+    return $graph
+}
+
+# The networks of the wired nets, with each device's fingers on one node.
+# run holds Magic's netlist with the networks as drawn, and summaries the
+# same nets reduced in the runs with one class of wiring scaled by its
+# factor. Returns the devices with their terminals moved onto the
+# networks' nodes, the resistors (two nodes, ohms, shares of the classes
+# and of no class) and notes.
+proc ::extract::wire {devices run summaries factors names ext} {
+    set nets [dict create]
+    foreach net [dict get $run nets] {
+        dict set nets $net 1
+    }
+    set terminals [Terminals $devices $run $nets]
+    set graph [Graph [dict get $run resistors]]
+    set taken [dict create]
+    foreach name [dict values $names] {
+        dict set taken [string tolower $name] 1
+    }
+    set position_of [dict create]
+    set index 0
+    foreach device $devices {
+        dict set position_of [dict get $device name] $index
+        incr index
+    }
+
+    set wires {}
+    set notes {}
+    foreach net [dict keys $nets] {
+        set final [dict get $names [RecordOf $ext $net "wiring of $net"]]
+        set own [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : {}}]
+        set results [list [ReduceNet $graph $net $own]]
+        foreach summary $summaries {
+            if {![dict exists $summary $net]} {
+                Fail WIRING "$net: a scaled run gave no summary"
+            }
+            lappend results [dict get $summary $net]
+        }
+        set result [lindex $results 0]
+
+        # Shares of the classes in each group's private resistance, and in
+        # the shared wiring as the RF terminals see it
+        set group_shares [dict create]
+        dict for {key ohms} [dict get $result private] {
+            set parts {}
+            foreach other [lrange $results 1 end] factor $factors {
+                lappend parts [expr {([dict get $other private $key] / $ohms - 1.0) / ($factor - 1.0)}]
+            }
+            dict set group_shares $key [Rest $parts]
+        }
+        set shared 0.0
+        set parts [lrepeat [expr {[llength $results] - 1}] 0.0]
+        dict for {key ohms} [dict get $result seen] {
+            set own [expr {[dict exists $result private $key] ? [dict get $result private $key] : 0.0}]
+            set shared [expr {$shared + $ohms - $own}]
+            set k 0
+            foreach other [lrange $results 1 end] {
+                set theirs [expr {[dict exists $other private $key] ? [dict get $other private $key] : 0.0}]
+                lset parts $k [expr {[lindex $parts $k] + [dict get $other seen $key] - $theirs}]
+                incr k
+            }
+        }
+        if {$shared > 1e-9} {
+            set net_shares [Rest [lmap part $parts factor $factors {expr {($part / $shared - 1.0) / ($factor - 1.0)}}]]
+        } elseif {[dict size $group_shares]} {
+            set net_shares [lindex [dict values $group_shares] 0]
+        } else {
+            set net_shares [Rest [lrepeat [expr {[llength $results] - 1}] 0.0]]
+        }
+
+        # Names. The label takes the net's name, each terminal its device's.
+        set claimed [dict create $net $final]
+        set uses [dict create]
+        dict for {key node} [dict get $result nodes] {
+            dict lappend uses [lindex $key 0] [lindex $key 1]
+        }
+        dict for {key node} [dict get $result nodes] {
+            lassign $key name position
+            if {![dict exists $claimed $node]} {
+                set wanted ${final}_$name
+                if {[llength [dict get $uses $name]] > 1} {
+                    append wanted _[lindex {d g s b} $position]
+                }
+                dict set claimed $node [Unique $wanted taken]
+            }
+            set index [dict get $position_of $name]
+            lset devices $index [MoveTerminal [lindex $devices $index] $position [dict get $claimed $node]]
+        }
+        set inner 0
+        set network [dict get $result graph]
+        foreach node [lsort -dictionary [dict keys $network]] {
+            if {![dict exists $claimed $node]} {
+                dict set claimed $node [Unique ${final}_n[incr inner] taken]
+            }
+        }
+        set owner [dict create]
+        dict for {key node} [dict get $result nodes] {
+            if {[dict exists $group_shares $key]} {
+                dict set owner $node $key
+            }
+        }
+        set lines {}
+        dict for {a links} $network {
+            dict for {b conductance} $links {
+                if {[string compare $a $b] >= 0} {
+                    continue
+                }
+                set g [lindex $conductance 0]
+                if {abs($g) < 1e-12} {
+                    continue
+                }
+                if {$g < 0} {
+                    lappend notes "$net: a negative wiring conductance of [format %.3g $g] S between [dict get $claimed $a] and [dict get $claimed $b]"
+                }
+                set shares $net_shares
+                foreach node [list $a $b] {
+                    if {[dict exists $owner $node]} {
+                        set shares [dict get $group_shares [dict get $owner $node]]
+                    }
+                }
+                lappend lines [list [dict get $claimed $a] [dict get $claimed $b] [expr {1.0 / $g}] $shares]
+            }
+        }
+        lappend wires {*}[lsort -index 0 [lsort -index 1 $lines]]
+    }
+    list $devices $wires $notes
+}
+
+# Magic's own networks written out with a device for each finger, at the
+# nominal metal, for comparison with the reduced netlist. Each network node
+# takes a legal name after its net, and each label the final name of its
+# net.
+proc ::extract::full_text {result run names ext cell ports} {
+    set nets [dict create]
+    foreach net [dict get $run nets] {
+        dict set nets $net 1
+    }
+    set rename [dict create]
+    foreach net [dict keys $nets] {
+        dict set rename $net [dict get $names [RecordOf $ext $net "wiring of $net"]]
+    }
+    set lines [list "* $cell with Magic's wiring networks, one device a finger, nominal metal. Generated: do not edit."]
+    lappend lines ".subckt $cell [join $ports]"
+    set count 0
+    foreach device [dict get $run devices] {
+        set nodes {}
+        foreach node [dict get $device nodes] wire [dict get $device wired] {
+            if {$wire ne ""} {
+                lappend nodes [expr {[dict exists $rename $wire] ? [dict get $rename $wire] : "w_[legal_name $wire]"}]
+            } else {
+                lappend nodes [dict get $names [RecordOf $ext $node [dict get $device where]]]
+            }
+        }
+        dict set device nodes $nodes
+        dict set device parameters [dict remove [dict get $device parameters] nf]
+        lappend lines [DeviceLine $device xf[incr count]]
+    }
+    set count 0
+    foreach resistor [dict get $run resistors] {
+        lassign $resistor a b ohms
+        if {[WiredNet $a $nets] eq "" && [WiredNet $b $nets] eq ""} {
+            continue
+        }
+        set pair {}
         foreach node [list $a $b] {
-            if {![dict exists $index $node]} {
-                dict set index $node n[dict size $index]
-            }
+            lappend pair [expr {[dict exists $rename $node] ? [dict get $rename $node] : "w_[legal_name $node]"}]
         }
-        lappend lines "r[llength $lines] [dict get $index $a] [dict get $index $b] $value"
+        lappend lines "rf[incr count] [join $pair] [Short $ohms]"
     }
-    set probes {}
-    dict for {node weight} $sources {
-        if {![dict exists $index $node]} {
-            Fail WIRING "$label: $node is not on the network"
+    foreach line [split [dict get $result text] \n] {
+        if {[string match {c[0-9]*} $line]} {
+            lappend lines [regsub { scale=.*$} $line {}]
         }
-        lappend lines "i[llength $lines] [dict get $index $node] 0 dc $weight"
-        lappend probes v([dict get $index $node])
     }
-    set out [file normalize [file join $folder $label.out]]
-    file delete $out
-    lappend lines .control "set num_threads=1" op "print [join [lsort -unique $probes]] > $out" .endc .end
-    set deck [file join $folder $label.sp]
-    set channel [open $deck w]
-    puts $channel [join $lines \n]
-    close $channel
-    if {[catch {exec ngspice -b $deck 2>@1} log] || ![file exists $out]} {
-        Fail WIRING "$label: ngspice did not solve the network (see $deck)"
-    }
-    set volts [dict create]
-    foreach {- name value} [regexp -all -inline {v\((n\d+)\)\s*=\s*(\S+)} [ReadFile $out]] {
-        dict set volts $name $value
-    }
-    set power 0.0
-    dict for {node weight} $sources {
-        set name [dict get $index $node]
-        if {![dict exists $volts $name] || ![string is double -strict [dict get $volts $name]]} {
-            Fail WIRING "$label: ngspice gave no voltage at $node"
-        }
-        set power [expr {$power - $weight * [dict get $volts $name]}]
-    }
-    return $power
+    lappend lines ".ends $cell"
+    return "[join $lines \n]\n"
 }
 
-# Series resistance of each transistor on the net, keyed by Magic's name of
-# its gate. A net with more than two transistors, such as vss, keeps each
-# arm from its label alone, since each device's current returns there.
-proc ::extract::net_resistance {network net folder} {
-    set nodes [NetNodes [dict get $network resistors] $net]
-    set resistors {}
-    foreach resistor [dict get $network resistors] {
-        if {[dict exists $nodes [lindex $resistor 0]]} {
-            lappend resistors $resistor
+# Shares with the part that no class explains added at the end
+proc ::extract::Rest {parts} {
+    set total 0.0
+    foreach part $parts {
+        set total [expr {$total + $part}]
+    }
+    linsert $parts end [expr {1.0 - $total}]
+}
+
+# The summaries of the scaled runs, each reduced by its own tclsh so that
+# they share the machine
+proc ::extract::Summaries {devices wiring} {
+    set run [dict get $wiring run]
+    set spec [file join [dict get $wiring folder] terminals.tcl]
+    set kept {}
+    foreach device $devices {
+        lappend kept [dict filter $device key name model fingers index]
+    }
+    set magic {}
+    foreach device [dict get $run devices] {
+        lappend magic [dict filter $device key model nodes parameters where]
+    }
+    set channel [open $spec w]
+    puts $channel [list [dict get $run nets] $kept $magic [dict get $run path]]
+    close $channel
+    set jobs {}
+    set k 0
+    foreach paths [dict get $wiring scaled] {
+        set out [file join [dict get $wiring folder] summary[incr k].tcl]
+        file delete $out
+        lappend jobs [list [list StartSummary $spec {*}$paths $out] FinishSummary]
+    }
+    Batch $jobs [parallel]
+}
+
+proc ::extract::StartSummary {spec netlist networks out} {
+    variable root
+    set command [list [info nameofexecutable] [file join $root layout extract.tcl] summary $spec $netlist $networks $out]
+    list [open |[concat $command [list 2>@1]] r] $out
+}
+
+proc ::extract::FinishSummary {started} {
+    lassign $started channel out
+    set log [read $channel]
+    if {[catch {close $channel}] || ![file exists $out]} {
+        Fail WIRING "the summary of a scaled run failed: [string trim $log]"
+    }
+    ReadFile $out
+}
+
+proc ::extract::summary_main {spec netlist networks out} {
+    lassign [ReadFile $spec] nets devices magic path
+    set run [dict replace [read_wiring $netlist $networks $nets] nets $nets]
+    CheckSameDevices [dict create path $path devices $magic] $run
+    set channel [open $out.part w]
+    puts $channel [summary $devices $run]
+    close $channel
+    file rename -force $out.part $out
+}
+
+# A run with a class scaled must hold the same devices as the run as drawn
+proc ::extract::CheckSameDevices {base run} {
+    set ours [dict get $base devices]
+    set theirs [dict get $run devices]
+    if {[llength $ours] != [llength $theirs]} {
+        Fail GARBLED "[dict get $run path]: [llength $theirs] devices against [llength $ours] in [dict get $base path]"
+    }
+    foreach a $ours b $theirs {
+        if {[dict get $a model] ne [dict get $b model] || [dict get $a nodes] ne [dict get $b nodes]
+            || [dict get $a parameters] ne [dict get $b parameters]} {
+            Fail GARBLED "[dict get $run path]: [dict get $b where] is not [dict get $a where] of [dict get $base path]"
         }
     }
-    set fingers [dict create]
-    foreach device [dict get $network devices] {
-        if {[DeviceKind [lindex $device 0]] ne "mos"} {
+}
+
+proc ::extract::Unique {name takenVar} {
+    upvar 1 $takenVar taken
+    while {[dict exists $taken [string tolower $name]]} {
+        append name _
+    }
+    dict set taken [string tolower $name] 1
+    return $name
+}
+
+proc ::extract::MoveTerminal {device position node} {
+    dict set device nodes [lreplace [dict get $device nodes] $position $position $node]
+}
+
+# A wiring resistor keeps Magic's nominal value. Its scale follows the
+# corner's parameter of each class that it holds, and its temperature
+# coefficients the classes' own, about the kit's 30 C. ngspice takes
+# them about its default nominal 27 C, so each resistor runs 3 K cooler.
+variable ::extract::kit_temperature 30.0
+variable ::extract::ngspice_temperature 27.0
+
+proc ::extract::WiringLines {wires classes} {
+    variable kit_temperature
+    variable ngspice_temperature
+    set lines {}
+    set number 0
+    foreach wire $wires {
+        lassign $wire a b ohms shares
+        lappend lines "rw[incr number] $a $b [Short $ohms] [ResistorTerms $shares $classes]"
+    }
+    return $lines
+}
+
+proc ::extract::ResistorTerms {shares classes} {
+    variable kit_temperature
+    variable ngspice_temperature
+    set tc1 0.0
+    set tc2 0.0
+    set terms {}
+    set rest [lindex $shares end]
+    foreach share [lrange $shares 0 end-1] class $classes {
+        if {abs($share) < 1e-4} {
+            set rest [expr {$rest + $share}]
             continue
         }
-        set gate [lindex $device 2]
-        foreach terminal [lrange $device 3 end] {
-            if {[dict exists $nodes $terminal]} {
-                dict lappend fingers $gate $terminal
-            }
-        }
+        set tc1 [expr {$tc1 + $share * [dict get $class tc1]}]
+        set tc2 [expr {$tc2 + $share * [dict get $class tc2]}]
+        lappend terms [list $share "[dict get $class parameter]/[Short [dict get $class typical]]"]
     }
-    if {![llength $resistors] || ![dict size $fingers]} {
-        Fail WIRING "$net: Magic gave no network with transistors on it"
+    set expression {}
+    foreach term $terms {
+        lassign $term share ratio
+        append expression [expr {$expression eq "" ? "" : "+"}] "[format %.4g $share]*$ratio"
     }
-    set shares [dict create]
-    dict for {gate terminals} $fingers {
-        set sources [dict create]
-        foreach terminal $terminals {
-            set old [expr {[dict exists $sources $terminal] ? [dict get $sources $terminal] : 0.0}]
-            dict set sources $terminal [expr {$old + 1.0 / [llength $terminals]}]
-        }
-        dict set shares $gate $sources
-        dict set arms $gate [solve_network $resistors $net $sources $folder [legal_name ${net}_$gate]]
+    if {abs($rest) >= 1e-4 || $expression eq ""} {
+        append expression [expr {$expression eq "" ? "" : "+"}] [format %.4g $rest]
     }
-    if {[dict size $fingers] == 2} {
-        lassign [dict keys $shares] first second
-        set sources [dict map {node weight} [dict get $shares $first] {expr {-$weight}}]
-        dict for {node weight} [dict get $shares $second] {
-            set old [expr {[dict exists $sources $node] ? [dict get $sources $node] : 0.0}]
-            dict set sources $node [expr {$old + $weight}]
-        }
-        set link [solve_network $resistors $net $sources $folder [legal_name ${net}_link]]
-        set scale [expr {$link / ([dict get $arms $first] + [dict get $arms $second])}]
-        set arms [dict map {gate ohms} $arms {expr {$ohms * $scale}}]
-    }
-    return $arms
+    format "tc1=%.4g tc2=%.4g dtemp=%g scale={%s}" $tc1 $tc2 \
+        [expr {$ngspice_temperature - $kit_temperature}] [string map {+- -} $expression]
+}
+
+# Capacitance at the kit's corners. The kit moves its field oxide
+# capacitance, sw_fox_cap, by step either way at its corners of high and
+# low capacitance, and Magic's technology gives the wiring capacitance at
+# both. Between them the scale follows sw_fox_cap in a straight line.
+variable ::extract::oxide_step 0.19
+
+proc ::extract::CapacitanceScale {high low} {
+    variable oxide_step
+    format "{1+(sw_fox_cap-1)/%g*(sw_fox_cap>1 ? %.4g : %.4g)}" $oxide_step \
+        [expr {$high - 1.0}] [expr {1.0 - $low}]
 }
 
 # COMMAND
@@ -1232,10 +1790,46 @@ proc ::extract::arguments {arguments names usage} {
     list $options {*}$arguments
 }
 
+# Runs the started Magic jobs, at most width at a time. Each job is a
+# command prefix that starts it and one that finishes it, which is given
+# what the first returned. Returns the finished results in order.
+proc ::extract::Batch {jobs width} {
+    set results {}
+    set running {}
+    foreach job $jobs {
+        lassign $job start finish
+        if {[llength $running] >= $width} {
+            set running [lassign $running first]
+            lassign $first started finished
+            lappend results [{*}$finished $started]
+        }
+        lappend running [list [{*}$start] $finish]
+    }
+    foreach entry $running {
+        lassign $entry started finished
+        lappend results [{*}$finished $started]
+    }
+    return $results
+}
+
+# Capacitance kept for each pair of records, at one variant of the style
+proc ::extract::KeptCapacitance {run technology} {
+    set ext [read_ext [dict get $run ext]]
+    dict get [split_capacitors $ext $technology [dict get [read_netlist [dict get $run spice]] capacitors]] kept
+}
+
+# Magic runs at once: one a core, eight at most
+proc ::extract::parallel {} {
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        set cores 1
+    }
+    expr {max(1, min(8, $cores))}
+}
+
 proc ::extract::main {arguments} {
     variable root
-    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] \[-resistance NETS\] GDS CELL OUTPUT"
-    lassign [arguments $arguments {schematic technology resistance} $usage] options gds cell output
+    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] \[-resistance NETS\] \[-full FILE\] GDS CELL OUTPUT"
+    lassign [arguments $arguments {schematic technology resistance full} $usage] options gds cell output
     set schematic [dict get $options schematic]
     set technology [dict get $options technology]
     if {$schematic eq ""} {
@@ -1246,27 +1840,84 @@ proc ::extract::main {arguments} {
     }
     set ports [read_ports $schematic $cell]
     set tech [read_technology $technology]
-    set run [run_magic $gds $cell [file rootname $output].magic]
-    set ext [read_ext [dict get $run ext]]
-    CheckUnit $ext [dict get $run unit]
-    set resistances [dict create]
     set nets [dict get $options resistance]
+    set folder [file rootname $output].magic
+
+    # MAGIC RUNS
+    # The plain extraction, the wiring capacitance at the kit's largest and
+    # smallest corners, and with wired nets their networks, once as drawn
+    # and once for each class of wiring with that class doubled.
+    set jobs [list [list [list start_magic $gds $cell $folder] FinishMagic]]
+    set classes {}
+    set factors {}
     if {[llength $nets]} {
-        set folder [file join [file rootname $output].magic resistance]
-        set network [read_resistance [run_resistance $gds $cell $folder $nets]]
-        foreach net $nets {
-            dict set resistances $net [net_resistance $network $net $folder]
+        foreach {variant style} {high ngspice(hrhc) low ngspice(hrlc)} {
+            lappend jobs [list [list start_magic $gds $cell [file join $folder $variant] $style] FinishMagic]
+        }
+        lappend jobs [list [list start_network $gds $cell [file join $folder wired] $nets] finish_network]
+        set classes [class_table [kit_file rescap res_typical__cap_typical.spice] \
+            [kit_file continuous models_resistors.spice]]
+        variable class_factor
+        foreach class $classes {
+            set run [file join $folder class_[dict get $class name]]
+            file mkdir $run
+            set copy [file join $run [file tail $technology]]
+            lappend factors [scaled_technology $technology $copy [dict get $class types] $class_factor]
+            lappend jobs [list [list start_network $gds $cell $run $nets $copy] finish_network]
         }
     }
-    set result [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds $resistances]
+    set started [clock milliseconds]
+    set results [Batch $jobs [parallel]]
+    set magic_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set started [clock milliseconds]
+    set run [CaughtMagic $folder $cell [lindex $results 0]]
+    set ext [read_ext [dict get $run ext]]
+    CheckUnit $ext [dict get $run unit]
+
+    set wiring [dict create]
+    set scales [dict create]
+    if {[llength $nets]} {
+        set nominal [KeptCapacitance $run $tech]
+        lassign [lrange $results 1 2] high low
+        set high [KeptCapacitance [CaughtMagic [file join $folder high] $cell $high] $tech]
+        set low [KeptCapacitance [CaughtMagic [file join $folder low] $cell $low] $tech]
+        dict for {pair farads} $nominal {
+            if {[dict exists $high $pair] && [dict exists $low $pair]} {
+                dict set scales $pair [list [expr {[dict get $high $pair] / $farads}] [expr {[dict get $low $pair] / $farads}]]
+            }
+        }
+        set drawn [dict replace [read_wiring {*}[lindex $results 3] $nets] nets $nets]
+        set wiring [dict create run $drawn scaled [lrange $results 4 end] folder $folder \
+            classes $classes factors $factors]
+    }
+    set result [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds $wiring $scales]
     set channel [open $output w]
     puts -nonewline $channel [dict get $result text]
     close $channel
     puts [report $result]
+    puts [format "time: %d Magic runs in %.0f s, networks in %.0f s" [llength $jobs] $magic_seconds \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set full [dict get $options full]
+    if {$full ne "" && [dict size $wiring]} {
+        set channel [open $full w]
+        puts -nonewline $channel [full_text $result [dict get $wiring run] [dict get $result names] $ext $cell $ports]
+        close $channel
+        puts "wrote $full"
+    }
+    if {[dict size $wiring]} {
+        puts "capacitance at the corners: [dict size $scales] of [dict size $nominal] capacitors scaled"
+    }
     puts "wrote $output"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "summary" && [llength $argv] == 5} {
+        if {[catch {::extract::summary_main {*}[lrange $argv 1 end]} message]} {
+            puts stderr "extract summary: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[catch {::extract::main $argv} message]} {
         puts stderr "extract: $message"
         exit 1

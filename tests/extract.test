@@ -267,7 +267,7 @@ test extract-4.10 {the command fails with a message on a missing layout} -body {
 test extract-4.11 {the command fails with its usage on too few arguments} -body {
     set errors [file join $scratch errors.txt]
     list [catch {exec [info nameofexecutable] $script cell 2> $errors}] [viewFile $errors]
-} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] [-resistance NETS] GDS CELL OUTPUT}}
+} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] [-resistance NETS] [-full FILE] GDS CELL OUTPUT}}
 
 test extract-4.12 {options before the three words, the others empty} -body {
     ::extract::arguments {-technology t.tech a.gds a out.spice} {schematic technology} usage
@@ -281,71 +281,136 @@ test extract-4.14 {four words fail} -body {
     error_code {::extract::arguments {a.gds a out.spice more} {schematic technology} usage}
 } -result {EXTRACT USAGE}
 
-# WIRING RESISTANCE
+# WIRING NETWORKS
 
-proc wires {net {path ""}} {
-    if {$path eq ""} {
-        set path [case wires_res_ext.txt]
-    }
-    set folder [file join $::scratch wires]
-    file mkdir $folder
-    ::extract::net_resistance [::extract::read_resistance $path] $net $folder
+# The case cell with the network of x1.s, reduced with no scaled runs
+proc wired_case {{networks cell_res_ext.txt}} {
+    set run [dict replace [::extract::read_wiring [case cell_wired.spice] [case $networks] {x1.s}] nets {x1.s}]
+    ::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] [::extract::read_technology [case plates.tech]] \
+        [::extract::read_netlist [case cell_flat.spice]] [::extract::read_ports [case cell.sp] cell] cell "" \
+        [dict create run $run scaled {} folder $::scratch classes {} factors {}]
 }
 
-test extract-6.1 {a device's fingers each draw an equal share} -body {
-    dict get [wires j] g1#
-} -match close -result 2.5
+# Each wiring resistor as its two nodes in order and its ohms
+proc wiring {text} {
+    set found {}
+    foreach line [lines_matching $text {^rw}] {
+        lassign $line - a b ohms
+        lappend found [list {*}[lsort [list $a $b]] $ohms]
+    }
+    lsort $found
+}
 
-test extract-6.2 {a net between two devices: the arms add up to the link, in proportion} -body {
-    set arms [wires s]
-    list [dict get $arms g1#] [dict get $arms g2#]
-} -match close -result [list [expr {4.0 * 8 / 14}] [expr {4.0 * 6 / 14}]]
+test extract-6.1 {a node of a wired net belongs to its label's net} -body {
+    set nets {vss 1 xtx.s1 1}
+    list [::extract::WiredNet vss.t12 $nets] [::extract::WiredNet xtx.s1.n3 $nets] \
+        [::extract::WiredNet vss $nets] [::extract::WiredNet a_1# $nets] [::extract::WiredNet vdd.t1 $nets]
+} -result {vss xtx.s1 vss {} {}}
 
-test extract-6.2a {a net of three devices keeps each arm from its label} -body {
-    set arms [wires v [case wires_three_res_ext.txt]]
-    list [dict get $arms g1#] [dict get $arms g2#] [dict get $arms g3#]
-} -match close -result {2.0 4.0 6.0}
+test extract-6.2 {the three fingers meet behind their equal-share resistance, and the others keep their nodes} -body {
+    wiring [dict get [wired_case] text]
+} -result {{x1_s x1_s_n1 1} {x1_s x1_s_xm3 5} {x1_s_n1 x1_s_xm1 1} {x1_s_n1 x1_s_xm2 2}}
 
-test extract-6.2b {a net holds the nodes named after a subcell's label that join its port to the rest} -body {
-    dict get [wires j [case wires_label_res_ext.txt]] g1#
-} -match close -result 3.5
+test extract-6.3 {each device's terminal moves onto its node of the network} -body {
+    lines_matching [dict get [wired_case] text] {^xm}
+} -result {{xm1 d g x1_s_xm1 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9} {xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s_xm3 b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.2 as=0.2 pd=1.4 ps=1.4}}
 
-test extract-6.2c {a net's network stops at its own nodes, whatever their names} -body {
-    dict get [wires s [case wires_label_res_ext.txt]] g1#
-} -match close -result 7.0
+test extract-6.4 {a resistor without a class keeps its nominal value at every corner, from 30 C} -body {
+    lindex [lines_matching [dict get [wired_case] text] {^rw.* 5 }] 0
+} -result {rw2 x1_s x1_s_xm3 5 tc1=0 tc2=0 dtemp=-3 scale={1}}
 
-test extract-6.3 {a resist line with a word for its value fails} -body {
-    error_code {wires j [variant wires_res_ext.txt {{"j.n1" "j.t1" 4.0} {"j.n1" "j.t1" four}}]}
+test extract-6.5 {a network with a word for a value fails} -body {
+    error_code {wired_case [variant cell_res_ext.txt {{"x1.s.t3" 2.0} {"x1.s.t3" two}}]}
 } -result {EXTRACT NUMBER}
 
-test extract-6.4 {a missing network fails} -body {
-    error_code {wires j [file join $scratch none.res.ext]}
+test extract-6.6 {a missing networks file fails} -body {
+    error_code {::extract::read_wiring [case cell_wired.spice] [file join $scratch none.res.ext] {x1.s}}
 } -result {EXTRACT MISSING}
 
-test extract-6.5 {a net that no transistor touches fails} -body {
-    error_code {wires x}
+test extract-6.7 {a terminal off its label's network fails} -body {
+    error_code {wired_case [variant cell_res_ext.txt {{resist "x1.s" "x1.s.t4" 5.0} {}}]}
 } -result {EXTRACT WIRING}
 
-test extract-6.6 {a device's terminal moves behind its wiring resistor} -body {
-    set ext [::extract::read_ext [case cell_flat_ext.txt]]
-    set result [::extract::rewrite $ext [::extract::read_technology [case plates.tech]] \
-        [::extract::read_netlist [case cell_flat.spice]] [::extract::read_ports [case cell.sp] cell] cell \
-        "" {x1.s {a_10_n20# 1.5}}]
-    list [lines_matching [dict get $result text] {^(xm2|rw)}] [dict get $result wires]
-} -result {{{xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {rw1 x1_s x1_s_xm2 1.5}} 1}
+test extract-6.8 {resistor lines fail in a plain netlist} -body {
+    error_code {::extract::read_netlist [case cell_wired.spice] 0}
+} -result ok
 
-test extract-6.7 {two devices on one gate and one net keep their terminal there, and the report says so} -body {
-    set result [::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
-        [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
-        [::extract::read_ports [case cell.sp] cell] cell "" {d {g 1.0} x1.s {a_10_n20# 1.5}}]
-    list [lines_matching [dict get $result text] {^(xm|rw)}] [dict get $result wires] [dict get $result notes]
-} -result {{{xm1 d g x1_s b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=3 mult=3 ad=0.233333 as=0.283333 pd=1.8 ps=1.9} {xm2 d x1_r x1_s_xm2 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.225 as=0.225 pd=2.45 ps=2.45} {xm3 d g x1_s b2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} {rw1 x1_s x1_s_xm2 1.5}} 1 {{2 transistors share the gate g on d and carry no wiring resistance there}}}
+test extract-6.9 {a resistor in Magic's plain netlist fails, and is read where the networks are} -body {
+    set path [variant cell_flat.spice {{C0 d g 0.15f} {R0 d g 2.0}}]
+    list [error_code {::extract::read_netlist $path}] [dict get [::extract::read_netlist $path 1] resistors]
+} -result {{EXTRACT GARBLED} {{d g 2.0}}}
 
-test extract-6.8 {a gate that no device on the net has fails} -body {
-    error_code {::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
-        [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
-        [::extract::read_ports [case cell.sp] cell] cell "" {d {a_5_5# 1.0}}}
-} -result {EXTRACT WIRING}
+# CORNERS
+
+test extract-7.1 {the kit's parameters and coefficients of each class} -body {
+    set ::extract::classes {li {resist (allli)/locali} rl1 tc1rl1 tc2rl1 via {contact m2c} rcvia tc1rvia tc2rvia}
+    set table [::extract::class_table [case kit_rc.spice] [case kit_models.spice]]
+    lmap class $table {
+        list [dict get $class parameter] {*}[lmap key {typical tc1 tc2} {format %.4g [dict get $class $key]}]
+    }
+} -cleanup {
+    unset ::extract::classes
+    source $script
+} -result {{rl1 12.2 0.0006045 -3.693e-07} {rcvia 4.5 0.001081 -1.903e-07}}
+
+test extract-7.2 {a class that the kit does not give fails} -body {
+    set ::extract::classes {m5 {resist (allm5)/metal5} rm5 tc1rl1 tc2rl1}
+    error_code {::extract::class_table [case kit_rc.spice] [case kit_models.spice]}
+} -cleanup {
+    unset ::extract::classes
+    source $script
+} -result {EXTRACT KIT}
+
+# A resistor of half metal 1 and half via, as the kit's classes give them
+set two_classes {
+    {name m12 parameter rm1 typical 0.125 tc1 0.003179 tc2 3.094e-07}
+    {name via parameter rcvia typical 4.5 tc1 0.001081 tc2 -1.903e-07}
+}
+
+test extract-7.3 {a known resistor written with its corner and temperature terms} -body {
+    ::extract::ResistorTerms {0.5 0.5 0.0} $two_classes
+} -result {tc1=0.00213 tc2=5.955e-08 dtemp=-3 scale={0.5*rm1/0.125+0.5*rcvia/4.5}}
+
+test extract-7.4 {the share that no class explains stays as a constant} -body {
+    ::extract::ResistorTerms {0.6 0.0 0.4} $two_classes
+} -result {tc1=0.001907 tc2=1.856e-07 dtemp=-3 scale={0.6*rm1/0.125+0.4}}
+
+test extract-7.5 {ngspice takes the resistor to the kit's high corner at 85 C} -body {
+    set deck [file join $scratch corner.sp]
+    set channel [open $deck w]
+    puts $channel "* corner\n.param rm1=0.139 rcvia=11.85\nv1 a 0 dc 1"
+    puts $channel "r1 a 0 2 [::extract::ResistorTerms {0.5 0.5 0.0} $two_classes]"
+    puts $channel ".control\nset num_threads=1\noption temp=85\nop\nprint -1/i(v1)\n.endc\n.end"
+    close $channel
+    regexp -line {1/i\(v1\)\s*=\s*(\S+)} [exec ngspice -b $deck 2>@1] -> ohms
+    set expected [expr {2 * (0.5 * 0.139 / 0.125 + 0.5 * 11.85 / 4.5)
+                        * (1 + 0.00213 * 55 + 5.955e-08 * 55 * 55)}]
+    expr {abs($ohms / $expected - 1) < 1e-4 ? "ok" : "$ohms against $expected"}
+} -result ok
+
+test extract-7.6 {the capacitance follows the kit's field oxide switch to each corner} -body {
+    set scale [::extract::CapacitanceScale 1.4 0.8]
+    set values {}
+    foreach switch {1.19 1.0 0.81} {
+        lappend values [expr [string map [list sw_fox_cap $switch] [string trim $scale "{}"]]]
+    }
+    list $scale $values
+} -match glob -result {{{1+(sw_fox_cap-1)/0.19*(sw_fox_cap>1 ? 0.4 : 0.2)}} {1.4* 1.0 0.8*}}
+
+test extract-7.7 {one class of the default variant scaled, and the factor that rounding leaves} -body {
+    set copy [file join $scratch scaled.tech]
+    ::extract::scaled_technology [case plates.tech] $copy {resist (allli)/locali} 1.1
+} -match close -result [list [expr {14080.0 / 12800}]]
+
+test extract-7.8 {the scaled copy keeps the other variants} -body {
+    set copy [file join $scratch scaled.tech]
+    ::extract::scaled_technology [case plates.tech] $copy {resist (allli)/locali} 1.1
+    lmap line [lines_matching [viewFile $copy] {allli}] {lindex $line end}
+} -result {14080 17000}
+
+test extract-7.9 {a class without its line in the technology fails} -body {
+    error_code {::extract::scaled_technology [case plates.tech] [file join $scratch x.tech] {contact mcon} 1.1}
+} -result {EXTRACT TECHNOLOGY}
 
 # MAGIC
 # These tests run Magic on a tiny layout that it draws itself in under a second.
@@ -399,6 +464,28 @@ test extract-5.3 {Magic stops with a message on a cell that the layout lacks} -s
     list [catch {::extract::run_magic $gds nokit [file join $scratch nokit.magic]} message] \
         [string match "magic: the layout holds no cell nokit*" $message]
 } -result {1 1}
+
+test extract-5.4 {a wired net of a drawn cell: a network at the kit's corner, whose shares add up to one} -setup {
+    set gds [file join $scratch tiny.gds]
+    draw [case tiny.tcl] $gds
+    set output [file join $scratch tiny_wired.spice]
+    exec [info nameofexecutable] $script -schematic [case tiny.sp] -resistance x1.s $gds tiny $output
+    set text [viewFile $output]
+    set typical [::extract::kit_parameters [::extract::kit_file rescap res_typical__cap_typical.spice]]
+} -body {
+    set wires [lines_matching $text {^rw}]
+    set sums {}
+    foreach line $wires {
+        if {![regexp {^rw\d+ \S+ \S+ \S+ tc1=\S+ tc2=\S+ dtemp=-3 scale=\{(.*)\}$} $line -> expression]} {
+            lappend sums "unread: $line"
+            continue
+        }
+        regsub -all {[a-z_][a-z0-9_]*} $expression {[dict get $typical &]} expression
+        lappend sums [format %.3f [expr [subst $expression]]]
+    }
+    list [expr {[llength $wires] > 0}] [lsort -unique $sums] \
+        [llength [lines_matching $text {^xm1 d g x1_s_xm1 }]] [llength [lines_matching $text {^xm2 d g2 x1_s_xm2 }]]
+} -result {1 1.000 1 1}
 
 cleanupTests
 file delete -force $scratch
