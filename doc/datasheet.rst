@@ -482,7 +482,7 @@ Two more configurations hold the drawn cells on their own.
      - isolation from the antenna to the off port, with the line inductors
        between 50 ohm ports, code 4, both states, 0.1 to 5 GHz, at least
        25 dB
-     - 30.87 dB at ss_hot, 32.67 dB at the best corner
+     - 32.04 dB at ss_hot, 34.15 dB at the best corner
    * - ``signoff run signoff/txcore.toml``, the transmit core
      - PASS. The planted layout fault (a well ring strapped to vdd) is caught
        by LVS.
@@ -503,8 +503,11 @@ drawn in Magic Tcl from the kit's device generators. The transmit core stands
 above a hub and the receive arm, flipped, below it, so that the two series
 cells face each other across J. Each arm's cells stand on a band that holds
 the J bar with the seven trim units, the trim lines, the control tracks and a
-vss line on metal 5. The buffer pair sits at the right, where txrx and the
-trim lines enter, away from the RF straps.
+vss line on metal 5. Each shunt cell lies turned a quarter below its arm's
+outer edge, with its line capacitor at the node strap's far end, so that
+the foot of the cell and the capacitor's bottom plate each rise to a vss pin
+of their own on that edge. The buffer pair sits at the right, where txrx and
+the trim lines enter, away from the RF straps.
 
 .. list-table::
    :header-rows: 1
@@ -512,9 +515,9 @@ trim lines enter, away from the RF straps.
    * - Quantity
      - Value
    * - size
-     - 296.000 by 315.440 um (build/layout/core.lef)
+     - 340.190 by 315.440 um (build/layout/core.lef)
    * - area
-     - 93,370 um2 (``signoff run signoff/core.toml``)
+     - 107,310 um2 (``signoff run signoff/core.toml``)
    * - series cells, S_tx and S_rx
      - 500 um a device, 100 fingers of 5 um in 4 rows, 85 um gate and body
        resistors
@@ -531,18 +534,22 @@ trim lines enter, away from the RF straps.
      - res_high_po, 120 um long, about 110 kohm
 
 The transmit core alone, without the receive arm, the buffer pair and the
-bleed, is 43,614 um2 (``signoff run signoff/txcore.toml``).
+bleed, is 50,596 um2 (``signoff run signoff/txcore.toml``).
 
 .. figure:: core.png
 
    The whole core from its built GDS (``make picture``). The transmit core
    stands above the J hub and the receive arm, flipped, below it. The series
-   cells are at the left, the shunt cells beside them, the three trim
-   switches at the upper right, and the seven trim units sit in a row at the
+   cells are at the left, the shunt cells lie turned beside them along the
+   top and bottom edges with their line capacitors, the three trim
+   switches are at the upper right, and the seven trim units sit in a row at the
    hub. The buffer pair is the small cell to the right of the hub.
 
-The integrator's pins are below. Every RF pin is a 10 um wide strap on
-metal 4, and each line inductor lands on its pin from outside the macro.
+The integrator's pins are below. Every RF pin is a strap on metal 4, 10 um
+wide at j, t1 and r1 and 19 um at t2 and r2, and each line inductor lands on
+its pin from outside the macro. The five vss ports are one pin of the LEF and
+one net inside the core, and each must be tied to the chip's ground where it
+lies.
 
 .. list-table::
    :header-rows: 1
@@ -583,10 +590,19 @@ metal 4, and each line inductor lands on its pin from outside the macro.
      - metal4
      - right
      - supply, a strap
-   * - vss
+   * - vss, two ports
+     - metal5
+     - top, either side of t2
+     - ground, the returns of the TX shunt cell and of its line capacitor
+   * - vss, two ports
+     - metal5
+     - bottom, either side of r2
+     - ground, the returns of the RX shunt cell and of its line capacitor
+   * - vss, one port
      - metal5
      - right
-     - ground, the transmit core's band vss line
+     - ground, the trim switches, every resistor, the bleed and the buffer
+       pair
 
 Magic's LEF (``lef write -hide``) writes every port of the layout as a pin,
 with the rest of the metal as one obstruction. So the LEF also lists the
@@ -700,12 +716,13 @@ The top level carries an estimated 5 fF of wiring from each core pin (j, t1,
 t2, r1 and r2) to its inductor. The wiring that the integrator draws there
 should stay near that figure.
 
-The shunt cells return their RF current through vss. Their bottom devices
-reach the vss pin through 1.5 and 2.1 ohm of wiring inside the core
-(extraction with resistance), and any resistance beside an on shunt cell
-costs isolation. The integrator must therefore tie vss to the chip's ground
-at its pin with little resistance of its own (design notes, Ground return of
-the shunt cells).
+The shunt cells return their RF current through vss. Each cell's bottom
+devices reach their own vss pin through 0.45 ohm of wiring inside the core
+(extraction with resistance), over 17 to 20 um of metal 4 and 5 that is
+19 um wide, and any resistance beside an on shunt cell costs isolation. The
+integrator must therefore tie each vss port to the chip's ground where it
+lies, with little resistance of its own (design notes, RF returns at their
+own vss pins).
 
 Behavioural model
 -----------------

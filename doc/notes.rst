@@ -924,3 +924,78 @@ drawn, each caught by its own build or check.
   the integrator's pins its direction and use. The vdd strap was also
   carried to the right edge, which it had missed by 1 um.
 
+
+RF returns at their own vss pins
+--------------------------------
+
+The whole core had one vss pin, at its right edge. Each shunt cell stood
+upright with its vss strap down on the band, so the shunt cells' feet and
+the line capacitors' bottom plates returned along the band's vss line and a
+trunk on metal 5 that every return shared. A ground impedance at that pin
+lifted the off arm's shunt foot with the on arm's line current.
+
+Each shunt cell now lies turned a quarter below its arm's outer edge (Magic's
+orientation 90), so that its node strap and its vss strap both run along the
+edge, and the line capacitor sits at the node strap's far end. The vss strap
+rises over the devices that it reaches to a vss pin of its own, and so does
+the capacitor's contact stripe, on metal 4 and 5 joined by via 4. Each return
+also drops to the band's vss line on a link of metal 5, so that each arm is
+one vss net. The trim switches, the resistors, the bleed and the buffer pair
+keep the pin at the right edge. The core grew from 296 to 340 um wide.
+
+The extraction with resistance gives the shunt cells' bottom devices 0.45
+and 0.46 ohm to vss against 1.51 and 2.12 ohm before. Magic's network gives
+the five labels named vss one node, so the star now starts from every pin.
+The build lists each pin's returns and their
+drawn paths (build/layout/core.vss_pins). Two faults were met on the way.
+
+- The first build drew no shunt cell. The arm read the cell's size with
+  ``select top cell`` in the child, and the selection that it left made the
+  turned placement take the child for its parent, as ``put`` once did. The
+  arm now clears the selection before it loads the parent again.
+- The first joining of the returns ran a vss line on metal 5 along the
+  edge, across the node strap's riser. It added 5.5 fF at t2 and 6.0 fF at
+  r2 (170.0 to 175.5 fF and 169.6 to 175.6 fF, extracted core), and the trim
+  at ss_hot fell to code 0 (trim bench, ``signoff sim`` at ss_hot, whole
+  extracted core). At ss_hot the worst S11 of codes 0 and 1 is set at 1 GHz,
+  where the two differ by less than 0.001 dB on both layouts, so a few fF
+  decide the pick. Each return now has its own link to the band, which
+  crosses no RF strap, t2 and r2 carry 169.6 and 168.9 fF, and the trim
+  picks code 1 again, by 0.0008 dB against 0.0007 dB before.
+
+The trim bench on the whole extracted core (``signoff sim
+signoff/urbswt.toml trim --corner C --samples 0``) gives the figures below,
+before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code before, after
+     - Worst loss, dB
+     - Worst isolation, dB
+     - Worst S11 after trim, dB
+   * - tt
+     - 3, 3
+     - 1.777, 1.775
+     - 32.46, 33.95
+     - -16.40, -16.40
+   * - ss_hot
+     - 1, 1
+     - 2.010, 2.010
+     - 30.45, 31.63
+     - -15.45, -15.45
+   * - ss_cold
+     - 1, 1
+     - 1.777, 1.777
+     - 32.30, 33.79
+     - -16.40, -16.40
+   * - ff_hot
+     - 6, 5
+     - 1.920, 1.864
+     - 31.99, 33.26
+     - -15.92, -15.92
+
+These figures still rest on the extraction's star from the vss labels, which
+carries no wiring to the line capacitors' plates and ties every vss pin to
+the port.

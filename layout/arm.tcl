@@ -32,9 +32,13 @@ set band {
     cells_y 29.0
 }
 set line_width 0.8
-# The line capacitor sits between the series and shunt cells
-set cap_gap 18.0
 set cell_gap 4.0
+# The line capacitor sits right of the turned shunt cell, whose resistor
+# ends there carry no metal 3. Each RF return rises to the outer edge on
+# metal 4 and 5, the capacitor's 3 um wide, and each joins the band's vss
+# line on a link of metal 5 that wide.
+set cap_clearance 1.5
+set cap_riser 3.0
 
 proc stack {cell sizes} {
     global feed margin ring
@@ -52,6 +56,11 @@ proc band {key} {
 
 proc track_y {name} {
     dict get [band tracks] $name
+}
+
+# A piece of a drawn path as its layer, length and width, to the nanometre
+proc segment {layer length width} {
+    list $layer [expr {round($length * 1000.0) / 1000.0}] [expr {round($width * 1000.0) / 1000.0}]
 }
 
 # VIAS
@@ -90,14 +99,73 @@ proc vss_to_line {vss} {
     via_stack [expr {$x1 - 0.5}] $v1 [expr {$x2 + 0.5}] $v2 metal3 metal5
 }
 
+# TURNED PLACEMENT
+# Magic's orientation 90 turns a child a quarter clockwise, so that its left
+# side faces up and its top faces right. The child's bounding box lands with
+# its lower left corner on x y, as put places it.
+proc put_turned {child x y} {
+    set parent [cellname list self]
+    load $child
+    select top cell
+    units internal
+    set box [lmap v [box values] {expr {$v / 200.0}}]
+    load $parent
+    place $child $x $y 90
+    select clear
+    load $parent
+    return [dict create box $box x $x y $y orient 90]
+}
+
+proc turned {rect placement} {
+    lassign [dict get $placement box] bx1 by1 bx2 by2
+    lassign $rect x1 y1 x2 y2
+    set x [dict get $placement x]
+    set y [dict get $placement y]
+    list [expr {$x + $y1 - $by1}] [expr {$y + $bx2 - $x2}] [expr {$x + $y2 - $by1}] [expr {$y + $bx2 - $x1}]
+}
+
+proc turned_pins {pins placement} {
+    lmap p $pins {
+        list [lindex $p 0] [lindex $p 1] {*}[turned [lrange $p 2 5] $placement]
+    }
+}
+
+proc turned_box {placement} {
+    turned [dict get $placement box] $placement
+}
+
+# The turned shunt cell's pins as the arm uses them. The top and bottom
+# straps, which both run along the upper side, keep only their parts over
+# the devices that they reach (m1 with n1 and m4 with n3), where each rises
+# to the edge. The gate and body vss lines leave from their right ends and
+# vdd from its left end.
+proc turned_shunt_pins {pins} {
+    lassign [pin_of $pins n1] node_x1 - node_x2 -
+    lassign [pin_of $pins n3] foot_x1 - foot_x2 -
+    lmap p $pins {
+        lassign $p name layer x1 y1 x2 y2
+        switch -- $name {
+            top {list top $layer $node_x1 $y1 $node_x2 $y2}
+            bottom {list bottom $layer $foot_x1 $y1 $foot_x2 $y2}
+            gate {list gate $layer [expr {$x2 - 0.6}] $y1 $x2 $y2}
+            vss {list vss $layer [expr {$x2 - 1.0}] $y1 $x2 $y2}
+            vdd {list vdd $layer $x1 $y1 [expr {$x1 + 0.6}] $y2}
+            default {set p}
+        }
+    }
+}
+
 # ARM
 # The series cell stands flipped, its J strap down on the band and its far
-# strap up at the arm's outer edge. The shunt cell stands upright, its node
-# strap up at the outer edge and its vss strap down on the band. Returns the
-# pins, the x where the next cell may start, the height of the cells and
-# the placements.
+# strap up at the arm's outer edge. The shunt cell lies turned below the
+# outer edge, so that its node and vss straps both face the edge, and the
+# line capacitor sits at the node strap's far end. Neither RF return
+# crosses the core: the shunt cell's vss strap and the capacitor's bottom
+# plate each rise to a vss pin of their own at the edge. Returns the pins,
+# the x where the next cell may start, the height of the cells and the RF
+# returns.
 proc draw_arm {cell side} {
-    global series shunt line_cap cap_gap cell_gap line_width
+    global series shunt line_cap cell_gap line_width cap_clearance cap_riser
     if {$side eq "tx"} {
         set far t1
         set node t2
@@ -117,12 +185,20 @@ proc draw_arm {cell side} {
     # Cells
     set placed(series) [put ${cell}_series 0.0 $cells_y v]
     lassign [placed_box $placed(series)] - - series_right series_top
-    set shunt_x [expr {$series_right + $cap_gap}]
-    set placed(shunt) [put ${cell}_shunt $shunt_x $cells_y 0]
-    lassign [placed_box $placed(shunt)] - - shunt_right shunt_top
+    # The turned shunt cell's top level with the series cell's
+    load ${cell}_shunt
+    select top cell
+    units internal
+    lassign [lmap v [box values] {expr {$v / 200.0}}] bx1 - bx2 -
+    select clear
+    load $cell
+    set shunt_x [expr {$series_right + $cell_gap}]
+    set shunt_y [expr {$series_top - ($bx2 - $bx1)}]
+    set placed(shunt) [put_turned ${cell}_shunt $shunt_x $shunt_y]
+    lassign [turned_box $placed(shunt)] - - shunt_right shunt_top
     set pins(series) [named_pins [moved_pins $series_pins $placed(series)] \
         [list top j bottom $far n1 s1 n2 s2 n3 s3 gate $series_gate b1 ps1 b2 ps2 b3 ps3 b4 ps4 well ds]]
-    set pins(shunt) [named_pins [moved_pins $shunt_pins $placed(shunt)] \
+    set pins(shunt) [named_pins [turned_shunt_pins [turned_pins $shunt_pins $placed(shunt)]] \
         [list top $node bottom vss n1 h1 n2 h2 n3 h3 gate $shunt_gate b1 ph1 b2 ph2 b3 ph3 b4 ph4 well dh]]
     label_pins $pins(series)
     label_pins $pins(shunt)
@@ -136,42 +212,58 @@ proc draw_arm {cell side} {
     gate_to_track [pin_of $pins(series) $series_gate] $series_gate
     gate_to_track [pin_of $pins(shunt) $shunt_gate] $shunt_gate
 
-    # vss
-    # The shunt cell's vss strap and both cells' vss pins meet the vss line
-    lassign [band vss] v1 v2
-    lassign [lindex [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $pins(shunt) vss] metal4] 0] - - bx1 by1 bx2 -
-    area metal4 $bx1 $v1 $bx2 $by1
-    via_stack $bx1 $v1 $bx2 $v2 metal4 metal5
+    # Body vss
     vss_to_line [pin_of $pins(series) vss]
     vss_to_line [pin_of $pins(shunt) vss]
 
     # Line capacitor
-    # Flipped left to right, so that its bottom plate's contact faces the
-    # series cell's vss pin and its top plate's tab crosses nothing on the
-    # way to the node strap.
+    # Its top aligned with the cell's, so that the node strap's far end runs
+    # straight onto the top plate. The bottom plate's contact stripe on the
+    # right widens into the return's riser.
     set capacitor [generated sky130_fd_pr__cap_mim_m3_1 w $line_cap l $line_cap]
     load $cell
     lassign [pin_of $pins(shunt) $node] nx1 ny1 nx2 ny2
-    lassign [pin_of $pins(series) vss] sx1 sy1 sx2 sy2
-    set cx [expr {$nx1 - 2.0 - ($line_cap + 0.4)}]
-    set cy [expr {$shunt_top - $line_cap - 8.0}]
-    place $capacitor $cx $cy h
+    set cx [expr {$shunt_right + $cap_clearance}]
+    set cy [expr {$shunt_top - $line_cap - 0.4}]
+    place $capacitor $cx $cy
     set middle [expr {$cy + 0.2 + $line_cap / 2.0}]
-    area metal4 [expr {$cx + $line_cap / 2.0}] [expr {$middle - 1.0}] $nx1 [expr {$middle + 1.0}]
-    area metal3 $sx2 $cy [expr {$cx - 1.46}] [expr {$cy + 2.0}]
-    if {$sy2 < $cy + 2.0} {
-        area metal3 $sx1 $sy2 $sx2 [expr {$cy + 2.0}]
-    }
+    area metal4 [expr {$shunt_right - 1.0}] $ny1 [expr {$cx + $line_cap / 2.0}] $ny2
+    set stripe [expr {$cx + $line_cap + 1.36}]
 
-    set right [expr {$shunt_right + $cell_gap}]
+    # RF returns
+    # Each return's path starts where its current enters the riser: the via
+    # 3 row of the vss strap, the side strap of m4, and the middle of the
+    # capacitor's contact stripe, reached across half the bottom plate.
+    set side [dict get $shunt side]
+    lassign [lsearch -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $pins(shunt) vss] metal4] - - fx1 fy1 fx2 fy2
+    set grounds [list \
+        [dict create name shunt x1 $fx1 x2 $fx2 y $fy1 start [expr {$fy1 + $side / 2.0}] lead {}] \
+        [dict create name cap x1 $stripe x2 [expr {$stripe + $cap_riser}] y [expr {$cy + 0.2}] start $middle \
+            lead [list [segment metal3 [expr {$line_cap / 2.0 + 1.4}] $line_cap]]]]
+
+    # Links to the band
+    # Each return joins the band's vss line, so that the arm is one vss net
+    # without a line across the node's riser: the vss strap at the cell's
+    # left end, where a link drops over the cell's resistor ends, and the
+    # capacitor's riser straight down.
+    lassign [band vss] v1 v2
+    set x1 [expr {$shunt_x + 0.5}]
+    set x2 [expr {$x1 + $cap_riser}]
+    via_stack $x1 $fy1 $x2 $fy2 metal4 metal5
+    area metal5 $x1 $v1 $x2 $fy2
+    area metal5 $stripe $v1 [expr {$stripe + $cap_riser}] [expr {$cy + 0.2}]
+
+    set right [expr {$stripe + $cap_riser + $cell_gap}]
     set top [expr {max($series_top, $shunt_top)}]
-    return [dict create pins [concat $pins(series) $pins(shunt)] right $right top $top]
+    return [dict create pins [concat $pins(series) $pins(shunt)] right $right top $top grounds $grounds]
 }
 
 # OUTER EDGE
-# vdd on metal 2 along the outer edge, reached by every cell's vdd pin, and
-# the arm's straps carried up to the edge. Returns the edge and its pins.
-proc outer_edge {pins top straps right} {
+# vdd on metal 2 along the outer edge, reached by every cell's vdd pin, the
+# arm's straps carried up to the edge, and the RF returns' vss pins. Returns
+# the edge, its pins, and each return with its pin and its path there as
+# layer, length and width.
+proc outer_edge {pins top straps right {grounds {}}} {
     set vdd_y [list [expr {$top + 4.0}] [expr {$top + 5.5}]]
     set edge [expr {$top + 7.0}]
     set left $right
@@ -193,7 +285,31 @@ proc outer_edge {pins top straps right} {
         lappend added [list $name metal4 $x1 [expr {$edge - 2.5}] $x2 [expr {$edge - 1.5}]]
     }
     label_pins $added
-    return [list $edge $added]
+
+    # vss pins
+    # Each riser is metal 4 and 5 joined by via 4 over its whole length
+    set returns {}
+    foreach ground $grounds {
+        set x1 [dict get $ground x1]
+        set x2 [dict get $ground x2]
+        via_stack $x1 [dict get $ground y] $x2 $edge metal4 metal5
+        pin vss metal5 $x1 [expr {$edge - 2.5}] $x2 [expr {$edge - 1.5}]
+        lappend returns [return_pin $ground $edge]
+    }
+    return [list $edge $added $returns]
+}
+
+# A return's pin at the edge, 1 um deep, and its path from where its
+# current enters the riser
+proc return_pin {ground edge} {
+    dict with ground {
+        if {$start >= $edge || $x2 <= $x1} {
+            error "return $name: riser from $start to $edge um, $x1 to $x2 um wide"
+        }
+        set riser [segment metal4+metal5 [expr {$edge - $start}] [expr {$x2 - $x1}]]
+        dict create name $name layer metal5 rect [list $x1 [expr {$edge - 1.0}] $x2 $edge] \
+            path [concat $lead [list $riser]]
+    }
 }
 
 # The band's vss line and the control tracks, each from the gate that it

@@ -5,7 +5,7 @@ foreach file {stack4.tcl arm.tcl txcore.tcl rxarm.tcl ctlbuf.tcl core.tcl} {
     source [file join $here $file]
 }
 set cell $env(CELL)
-draw_$cell $cell
+set drawn [draw_$cell $cell]
 load $cell
 select top cell
 units internal
@@ -13,6 +13,16 @@ set bbox [lmap v [box values] {expr {$v / 200.0}}]
 puts "$cell bounding box [join $bbox { }] um"
 file mkdir build/layout
 gds write build/layout/$cell.gds
+
+# The whole core's vss pins, one a line, each with the RF returns that it
+# carries and their drawn paths as layer, length and width in um
+if {$cell eq "core"} {
+    set channel [open build/layout/$cell.vss_pins w]
+    foreach ground $drawn {
+        puts $channel $ground
+    }
+    close $channel
+}
 
 # The whole core's abstract, with its labels as pins and the rest of its
 # metal as obstruction

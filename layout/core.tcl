@@ -6,23 +6,35 @@ set hub 2.0
 set bleed 120
 set bleed_segments 12
 # The buffer pair sits right of the receive arm, below the transmit core's
-# switches, with its outputs rising between the switches' gate lines
-set buffer_x 155.0
+# switches, with its outputs rising between the switches' gate lines. Its
+# place, and the vss strap's beside it, are given from the arm's right end.
+set buffer_x 25.1
 set buffer_y -45.0
-# Supply straps beside the buffer pair and at the right edge
-set vss_strap {146.0 149.4}
-set vdd_strap {293.0 296.0}
-set right_edge 296.0
+set vss_strap {16.1 19.5}
+# The right edge lies beyond the last trim switch, with the vdd strap on it
+set right_margin 19.9
+set vdd_strap 3.0
+
+# Coordinates to the nanometre
+proc nanometres {values} {
+    lmap v $values {expr {round($v * 1000.0) / 1000.0}}
+}
 
 # WHOLE CORE
 # The transmit core above the hub, the receive arm flipped below it, the
-# buffer pair and the J bleed
+# buffer pair and the J bleed. Returns the vss pins, each with the RF
+# returns that it carries and their drawn paths, and the users that share it.
 proc draw_core {cell} {
-    global hub bleed bleed_segments buffer_x buffer_y vss_strap vdd_strap right_edge line_width
+    global hub bleed bleed_segments buffer_x buffer_y vss_strap vdd_strap right_margin line_width
     set tx [draw_txcore txcore]
     set rx [draw_rxarm rxarm]
     set buffer [draw_ctlbuf ctlbuf]
     load $cell
+    set arm_right [dict get $rx right]
+    set buffer_x [expr {$arm_right + $buffer_x}]
+    set vss_strap [lmap x $vss_strap {expr {$arm_right + $x}}]
+    set right_edge [expr {[dict get $tx right] + $right_margin}]
+    set vdd_strap [list [expr {$right_edge - $vdd_strap}] $right_edge]
 
     # Blocks
     set half [expr {$hub / 2.0}]
@@ -112,7 +124,31 @@ proc draw_core {cell} {
     area metal3 $sx1 $by1 $bx1 $by2
     via_stack $sx1 [expr {$by2 - 3.4}] $sx2 $by2 metal3 metal5
     area metal5 $tx2 $ty1 $right_edge $ty2
-    lappend pins [list vss metal5 [expr {$right_edge - 2.0}] $ty1 $right_edge $ty2]
+    set trim_pin [list [expr {$right_edge - 2.0}] $ty1 $right_edge $ty2]
+    lappend pins [list vss metal5 {*}$trim_pin]
+
+    # vss pins
+    # The trim switches' feet, every body and well-feed resistor, the bleed
+    # and the buffer pair share the pin at the right edge. Each shunt cell's
+    # foot and each line capacitor has its own pin at the arm's outer edge.
+    set trims {}
+    foreach trim [dict get $tx trims] {
+        set x [lindex [moved [list [dict get $trim x] 0.0 [dict get $trim x] 0.0] $placed(tx)] 0]
+        set path [dict get $trim path]
+        lappend path [segment metal5 [expr {$right_edge - $x}] [expr {$ty2 - $ty1}]]
+        lappend trims [dict create name [dict get $trim name] path $path]
+    }
+    set grounds [list [dict create name vss_trim layer metal5 rect [nanometres $trim_pin] \
+        returns $trims shared {{body resistors} {well-feed resistors} bleed {buffer pair}}]]
+    foreach arm {tx rx} {
+        foreach return [dict get [set $arm] returns] {
+            set rect [moved [dict get $return rect] $placed($arm)]
+            lappend pins [list vss metal5 {*}$rect]
+            set name ${arm}_[dict get $return name]
+            lappend grounds [dict create name vss_$name layer metal5 rect [nanometres $rect] \
+                returns [list [dict create name $name path [dict get $return path]]] shared {}]
+        }
+    }
 
     # vdd
     # A strap on metal 4 at the right edge joins both arms' vdd lines and
@@ -161,5 +197,5 @@ proc draw_core {cell} {
         lappend pins [list $port metal1 {*}[pin_of $rx_pins $name]]
     }
     label_pins $pins
-    return $pins
+    return $grounds
 }

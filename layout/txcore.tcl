@@ -16,14 +16,17 @@ set unit_pitch 7.8
 
 # TRANSMIT CORE
 # The transmit arm with the trim bank: the switches stand flipped beside
-# the shunt cell, their unit ends down on the band, and the seven units sit
-# on the J bar under the series cell.
+# the line capacitor, their unit ends down on the band, and the seven units
+# sit on the J bar under the series cell. Returns the right edge, the outer
+# edge, the pins, the RF returns of the arm and the trim switches' returns
+# as far as the band's vss line.
 proc draw_txcore {cell} {
     global switches unit_cap units unit_pitch line_width cell_gap
     set arm [draw_arm $cell tx]
     set cells_y [band cells_y]
 
     # Switches
+    set trims {}
     set x [dict get $arm right]
     set top [dict get $arm top]
     foreach {k sizes} $switches {
@@ -47,6 +50,17 @@ proc draw_txcore {cell} {
         area metal4 $bx1 {*}[lindex $link 0] [expr {$vx2 + 0.5}] [lindex $link 1]
         area metal3 $vx1 $vy2 $vx2 [lindex $link 1]
         area via3 [expr {$vx1 + 0.05}] [expr {[lindex $link 0] + 0.1}] [expr {$vx2 - 0.05}] [expr {[lindex $link 1] - 0.1}]
+
+        # Return of the switch's foot, up its vss strap from m4, across the
+        # link and down its vss pin to the band's vss line
+        lassign [pin_of $pins(s$k) m${k}_3] - ny1 - ny2
+        lassign [band vss] v1 v2
+        set level [expr {([lindex $link 0] + [lindex $link 1]) / 2.0}]
+        set drop [expr {($vx1 + $vx2) / 2.0}]
+        lappend trims [dict create name switch$k x $drop path [list \
+            [segment metal4 [expr {$level - ($ny1 + $ny2) / 2.0}] [expr {$bx2 - $bx1}]] \
+            [segment metal4 [expr {abs($drop - ($bx1 + $bx2) / 2.0)}] [expr {[lindex $link 1] - [lindex $link 0]}]] \
+            [segment metal3 [expr {$level - $v2}] [expr {$vx2 - $vx1}]]]]
     }
     set right $x
     set top [expr {$top + 2.5}]
@@ -93,6 +107,6 @@ proc draw_txcore {cell} {
         lappend all {*}$pins(s$k)
     }
     lappend all {*}[band_lines $all $right {ctx crx trim0 trim1 trim2}]
-    lassign [outer_edge $all $top {t1 t2} $right] edge added
-    return [dict create right $right top $edge pins [concat $all $added]]
+    lassign [outer_edge $all $top {t1 t2} $right [dict get $arm grounds]] edge added returns
+    return [dict create right $right top $edge pins [concat $all $added] returns $returns trims $trims]
 }

@@ -5,6 +5,7 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root layout stack4.tcl]
+source [file join $root layout arm.tcl]
 
 # Paint is recorded instead of drawn, so the geometry runs without Magic
 proc area {layer x1 y1 x2 y2} {
@@ -23,6 +24,12 @@ proc near {expected actual} {
     return 1
 }
 customMatch near near
+
+# Lists compared as lists, whatever their layout
+proc same_list {expected actual} {
+    expr {[lrange $expected 0 end] eq [lrange $actual 0 end]}
+}
+customMatch list same_list
 
 # Smallest distance between two rectangles, negative where they overlap
 proc gap {a b} {
@@ -177,5 +184,69 @@ test division-one {one size fails} -body {
 test division-garbled {a size that is not a number fails} -body {
     division_capacitors {*}[upper_devices 8 1] {3.3 big}
 } -returnCodes error -result {division capacitors: big is not a size of 2 to 30 um}
+
+# TURNED SHUNT CELL
+# A child of 10 by 5 um with its lower left corner at the origin, turned a
+# quarter clockwise onto 100 200, as Magic placed it with orientation 90
+
+set quarter {box {0.0 0.0 10.0 5.0} x 100.0 y 200.0 orient 90}
+
+test turned-corner {the child's upper left corner lands on the upper right} -body {
+    turned {0.0 4.0 1.0 5.0} $quarter
+} -match near -result {104.0 209.0 105.0 210.0}
+
+test turned-box {the turned box keeps its lower left corner on the place} -body {
+    turned_box $quarter
+} -match near -result {100.0 200.0 105.0 210.0}
+
+set shunt_pins {
+    {n1 metal3 51.7 20.0 70.7 30.0}
+    {n3 metal3 30.1 20.0 49.1 30.0}
+    {top metal4 99.5 40.0 100.5 50.0}
+    {bottom metal4 0.3 40.0 1.3 50.0}
+    {gate metal2 20.8 2.0 80.0 2.6}
+    {vss metal3 21.9 0.0 78.9 1.0}
+    {vdd metal2 0.4 51.4 100.5 52.0}
+    {b1 metal1 43.6 45.0 43.9 45.3}
+}
+
+test turned-straps {each strap keeps its part over its device, and the lines their ends} -body {
+    turned_shunt_pins $shunt_pins
+} -match list -result {
+    {n1 metal3 51.7 20.0 70.7 30.0}
+    {n3 metal3 30.1 20.0 49.1 30.0}
+    {top metal4 51.7 40.0 70.7 50.0}
+    {bottom metal4 30.1 40.0 49.1 50.0}
+    {gate metal2 79.4 2.0 80.0 2.6}
+    {vss metal3 77.9 0.0 78.9 1.0}
+    {vdd metal2 0.4 51.4 1.0 52.0}
+    {b1 metal1 43.6 45.0 43.9 45.3}
+}
+
+test turned-missing {a shunt cell without n3 fails} -body {
+    turned_shunt_pins [lrange $shunt_pins 0 0]
+} -returnCodes error -result {no pin n3}
+
+# RF RETURNS
+
+test return-shunt {the vss strap's return rises from its via 3 row to the edge} -body {
+    return_pin {name shunt x1 80.0 x2 99.0 y 120.0 start 121.5 lead {}} 141.17
+} -result {name shunt layer metal5 rect {80.0 140.17 99.0 141.17} path {{metal4+metal5 19.67 19.0}}}
+
+test return-cap {the capacitor's return keeps its way across the plate ahead of the riser} -body {
+    dict get [return_pin {name cap x1 167.1 x2 170.1 y 134.9 start 141.45 lead {{metal3 7.75 12.7}}} 157.5] path
+} -result {{metal3 7.75 12.7} {metal4+metal5 16.05 3.0}}
+
+test return-above {a riser that starts above the edge fails} -body {
+    return_pin {name cap x1 167.1 x2 170.1 y 134.9 start 160.0 lead {}} 157.5
+} -returnCodes error -result {return cap: riser from 160.0 to 157.5 um, 167.1 to 170.1 um wide}
+
+test return-garbled {a return without its start fails} -body {
+    return_pin {name cap x1 167.1 x2 170.1 y 134.9 lead {}} 157.5
+} -returnCodes error -match glob -result {can't read "start"*}
+
+test segment-rounded {a path's length and width are given to the nanometre} -body {
+    segment metal3 7.750000000004 12.6999999
+} -result {metal3 7.75 12.7}
 
 cleanupTests

@@ -52,17 +52,35 @@ transmit core (S_tx, the TX shunt cell with its line capacitor and the trim
 bank) stands above a hub and the receive arm, flipped, below it, so that the
 two series cells face each other across J. Each arm's cells stand on a band
 that holds the J bar with the seven trim units, the trim lines, the control
-tracks and a vss line on metal 5. J leaves on the left edge, t1 and t2 on the
-top edge and r1 and r2 on the bottom edge, and the buffer pair sits at the
-right, where TXRX and TRIM enter, away from the RF straps. Each device sits in
-its own p-well island, the four islands of a cell two by two in one deep
-n-well, and each well ring reaches VDD only through its own feed resistor.
-The finger buses of the series and shunt cells carry 4 um of metal 3 along
-their length. The series cells are 500 um a device, which centres the trim,
-and the shunt cells 600 um. The core is 296 by 315 um (93,370 um2,
-`signoff run signoff/core.toml`), and its LEF pins are the integrator's. The
-picture shows the wells, metals and MIM layers of the built GDS (`make
-picture`).
+tracks and a vss line on metal 5. Each shunt cell lies turned a quarter
+below the arm's outer edge, so that its node strap and its vss strap both
+face that edge, and the line capacitor sits at the node strap's far end.
+J leaves on the left edge, t1 and t2 on the top edge and r1 and r2 on the
+bottom edge, and the buffer pair sits at the right, where TXRX and TRIM
+enter, away from the RF straps. Each device sits in its own p-well island,
+the four islands of a cell two by two in one deep n-well, and each well ring
+reaches VDD only through its own feed resistor. The finger buses of the
+series and shunt cells carry 4 um of metal 3 along their length. The series
+cells are 500 um a device, which centres the trim, and the shunt cells
+600 um. The core is 340 by 315 um (107,310 um2, `signoff run
+signoff/core.toml`), and its LEF pins are the integrator's. The picture
+shows the wells, metals and MIM layers of the built GDS (`make picture`).
+
+The returns of the line no longer cross the core. Each shunt cell's vss strap
+and each line capacitor's bottom plate rise on metal 4 and 5 to a vss pin of
+their own on the arm's outer edge, beside t2 or r2, and the trim switches, the
+resistors, the bleed and the buffer pair return to the vss pin at the right
+edge. The five vss pins are one net inside the core, and the LEF gives them as
+one pin with five ports. The build lists each pin with the returns that it
+carries and their drawn paths in build/layout/core.vss_pins.
+
+| vss pin | edge | returns | drawn path inside the core |
+|---|---|---|---|
+| vss_tx_shunt | top | TX shunt cell's foot | 19.7 um of metal 4 and 5, 19.0 um wide |
+| vss_tx_cap | top | TX line capacitor | 7.8 um across the plate, then 16.1 um of metal 4 and 5, 3.0 um wide |
+| vss_rx_shunt | bottom | RX shunt cell's foot | 17.2 um of metal 4 and 5, 19.0 um wide |
+| vss_rx_cap | bottom | RX line capacitor | 7.8 um across the plate, then 13.6 um of metal 4 and 5, 3.0 um wide |
+| vss_trim | right | trim switches' feet, every resistor, the bleed and the buffer pair | 206 to 284 um, the band's vss line on metal 5 for the last 24 to 122 um |
 
 ![whole core](doc/core.png)
 
@@ -133,7 +151,7 @@ and KLayout finds nothing, LVS matches, the project's extracted netlist
 matches the schematic with its wiring resistors, the LEF is true of the
 layout, and the isolation from the antenna to the off port of the core with
 its line inductors between 50 ohm ports (code 4, both states) is at least
-30.9 dB from 0.1 to 5 GHz, at ss_hot, against the 25 dB limit. `signoff run
+32.0 dB from 0.1 to 5 GHz, at ss_hot, against the 25 dB limit. `signoff run
 signoff/txcore.toml` holds the transmit core alone, whose arm loses at most
 2.07 dB at ss_hot against the 2.5 dB limit.
 
@@ -185,18 +203,18 @@ datasheet for an integrator is [doc/datasheet.rst](doc/datasheet.rst).
 
 `make all` draws the transmit core and the whole core in Magic
 (layout/build.tcl, which draws the cell that CELL names, from layout/core.tcl,
-layout/txcore.tcl, layout/rxarm.tcl, layout/arm.tcl, layout/ctlbuf.tcl and
-the stack cell in layout/stack4.tcl) and writes their GDS to build/layout,
-with the whole core's LEF. It then extracts each core flat in Magic and
-writes the project's netlist of it, build/layout/core.spice and
-build/layout/txcore.spice, with each device written as one finger repeated
-(m and mult the finger count), the wiring resistance of the RF nets and vss,
-and without the well plates that the island diodes replace. Last, it
-measures each island and deep n-well of the whole core on the layout and
-writes the junction file build/layout/junctions.sp, whose committed copy is
-cells/junctions.sp (`make cells/junctions.sp`). The arms' sizes are set at
-the top of layout/arm.tcl, the trim bank's at the top of layout/txcore.tcl
-and the whole core's at the top of layout/core.tcl.
+layout/txcore.tcl, layout/rxarm.tcl, layout/arm.tcl, layout/ctlbuf.tcl and the
+stack cell in layout/stack4.tcl) and writes their GDS to build/layout, with
+the whole core's LEF and its list of vss pins. It then extracts each core flat
+in Magic and writes the project's netlist of it, build/layout/core.spice and
+build/layout/txcore.spice, with each device written as one finger repeated (m
+and mult the finger count), the wiring resistance of the RF nets and vss, and
+without the well plates that the island diodes replace. Last, it measures each
+island and deep n-well of the whole core on the layout and writes the junction
+file build/layout/junctions.sp, whose committed copy is cells/junctions.sp
+(`make cells/junctions.sp`). The arms' sizes are set at the top of
+layout/arm.tcl, the trim bank's at the top of layout/txcore.tcl and the whole
+core's at the top of layout/core.tcl.
 
 `make run` simulates the switch at tt, bench by bench, and prints its figures.
 `make test` runs the unit tests of the production trim, the bench
