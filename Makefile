@@ -27,7 +27,8 @@ build/layout/%.gds: $(LAYOUT_SCRIPTS)
 # EXTRACTED CORES
 # The netlists that the simulations use, and the junction file, from the
 # drawn cores' GDS. cells/junctions.sp is the committed copy of the latter.
-# Each core carries the wiring resistance of its RF nets and of vss.
+# Each core carries the wiring of its RF nets and of vss as networks at the
+# corner's metal, and its wiring capacitance at the corner's.
 LAYOUT := build/layout
 TX_NETS := s1 s2 s3 h1 h2 h3
 TX_RESISTANCE := j t1 t2 $(TX_NETS) vss
@@ -35,11 +36,14 @@ CORE_RESISTANCE := j t1 t2 r1 r2 $(addprefix xtx.,$(TX_NETS)) $(addprefix xrx.,$
 
 extracted: $(LAYOUT)/txcore.spice $(LAYOUT)/core.spice $(LAYOUT)/junctions.sp
 
-$(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl cells/txcore.sp
+$(LAYOUT)/txcore.spice: $(LAYOUT)/txcore.gds layout/extract.tcl layout/network.tcl cells/txcore.sp
 	tclsh layout/extract.tcl -resistance "$(TX_RESISTANCE)" $(LAYOUT)/txcore.gds txcore $@
 
-$(LAYOUT)/core.spice: $(LAYOUT)/core.gds layout/extract.tcl cells/core.sp
-	tclsh layout/extract.tcl -resistance "$(CORE_RESISTANCE)" $(LAYOUT)/core.gds core $@
+# The whole core's second netlist, core_pins.spice, keeps each vss pin as a
+# port of its own for the ground bench.
+$(LAYOUT)/core.spice: $(LAYOUT)/core.gds layout/extract.tcl layout/network.tcl cells/core.sp
+	tclsh layout/extract.tcl -resistance "$(CORE_RESISTANCE)" -pins $(LAYOUT)/core.vss_pins \
+		-pinned $(LAYOUT)/core_pins.spice $(LAYOUT)/core.gds core $@
 
 $(LAYOUT)/junctions.sp: $(LAYOUT)/core.spice layout/junctions.tcl
 	tclsh layout/junctions.tcl -ext $(LAYOUT)/core.magic/core_flat.ext $(LAYOUT)/core.gds core $@

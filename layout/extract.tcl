@@ -785,10 +785,14 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {wiring {
     set notes [dict get $naming notes]
 
     set found [expr {[dict size $wiring] ? [dict get $wiring run devices] : [dict get $netlist devices]}]
+    set aliases [expr {[dict exists $wiring run renamed] ? [dict get $wiring run renamed] : {}}]
     set devices {}
     foreach device $found {
         set renamed {}
         foreach node [dict get $device nodes] {
+            if {[dict exists $aliases $node]} {
+                set node [dict get $aliases $node]
+            }
             lappend renamed [dict get $names [RecordOf $ext $node [dict get $device where]]]
         }
         dict set device nodes $renamed
@@ -809,8 +813,9 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {wiring {
 
     set wires {}
     if {[dict size $wiring]} {
-        lassign [wire $named [dict get $wiring run] [Summaries $named $wiring] [dict get $wiring factors] $names $ext] \
-            named wires wiring_notes
+        set summaries [expr {[dict exists $wiring run shares] ? {} : [Summaries $named $wiring]}]
+        lassign [wire $named [dict get $wiring run] $summaries [dict get $wiring factors] $names $ext] \
+            named wires wiring_notes shares
         lappend notes {*}$wiring_notes
     }
 
@@ -820,6 +825,11 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {wiring {
         lappend lines "* $cell, extracted from $source by layout/extract.tcl. Generated: do not edit."
     }
     set line ".subckt $cell"
+    if {[dict exists $wiring run pins]} {
+        dict for {net pins} [dict get $wiring run pins] {
+            lappend ports {*}[lmap pin $pins {legal_name $pin}]
+        }
+    }
     foreach port $ports {
         if {[string length "$line $port"] > 78} {
             lappend lines $line
@@ -859,7 +869,8 @@ proc ::extract::rewrite {ext technology netlist ports cell {source ""} {wiring {
         devices_magic [llength $devices] devices [llength $merged] \
         magic [dict get $split magic] kept $kept_total \
         island_plates [dict get $split island_plates] well_plates [dict get $split well_plates] \
-        notes $notes names $names wires [llength $wires]
+        notes $notes names $names wires [llength $wires] \
+        shares [expr {[info exists shares] ? $shares : {}}]
 }
 
 proc ::extract::report {result} {
@@ -1144,13 +1155,16 @@ proc ::extract::scaled_technology {source target types factor} {
 # Starts Magic's extraction of the wired nets' networks into folder, with
 # the technology file given or the kit's, and returns what finish_network
 # needs.
-proc ::extract::start_network {gds cell folder nets {technology ""}} {
+# renames, where given, holds a rectangle in um and a new text for the one
+# label in it, so that pins of one net that Magic would join by their name
+# stay apart.
+proc ::extract::start_network {gds cell folder nets {technology ""} {renames {}}} {
     set gds [MagicFolder $gds $folder {*.ext *.res.ext *.spice magic.log}]
     set flat ${cell}_flat
     set load [expr {$technology eq "" ? "" : [list tech load [file rootname [file normalize $technology]] -noprompt]}]
     set include [join [lmap net $nets {list extresist include $net}] \n]
     set body [string map [list @GDS@ [list $gds] @CELL@ [list $cell] @FLAT@ [list $flat] \
-        @NETS@ [list $nets] @INCLUDE@ $include @LOAD@ $load] {
+        @NETS@ [list $nets] @INCLUDE@ $include @LOAD@ $load @RENAMES@ [list $renames]] {
     @LOAD@
     drc off
     gds read @GDS@
@@ -1159,6 +1173,18 @@ proc ::extract::start_network {gds cell folder nets {technology ""}} {
     expand
     flatten @FLAT@
     load @FLAT@
+    units microns
+    foreach {rectangle text} @RENAMES@ {
+        box {*}$rectangle
+        select clear
+        select area label
+        set found [lsearch -all -inline -not [lindex [what -list] 1] {}]
+        if {[llength $found] != 1} {
+            error "[llength $found] labels under the pin $text"
+        }
+        setlabel text $text
+    }
+    select clear
     select top cell
     # Only the listed nets become ports: with every label a port, Magic
     # 8.3.629 crashed on the whole core, whose subcells' labels repeat its
@@ -1309,7 +1335,7 @@ proc ::extract::Terminals {devices run nets} {
 # network, the node of each terminal by its key (device, position), the
 # private resistance and cut of each finger group, and the resistance from
 # each RF terminal to the label with the others open.
-proc ::extract::ReduceNet {graph net terminals {output 1}} {
+proc ::extract::ReduceNet {graph net terminals} {
     if {![dict exists $graph $net]} {
         Fail WIRING "$net: Magic gave no network from its label"
     }
@@ -1372,9 +1398,7 @@ proc ::extract::ReduceNet {graph net terminals {output 1}} {
             dict set kept $c 1
         }
     }
-    if {$output} {
-        ::network::eliminate local [dict keys $kept] $::network::allowance
-    }
+    ::network::eliminate local [dict keys $kept]
 
     # Each RF terminal's resistance to the label, all columns in one solve
     set currents [dict create]
@@ -1469,56 +1493,41 @@ proc ::extract::wire {devices run summaries factors names ext} {
 
     set wires {}
     set notes {}
+    set all_shares [dict create]
     foreach net [dict keys $nets] {
-        set final [dict get $names [RecordOf $ext $net "wiring of $net"]]
+        # A run with a net's pins apart names the net after its first pin,
+        # and the net keeps its own name in the ext, the summaries and the
+        # shares.
+        set known [expr {[dict exists $run renamed $net] ? [dict get $run renamed $net] : $net}]
+        set final [dict get $names [RecordOf $ext $known "wiring of $net"]]
         set own [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : {}}]
-        set results [list [ReduceNet $graph $net $own]]
-        foreach summary $summaries {
-            if {![dict exists $summary $net]} {
-                Fail WIRING "$net: a scaled run gave no summary"
-            }
-            lappend results [dict get $summary $net]
+        set pins [expr {[dict exists $run pins $net] ? [dict get $run pins $net] : {}}]
+        foreach pin $pins {
+            lappend own [list $pin 0 [list $pin] 0]
         }
-        set result [lindex $results 0]
-
-        # Shares of the classes in each group's private resistance, and in
-        # the shared wiring as the RF terminals see it
-        set group_shares [dict create]
-        dict for {key ohms} [dict get $result private] {
-            set parts {}
-            foreach other [lrange $results 1 end] factor $factors {
-                lappend parts [expr {([dict get $other private $key] / $ohms - 1.0) / ($factor - 1.0)}]
-            }
-            dict set group_shares $key [Rest $parts]
-        }
-        set shared 0.0
-        set parts [lrepeat [expr {[llength $results] - 1}] 0.0]
-        dict for {key ohms} [dict get $result seen] {
-            set own [expr {[dict exists $result private $key] ? [dict get $result private $key] : 0.0}]
-            set shared [expr {$shared + $ohms - $own}]
-            set k 0
-            foreach other [lrange $results 1 end] {
-                set theirs [expr {[dict exists $other private $key] ? [dict get $other private $key] : 0.0}]
-                lset parts $k [expr {[lindex $parts $k] + [dict get $other seen $key] - $theirs}]
-                incr k
-            }
-        }
-        if {$shared > 1e-9} {
-            set net_shares [Rest [lmap part $parts factor $factors {expr {($part / $shared - 1.0) / ($factor - 1.0)}}]]
-        } elseif {[dict size $group_shares]} {
-            set net_shares [lindex [dict values $group_shares] 0]
+        set result [ReduceNet $graph $net $own]
+        if {[dict exists $run shares $known]} {
+            lassign [dict get $run shares $known] group_shares net_shares
         } else {
-            set net_shares [Rest [lrepeat [expr {[llength $results] - 1}] 0.0]]
+            lassign [Shares $result $summaries $known $factors] group_shares net_shares
         }
+        dict set all_shares $known [list $group_shares $net_shares]
 
-        # Names. The label takes the net's name, each terminal its device's.
+        # Names. The label takes the net's name, each pin its own and each
+        # terminal its device's.
         set claimed [dict create $net $final]
+        foreach pin $pins {
+            dict set claimed $pin [Unique [legal_name $pin] taken]
+        }
         set uses [dict create]
         dict for {key node} [dict get $result nodes] {
             dict lappend uses [lindex $key 0] [lindex $key 1]
         }
         dict for {key node} [dict get $result nodes] {
             lassign $key name position
+            if {$name in $pins} {
+                continue
+            }
             if {![dict exists $claimed $node]} {
                 set wanted ${final}_$name
                 if {[llength [dict get $uses $name]] > 1} {
@@ -1536,6 +1545,8 @@ proc ::extract::wire {devices run summaries factors names ext} {
                 dict set claimed $node [Unique ${final}_n[incr inner] taken]
             }
         }
+
+        # Resistors, a group's own with its shares and the rest with the net's
         set owner [dict create]
         dict for {key node} [dict get $result nodes] {
             if {[dict exists $group_shares $key]} {
@@ -1566,7 +1577,57 @@ proc ::extract::wire {devices run summaries factors names ext} {
         }
         lappend wires {*}[lsort -index 0 [lsort -index 1 $lines]]
     }
-    list $devices $wires $notes
+    list $devices $wires $notes $all_shares
+}
+
+# Shares of the classes in each group's private resistance, and in the
+# shared wiring as the RF terminals see it, from the net's reduction as
+# drawn and its summaries in the scaled runs
+proc ::extract::Shares {result summaries net factors} {
+    set others {}
+    foreach summary $summaries {
+        if {![dict exists $summary $net]} {
+            Fail WIRING "$net: a scaled run gave no summary"
+        }
+        lappend others [dict get $summary $net]
+    }
+    set group_shares [dict create]
+    dict for {key ohms} [dict get $result private] {
+        set parts {}
+        foreach other $others factor $factors {
+            lappend parts [expr {([dict get $other private $key] / $ohms - 1.0) / ($factor - 1.0)}]
+        }
+        dict set group_shares $key [Rest $parts]
+    }
+    # Each RF terminal's shared wiring counts by its conductance to the
+    # label, so that the paths that carry the current set the net's mix
+    # and a small device reached through the taps does not.
+    set weights 0.0
+    set parts [lrepeat [llength $others] 0.0]
+    dict for {key ohms} [dict get $result seen] {
+        set own [expr {[dict exists $result private $key] ? [dict get $result private $key] : 0.0}]
+        set shared [expr {$ohms - $own}]
+        if {$shared <= 1e-9} {
+            continue
+        }
+        set weight [expr {1.0 / $ohms}]
+        set weights [expr {$weights + $weight}]
+        set k 0
+        foreach other $others factor $factors {
+            set theirs [expr {[dict exists $other private $key] ? [dict get $other private $key] : 0.0}]
+            set change [expr {(([dict get $other seen $key] - $theirs) / $shared - 1.0) / ($factor - 1.0)}]
+            lset parts $k [expr {[lindex $parts $k] + $weight * $change}]
+            incr k
+        }
+    }
+    if {$weights > 0} {
+        set net_shares [Rest [lmap part $parts {expr {$part / $weights}}]]
+    } elseif {[dict size $group_shares]} {
+        set net_shares [lindex [dict values $group_shares] 0]
+    } else {
+        set net_shares [Rest [lrepeat [llength $others] 0.0]]
+    }
+    list $group_shares $net_shares
 }
 
 # Magic's own networks written out with a device for each finger, at the
@@ -1790,6 +1851,31 @@ proc ::extract::arguments {arguments names usage} {
     list $options {*}$arguments
 }
 
+# The pins of a net as the layout's build lists them: one dict a line, with
+# at least its name and its rectangle in um
+proc ::extract::read_pins {path} {
+    set pins {}
+    set line_number 0
+    foreach line [split [ReadFile $path] \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {dict size $line}] || ![dict exists $line name] || ![dict exists $line rect]
+            || [llength [dict get $line rect]] != 4} {
+            Fail GARBLED "$path:$line_number: a pin needs a name and a rectangle"
+        }
+        foreach value [dict get $line rect] {
+            Number "$path:$line_number" $value
+        }
+        lappend pins $line
+    }
+    if {[llength $pins] < 2} {
+        Fail GARBLED "$path: fewer than two pins"
+    }
+    return $pins
+}
+
 # Runs the started Magic jobs, at most width at a time. Each job is a
 # command prefix that starts it and one that finishes it, which is given
 # what the first returned. Returns the finished results in order.
@@ -1828,8 +1914,8 @@ proc ::extract::parallel {} {
 
 proc ::extract::main {arguments} {
     variable root
-    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] \[-resistance NETS\] \[-full FILE\] GDS CELL OUTPUT"
-    lassign [arguments $arguments {schematic technology resistance full} $usage] options gds cell output
+    set usage "usage: tclsh layout/extract.tcl \[-schematic FILE\] \[-technology FILE\] \[-resistance NETS\] \[-full FILE\] \[-pins FILE -pinned FILE\] GDS CELL OUTPUT"
+    lassign [arguments $arguments {schematic technology resistance full pins pinned} $usage] options gds cell output
     set schematic [dict get $options schematic]
     set technology [dict get $options technology]
     if {$schematic eq ""} {
@@ -1855,6 +1941,20 @@ proc ::extract::main {arguments} {
             lappend jobs [list [list start_magic $gds $cell [file join $folder $variant] $style] FinishMagic]
         }
         lappend jobs [list [list start_network $gds $cell [file join $folder wired] $nets] finish_network]
+        if {[dict get $options pins] ne ""} {
+            if {[dict get $options pinned] eq "" || "vss" ni $nets} {
+                Fail USAGE $usage
+            }
+            set pins [read_pins [dict get $options pins]]
+            set renames {}
+            foreach pin $pins {
+                lappend renames [dict get $pin rect] [dict get $pin name]
+            }
+            set first [dict get [lindex $pins 0] name]
+            set pinned_nets [lmap net $nets {expr {$net eq "vss" ? $first : $net}}]
+            lappend jobs [list [list start_network $gds $cell [file join $folder pinned] $pinned_nets "" $renames] \
+                finish_network]
+        }
         set classes [class_table [kit_file rescap res_typical__cap_typical.spice] \
             [kit_file continuous models_resistors.spice]]
         variable class_factor
@@ -1887,14 +1987,29 @@ proc ::extract::main {arguments} {
             }
         }
         set drawn [dict replace [read_wiring {*}[lindex $results 3] $nets] nets $nets]
-        set wiring [dict create run $drawn scaled [lrange $results 4 end] folder $folder \
-            classes $classes factors $factors]
+        set scaled [lrange $results 4 end]
+        if {[dict get $options pins] ne ""} {
+            set scaled [lrange $results 5 end]
+            set pinned [dict replace [read_wiring {*}[lindex $results 4] $pinned_nets] nets $pinned_nets \
+                renamed [dict create $first vss] \
+                pins [dict create $first [lmap pin [lrange $pins 1 end] {dict get $pin name}]]]
+        }
+        set wiring [dict create run $drawn scaled $scaled folder $folder classes $classes factors $factors]
     }
     set result [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds $wiring $scales]
     set channel [open $output w]
     puts -nonewline $channel [dict get $result text]
     close $channel
     puts [report $result]
+    if {[dict get $options pins] ne ""} {
+        dict set pinned shares [dict get $result shares]
+        dict set wiring run $pinned
+        set second [rewrite $ext $tech [read_netlist [dict get $run spice]] $ports $cell $gds $wiring $scales]
+        set channel [open [dict get $options pinned] w]
+        puts -nonewline $channel [dict get $second text]
+        close $channel
+        puts "wrote [dict get $options pinned], with a port for each vss pin"
+    }
     puts [format "time: %d Magic runs in %.0f s, networks in %.0f s" [llength $jobs] $magic_seconds \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     set full [dict get $options full]

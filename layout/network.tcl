@@ -11,10 +11,6 @@ namespace eval ::network {
     # A group's private region must be cut off from the rest of the net by at
     # most this many nodes.
     variable largest_cut 8
-
-    # Links that an elimination may add beyond those it removes. Some fill
-    # takes the guard rings' meshes down to a few hundred nodes.
-    variable allowance 8
 }
 
 proc ::network::Fail {message} {
@@ -108,47 +104,43 @@ proc ::network::component {graph node} {
 }
 
 # STAR-MESH ELIMINATION
-# Each node that is not kept goes, fewest neighbours first, while its
-# neighbours gain no more links than it loses plus allowance. Chains go
-# first, since a node with two neighbours always goes. The result is exact:
-# every kept node sees the same network.
-proc ::network::eliminate {graphVar kept {allowance 0}} {
+# Every node that is not kept goes, fewest neighbours first, whatever links
+# that adds among its neighbours. The result is exact: every kept node sees
+# the same network. Buckets of nodes by their count of neighbours hold
+# stale entries, which are skipped as they come up.
+proc ::network::eliminate {graphVar kept} {
     upvar 1 $graphVar graph
     set keep [dict create]
     foreach node $kept {
         dict set keep $node 1
     }
-    set changed 1
-    while {$changed} {
-        set changed 0
-        Chains graph $keep
-        set candidates {}
-        dict for {node links} $graph {
-            if {![dict exists $keep $node]} {
-                lappend candidates [list [dict size $links] $node]
-            }
+    set buckets [dict create]
+    dict for {node links} $graph {
+        if {![dict exists $keep $node]} {
+            dict lappend buckets [dict size $links] $node
         }
-        foreach candidate [lsort -integer -index 0 $candidates] {
-            set node [lindex $candidate 1]
-            if {![dict exists $graph $node]} {
-                continue
+    }
+    set low 0
+    set top [expr {[dict size $buckets] ? [tcl::mathfunc::max {*}[dict keys $buckets]] : 0}]
+    while {$low <= $top} {
+        if {![dict exists $buckets $low] || ![llength [dict get $buckets $low]]} {
+            incr low
+            continue
+        }
+        set rest [lassign [dict get $buckets $low] node]
+        dict set buckets $low $rest
+        if {![dict exists $graph $node] || [dict size [dict get $graph $node]] != $low} {
+            continue
+        }
+        set neighbours [dict keys [dict get $graph $node]]
+        Eliminate graph $node
+        foreach neighbour $neighbours {
+            if {![dict exists $keep $neighbour]} {
+                set size [dict size [dict get $graph $neighbour]]
+                dict lappend buckets $size $neighbour
+                set low [expr {min($low, $size)}]
+                set top [expr {max($top, $size)}]
             }
-            set links [dict get $graph $node]
-            set names [dict keys $links]
-            set count [llength $names]
-            set added 0
-            for {set i 0} {$i < $count} {incr i} {
-                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                    if {![dict exists $graph [lindex $names $i] [lindex $names $j]]} {
-                        incr added
-                    }
-                }
-            }
-            if {$added > $count + $allowance} {
-                continue
-            }
-            Eliminate graph $node
-            set changed 1
         }
     }
 }

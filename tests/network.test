@@ -60,17 +60,11 @@ test network-1.3 {kept nodes stay, and parallel resistors add up} -body {
     list [ohms $graph a b] [ohms $graph b c]
 } -match close -result {1.0 1.0}
 
-test network-1.4 {a star of five stays where its mesh would add links} -body {
+test network-1.4 {a star of five goes, and its mesh joins every pair} -body {
     set graph [build {h a 1.0 {1} h b 1.0 {1} h c 1.0 {1} h d 1.0 {1} h e 1.0 {1}}]
     ::network::eliminate graph {a b c d e}
-    dict size [dict get $graph h]
-} -result 5
-
-test network-1.5 {with room for the fill the star of five goes} -body {
-    set graph [build {h a 1.0 {1} h b 1.0 {1} h c 1.0 {1} h d 1.0 {1} h e 1.0 {1}}]
-    ::network::eliminate graph {a b c d e} 5
-    list [dict exists $graph h] [ohms $graph a e]
-} -match close -result {0 5.0}
+    list [dict exists $graph h] [dict size [dict get $graph a]] [ohms $graph a e]
+} -match close -result {0 4 5.0}
 
 test network-1.6 {chains go, and a node with three neighbours stays} -body {
     set graph [build {a m 1.0 {1} m h 1.0 {1} h b 1.0 {1} h c 1.0 {1}}]
