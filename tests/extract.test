@@ -267,7 +267,7 @@ test extract-4.10 {the command fails with a message on a missing layout} -body {
 test extract-4.11 {the command fails with its usage on too few arguments} -body {
     set errors [file join $scratch errors.txt]
     list [catch {exec [info nameofexecutable] $script cell 2> $errors}] [viewFile $errors]
-} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] [-resistance NETS] [-full FILE] GDS CELL OUTPUT}}
+} -result {1 {extract: usage: tclsh layout/extract.tcl [-schematic FILE] [-technology FILE] [-resistance NETS] [-full FILE] [-pins FILE -pinned FILE] GDS CELL OUTPUT}}
 
 test extract-4.12 {options before the three words, the others empty} -body {
     ::extract::arguments {-technology t.tech a.gds a out.spice} {schematic technology} usage
@@ -339,6 +339,35 @@ test extract-6.9 {a resistor in Magic's plain netlist fails, and is read where t
     set path [variant cell_flat.spice {{C0 d g 0.15f} {R0 d g 2.0}}]
     list [error_code {::extract::read_netlist $path}] [dict get [::extract::read_netlist $path 1] resistors]
 } -result {{EXTRACT GARBLED} {{d g 2.0}}}
+
+test extract-6.10 {a pin kept apart becomes a port of its own with its wiring} -body {
+    set networks [variant cell_res_ext.txt {{resist "x1.s" "x1.s.t4" 5.0} {resist "x1.s" "x1.s.t4" 5.0
+resist "x1.s.n1" "x1.s.pin" 0.5}}]
+    set run [dict replace [::extract::read_wiring [case cell_wired.spice] $networks {x1.s}] nets {x1.s} \
+        pins {x1.s {x1.s.pin}}]
+    set text [dict get [::extract::rewrite [::extract::read_ext [case cell_flat_ext.txt]] \
+        [::extract::read_technology [case plates.tech]] [::extract::read_netlist [case cell_flat.spice]] \
+        [::extract::read_ports [case cell.sp] cell] cell "" \
+        [dict create run $run scaled {} folder $::scratch classes {} factors {}]] text]
+    list [lines_matching $text {^\.subckt}] [lsearch -inline [wiring $text] *x1_s_pin*]
+} -result {{{.subckt cell g d vss well w2 b1 b2 x1_s_pin}} {x1_s_n1 x1_s_pin 0.5}}
+
+test extract-6.11 {pins read from the layout's list, and a garbled or lone pin fails} -body {
+    set good [file join $scratch pins.txt]
+    set channel [open $good w]
+    puts $channel "name vss_a layer metal5 rect {0 0 1 1}\nname vss_b layer metal5 rect {5 0 6 1.5}"
+    close $channel
+    set one [file join $scratch one_pin.txt]
+    set channel [open $one w]
+    puts $channel "name vss_a layer metal5 rect {0 0 1 1}"
+    close $channel
+    set bad [file join $scratch bad_pins.txt]
+    set channel [open $bad w]
+    puts $channel "name vss_a layer metal5 rect {0 0 one 1}\nname vss_b rect {5 0 6 1}"
+    close $channel
+    list [lmap pin [::extract::read_pins $good] {dict get $pin name}] \
+        [error_code {::extract::read_pins $one}] [error_code {::extract::read_pins $bad}]
+} -result {{vss_a vss_b} {EXTRACT GARBLED} {EXTRACT NUMBER}}
 
 # CORNERS
 
