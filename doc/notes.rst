@@ -32,7 +32,19 @@ Parameters inside a subcircuit
 The first stack4 computed its finger width and junction areas in ``.param``
 lines inside the subcircuit. Under the ngspice compatibility mode that sign-off
 sets (hsa), these were taken as extra formal parameters ("9 formal but 4 actual
-params") and the run stopped. The expressions now sit on the device lines.
+params") and the run stopped. The expressions then sat on the device lines.
+
+The junction areas and perimeters are now ``.param`` lines inside the
+subcircuit again, named after what they are, and the four device lines read
+them. ngspice 45 reads them for each instance: a deck with the old and the
+new cell at every size that the design uses (40, 80, 160, 500 and 600 um)
+printed the same ad, as, pd, ps, w and m for all 24 devices to 15 digits,
+in sign-off's mode and in plain ngspice, and the jnode bench's schematic J
+(``--schematic``, tt) stayed at 431.778 fF. The first failure could not be
+repeated, and its exact form was not kept. What does break a device line is
+a cell parameter that takes a name the kit device uses itself (w, nf, ad and
+the like): with the old names w and nf a scratch copy gave the device m = 1
+in place of 8.
 
 Junction perimeters left out the gate edges
 -------------------------------------------
@@ -1197,3 +1209,127 @@ before and after.
 These figures still rest on the extraction's star from the vss labels, which
 carries no wiring to the line capacitors' plates and ties every vss pin to
 the port.
+
+
+Wiring kept as Magic's network
+------------------------------
+
+The extraction used to reduce each wired net to a star, one resistor from
+the net's label to each transistor, found one transistor at a time. A star
+drops the wiring that several terminals share, and it gave the line
+capacitors' plates no wiring at all. The vss trunk of about 0.86 ohm, shared
+by every return, and the line capacitors' returns of 3.5 ohm (transmit) and
+1.6 ohm (receive) were missing.
+
+layout/extract.tcl now keeps each wired net as Magic's network from
+``extresist``, reduced exactly onto the net's terminals (layout/network.tcl).
+Every device terminal, MIM plate, resistor end and pin on the net keeps a
+node of its own. The fingers of a merged device meet on one node, which sits
+behind the resistance that dissipates the fingers' power when each draws an
+equal share, from the fewest nodes that part the fingers from the rest of
+the net (a cut of one node for every RF device; up to four for the stacks'
+inner nets). The rest of the network goes by star-mesh steps. The label
+keeps the net's name, so every probe of the benches still finds its node
+(tests/probes.test).
+
+The check against Magic's full network ran at ss_hot in two decks that copy
+the trim bench's fixture, at trim code 1, with the wiring at its nominal
+metal in both. One held the project's reduced netlist, the other Magic's own
+network with a device for each of the 2079 fingers and its 81,332 resistors
+(``-full``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Worst loss, dB
+     - Worst isolation, dB
+     - Worst S11, dB
+   * - Reduced network (115 devices)
+     - 2.191
+     - 28.369
+     - -15.45
+   * - Magic's full network (2079 devices)
+     - 2.189
+     - 28.376
+     - -15.46
+
+The two agree within 0.002 dB of loss and 0.007 dB of isolation. The star
+had given 2.010 dB and 30.45 dB on the same core.
+
+Three failures met on the way:
+
+- ext2spice's netlist with ``extresist on`` writes the node of a subcell's
+  label (xtx.vss, xrx.vss) under the net's name, and so shorts the wiring
+  between those labels and the port. The first network read from it put the
+  transmit shunt cell's foot 0.63 ohm from vss with no shared trunk. The
+  resistors now come from Magic's .res.ext file, whose nodes keep the labels
+  apart, and the devices from the netlist.
+- The whole core's extraction first took 4 min, mostly in Tcl. The graph is
+  now built once a run, chains go before the cuts are sought, the solver and
+  the elimination pick their next node from buckets, and each scaled run is
+  reduced by a tclsh of its own. The whole core now takes about 80 s with 17
+  Magic runs, 8 at a time.
+- The cuts of the stacks' inner nets hold up to four nodes, and the exact
+  equal-share network of such a region has negative conductances among its
+  cut nodes (73 on the whole core, the report lists them). They are kept:
+  the network is passive as a whole, and the inner nets moved the figures by
+  0.01 dB in the review's runs.
+
+
+Wiring at the corner's metal
+----------------------------
+
+Each wiring resistor keeps Magic's nominal value as a plain number, since
+sign-off reads it so, and carries the corner and the temperature as
+instance parameters: a scale from the kit's r+c parameter of each class of
+wiring against its typical value (rl1, rm1, rm3, rm5, rdn, rdp, rcn, rcp,
+rcl1, rcvia, rcvia2 and rcvia4), the kit's temperature coefficients of the
+same classes about its 30 C, and dtemp = -3 K, since ngspice takes them
+about its default 27 C. Each class's share of a resistor comes from Magic
+runs with one class of the technology 1.1 times larger. A factor of 2 on
+local interconnect, metal 1, the contacts and via 1 gave a network of
+another shape (38,830 resistors against 81,327), and even a small step
+renumbers the nodes, so the shares are taken from what stays put between
+runs: each device's equal-share resistance, and for the rest of each net the
+resistance that its RF terminals see, weighed by their conductance. The
+wells and the substrate, which vss reaches through its taps, have no r+c
+parameter and keep their nominal value; they hold 23% of a buffer device's
+path and nothing of an RF device's.
+
+The wiring capacitance follows the corner's cap setting. Magic's technology
+gives it at the kit's largest and smallest corners (styles ngspice(hrhc) and
+ngspice(hrlc)), and each capacitor is scaled between them by the kit's field
+oxide switch sw_fox_cap, which moves by 0.19 either way at those corners.
+
+The contacts, not the metal, carry most of the change. The kit's res high
+corner raises the n-diffusion contact 1.63 times and the vias 1.9 to 2.6
+times, against 11 to 18% for the metals, and the diffusion contacts hold
+about half of a shunt cell's own wiring. The trim bench at ss_hot (``signoff
+sim signoff/urbswt.toml trim --corner ss_hot --samples 0``, whole extracted
+core with one vss pin) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Trim code
+     - Worst loss, dB
+     - Worst isolation, dB
+   * - Network, nominal metal and capacitance
+     - 1
+     - 2.191
+     - 28.37
+   * - Network, metal at the corner
+     - 1
+     - 2.497
+     - 26.52
+   * - Network, metal and capacitance at the corner
+     - 0
+     - 2.472
+     - 26.36
+
+The corner's wiring capacitance adds about 33 fF at J at ss_hot (jnode
+bench: 190 fF of wiring against 157 fF at tt), about 1.4 trim steps, and
+moves the code there from 1 to 0.
+
