@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim sequence power quiescent jnode model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout run test unit signoff crossings clean extracted picture model records plots power-characterisation
+.PHONY: all layout run test unit signoff crossings clean extracted picture model records plots power-characterisation ground
 
 all: layout extracted model
 
@@ -166,6 +166,21 @@ power-characterisation: extracted
 	done
 	tclsh benches/power_table.tcl $(CHARACTERISATION) $(CHARACTERISATION_CORNERS) > $(CHARACTERISATION)/power.rst
 	@cat $(CHARACTERISATION)/power.rst
+
+# GROUND BENCH
+# Run outside CI. The bench of characterisation/ground.toml runs at ss_hot
+# into build/ground and writes its tables to ground.rst in its run folder.
+# signoff refuses an output folder that holds files of its own, so the log
+# sits beside it.
+GROUND := build/ground
+
+ground: extracted model
+	@rm -rf $(GROUND) $(GROUND).log
+	@echo "$(SIGNOFF) sim characterisation/ground.toml ground --corner ss_hot --samples 0" | tee $(GROUND).log
+	@$(SIGNOFF) sim characterisation/ground.toml ground --corner ss_hot --samples 0 \
+		--out $(GROUND) >> $(GROUND).log 2>&1 || { cat $(GROUND).log; exit 1; }
+	@grep "^ground " $(GROUND).log
+	@cat $(GROUND)/spec/ground/ss_hot/ground.rst
 
 clean:
 	rm -rf build

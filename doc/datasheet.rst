@@ -716,13 +716,103 @@ The top level carries an estimated 5 fF of wiring from each core pin (j, t1,
 t2, r1 and r2) to its inductor. The wiring that the integrator draws there
 should stay near that figure.
 
-The shunt cells return their RF current through vss. Each cell's bottom
-devices reach their own vss pin through 0.45 ohm of wiring inside the core
-(extraction with resistance), over 17 to 20 um of metal 4 and 5 that is
-19 um wide, and any resistance beside an on shunt cell costs isolation. The
-integrator must therefore tie each vss port to the chip's ground where it
-lies, with little resistance of its own (design notes, RF returns at their
-own vss pins).
+The shunt cells and the line capacitors return their RF current through vss.
+The core's five vss ports are joined inside it, and each carries the returns
+below. Every figure of this datasheet, and every sign-off row, holds with the
+five ports ideal, each tied straight to the ports' ground. The integrator
+must tie each vss port to the chip's ground where it lies (design notes, RF
+returns at their own vss pins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vss port
+     - Returns
+     - Drawn return inside the core
+     - Estimated inductance
+   * - top, left of t2
+     - the TX shunt cell's foot
+     - 19.7 um of metal 4 and 5, 19 um wide
+     - 5.8 pH
+   * - top, right of t2
+     - the TX line capacitor's bottom plate
+     - 23.8 um on metal 3 to 5
+     - 9.5 pH
+   * - bottom, left of r2
+     - the RX shunt cell's foot
+     - 17.2 um of metal 4 and 5, 19 um wide
+     - 4.8 pH
+   * - bottom, right of r2
+     - the RX line capacitor's bottom plate
+     - 21.3 um on metal 3 to 5
+     - 7.9 pH
+   * - right edge
+     - the three trim switches' feet, the body and well-feed resistors,
+       the bleed and the buffer pair
+     - up to 284 um on metal 3 to 5
+     - 255.1 pH
+
+Magic extracts no inductance, so the inductance of each return inside the
+core is an estimate from its drawn length and width (design notes, The ground
+bench). The ground bench (``make ground``, ss_hot, whole extracted core with
+a port for each vss pin) places each estimate in series at its port, adds the
+same inductance or resistance between every port and the ports' ground, and
+runs the production trim as the trim bench does. The table gives what the
+integrator adds, beyond the estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added at every vss port
+     - Isolation
+     - Insertion loss
+     - Trim code
+   * - nothing, ports ideal, no estimate
+     - 29.49 dB
+     - 2.269 dB
+     - 0
+   * - nothing
+     - 29.52 dB
+     - 2.295 dB
+     - 0
+   * - 20 pH
+     - 29.41 dB
+     - 2.305 dB
+     - 0
+   * - 50 pH
+     - 28.95 dB
+     - 2.320 dB
+     - 0
+   * - 100 pH
+     - 28.04 dB
+     - 2.334 dB
+     - 0
+   * - 200 pH
+     - 26.24 dB
+     - 2.357 dB
+     - 0
+   * - 0.25 ohm
+     - 29.23 dB
+     - 2.309 dB
+     - 0
+   * - 0.5 ohm
+     - 28.97 dB
+     - 2.321 dB
+     - 0
+   * - 1 ohm
+     - 28.51 dB
+     - 2.343 dB
+     - 0
+   * - 2 ohm
+     - 27.72 dB
+     - 2.384 dB
+     - 0
+
+S11 after trim stays at -14.48 dB in every case. The isolation row (at least
+25 dB) holds at ss_hot with up to 271 pH, or up to 6.92 ohm, added at every
+vss port, each with the other zero (bisection to 1 pH and 0.01 ohm). The
+right-edge port carries no RF return of the line, and 200 pH or 2 ohm there
+alone leaves 29.50 and 29.52 dB.
 
 Behavioural model
 -----------------

@@ -1197,3 +1197,159 @@ before and after.
 These figures still rest on the extraction's star from the vss labels, which
 carries no wiring to the line capacitors' plates and ties every vss pin to
 the port.
+
+The ground bench
+----------------
+
+The integrator ties each of the core's five vss ports to the chip's ground,
+and that connection has inductance and resistance. Sign-off simulates the
+ports ideal. The ground bench (``make ground``, the bench ``ground`` of
+characterisation/ground.toml, at ss_hot on the whole extracted core) measures
+what an impedance at the ports costs.
+
+It runs the switch on a top level of its own, urbswt_ground, which the bench
+writes into each case's run folder from the switch's top level. The core is
+the extracted netlist with a port for each vss pin (core_pins.spice), and
+each pin reaches the ports' ground through a chain of series elements. The
+bench reads the pins from core.vss_pins and the ports from the netlist, and
+stops with the names when the two lists disagree. It also stops when the
+netlist's devices and wiring capacitors differ from those of the netlist that
+sign-off simulates, which catches a stale build. Each case runs the trim
+sweeps of the trim bench in one ngspice process, picks the code with the
+production trim at 27 C and 1.8 V, and gives isolation, loss, S11 after trim
+and the code at the corner.
+
+With every pin tied to vss and no estimate, the bench reproduces the trim
+bench to every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Trim bench
+     - Ground bench, zero case
+   * - trim code
+     - 0
+     - 0
+   * - worst loss
+     - 2.2690 dB
+     - 2.2690 dB
+   * - worst isolation
+     - 29.4904 dB
+     - 29.4904 dB
+   * - worst S11 after trim
+     - -14.4771 dB
+     - -14.4771 dB
+   * - S11 at code 4
+     - -13.1045 dB
+     - -13.1045 dB
+
+The trim bench ran as ``signoff sim signoff/urbswt.toml trim --corner ss_hot
+--samples 0``, and the ground bench as ``make ground``.
+
+Magic extracts no inductance, so the bench adds an estimate of each return's
+inductance inside the core in series at its pin. Each return's drawn path in
+core.vss_pins is a list of straight segments, and each segment counts as a
+bar of its length, width and metal thickness, with the partial
+self-inductance L = mu0 l / (2 pi) (ln(2 l / (w + t)) + 1/2 + (w + t) / (3 l))
+(Greenhouse, Design of Planar Rectangular Microelectronic Inductors, the
+self-inductance of a straight conductor). The thicknesses come from the
+height lines of the kit's Magic technology file, and a strap on metal 4 and
+5 together counts from the bottom of metal 4 to the top of metal 5. The
+segments of a path add, without their mutual inductance. A pin that carries
+several returns gets its longest one, since one inductor stands for them
+all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Longest return
+     - Estimate
+   * - right edge (port vss)
+     - trim switch 0, 284 um on metal 3 to 5, 1 to 4 um wide
+     - 255.1 pH
+   * - TX shunt
+     - 19.7 um of metal 4 and 5, 19 um wide
+     - 5.8 pH
+   * - TX line capacitor
+     - 23.8 um on metal 3 to 5, 3 to 12.7 um wide
+     - 9.5 pH
+   * - RX shunt
+     - 17.2 um of metal 4 and 5, 19 um wide
+     - 4.8 pH
+   * - RX line capacitor
+     - 21.3 um on metal 3 to 5, 3 to 12.7 um wide
+     - 7.9 pH
+
+The estimates cost 0.026 dB of loss (2.269 to 2.295 dB) and move isolation
+from 29.49 to 29.52 dB. The same inductance or resistance then goes at every
+pin, beside the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added at every pin
+     - Isolation, dB
+     - Loss, dB
+     - Trim code
+   * - nothing
+     - 29.52
+     - 2.295
+     - 0
+   * - 20 pH
+     - 29.41
+     - 2.305
+     - 0
+   * - 50 pH
+     - 28.95
+     - 2.320
+     - 0
+   * - 100 pH
+     - 28.04
+     - 2.334
+     - 0
+   * - 200 pH
+     - 26.24
+     - 2.357
+     - 0
+   * - 0.25 ohm
+     - 29.23
+     - 2.309
+     - 0
+   * - 0.5 ohm
+     - 28.97
+     - 2.321
+     - 0
+   * - 1 ohm
+     - 28.51
+     - 2.343
+     - 0
+   * - 2 ohm
+     - 27.72
+     - 2.384
+     - 0
+
+S11 after trim stays at -14.48 dB in every case. The largest inductance and
+the largest resistance that keep 25 dB of isolation come from a bisection
+between the last value that keeps it and the next one that does not,
+doubling past the table's end while isolation still holds, down to a step of
+1 pH and 0.01 ohm. Each is searched with the other zero. They are 272 pH
+(25.00 dB at 271.9 pH, 24.98 dB at 273.4 pH) and 6.92 ohm (25.00 dB at 6.922
+ohm, 24.99 dB at 6.938 ohm).
+
+The same 200 pH or 2 ohm at the right-edge pin alone, with the four RF pins
+ideal, leaves 29.50 and 29.52 dB. That pin carries no shunt foot and no line
+capacitor, so it no longer sets the isolation, and the integrator's ground
+impedance only matters at the four pins beside the RF returns.
+
+The bench printed "the command of bench ground never read $SIGNOFF_NETLIST,
+so its figures are not this circuit's" and left its figures out, since it
+took the core from core_pins.spice alone. It now reads the ports that sign-off
+simulates from that netlist, and the stale-build check above compares the
+two.
+
+One ``make ground`` takes 32 ngspice runs of 16 sweeps of 50 points (25,600
+frequency points) and about 12 min of CPU time on one thread: 15 runs for
+the zero case, the table and the right-edge cases, and 17 for the two
+searches.

@@ -1,0 +1,3 @@
+.subckt core j t1 vdd vss b1 b2 vss_shunt
+r1 j t1 1
+.ends

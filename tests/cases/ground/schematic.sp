@@ -1,0 +1,4 @@
+.subckt core j t1 vdd vss
++ b1 b2
+r1 j t1 1
+.ends core
