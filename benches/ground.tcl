@@ -15,12 +15,15 @@ namespace eval ::ground {
     # Added at every pin, in henries and ohms, beside the estimate
     variable inductances {0 20e-12 50e-12 100e-12 200e-12}
     variable resistances {0 0.25 0.5 1 2}
+    # The specification's isolation floor and insertion-loss limit
     variable floor_db 25.0
+    variable loss_limit_db 2.5
     variable inductance_step 1e-12
     variable resistance_step 0.01
 
     variable names {trim_code il_max_db iso_min_db s11_max_db il_5ghz_db s11_code4_db trim_s11_before_db trim_s11_after_db}
     variable runs 0
+    variable cache [dict create l {} r {}]
 }
 
 proc ::ground::technology {} {
@@ -111,14 +114,42 @@ proc ::ground::case_name {kind value} {
     format "%s_%s" $kind [format %.6g $value]
 }
 
-proc ::ground::isolation {folder estimates kind value} {
-    set name [case_name $kind $value]
-    if {$kind eq "l"} {
-        set figures [run_case $folder $name [chains $estimates $value 0]]
-    } else {
-        set figures [run_case $folder $name [chains $estimates 0 $value]]
+# Figures with kind (l or r) of value added at every pin, run once for each value
+proc ::ground::figures_at {folder estimates kind value} {
+    variable cache
+    if {![dict exists $cache $kind $value]} {
+        if {$kind eq "l"} {
+            set chain [chains $estimates $value 0]
+        } else {
+            set chain [chains $estimates 0 $value]
+        }
+        dict set cache $kind $value [run_case $folder [case_name $kind $value] $chain]
     }
-    dict get $figures iso_min_db
+    dict get $cache $kind $value
+}
+
+# A figure with its sign, so that the search keeps it at or above a floor
+proc ::ground::signed {folder estimates kind name sign value} {
+    expr {$sign * [dict get [figures_at $folder $estimates $kind $value] $name]}
+}
+
+proc ::ground::known {kind name sign} {
+    variable cache
+    set pairs {}
+    dict for {value figures} [dict get $cache $kind] {
+        lappend pairs [list $value [expr {$sign * [dict get $figures $name]}]]
+    }
+    return $pairs
+}
+
+proc ::ground::search {folder estimates kind name sign floor step} {
+    grounds::largest [list ground::signed $folder $estimates $kind $name $sign] $floor \
+        [known $kind $name $sign] $step
+}
+
+# Round down to the step, so that no limit lies above the last value that passed
+proc ::ground::rounded {value step} {
+    expr {floor($value / $step + 1e-9) * $step}
 }
 
 # REPORT
@@ -151,6 +182,8 @@ proc ::ground::main {} {
     variable resistance_step
     variable names
     variable runs
+    variable cache
+    variable loss_limit_db
     lassign [sweeps::run_settings] header netlist folder vdd temp
     set started [clock milliseconds]
 
@@ -184,42 +217,44 @@ proc ::ground::main {} {
 
     # SWEEPS WITH THE ESTIMATE IN
     set sweep {}
-    set known_inductance {}
     foreach henries $inductances {
-        set figures [run_case $folder [case_name l $henries] [chains $estimates $henries 0]]
-        lappend sweep [format "%.0f pH" [expr {$henries * 1e12}]] $figures
-        lappend known_inductance [list $henries [dict get $figures iso_min_db]]
-        if {$henries == 0} {
-            set estimated $figures
-        }
+        lappend sweep [format "%.0f pH" [expr {$henries * 1e12}]] [figures_at $folder $estimates l $henries]
     }
-    if {![info exists estimated]} {
+    if {![dict exists $cache l 0]} {
         error "the inductance sweep has no zero"
     }
-    set known_resistance [list [list 0 [dict get $estimated iso_min_db]]]
+    set estimated [dict get $cache l 0]
+    dict set cache r 0 $estimated
     foreach ohms $resistances {
-        if {$ohms == 0} {
-            continue
+        if {$ohms != 0} {
+            lappend sweep [format "%g ohm" $ohms] [figures_at $folder $estimates r $ohms]
         }
-        set figures [run_case $folder [case_name r $ohms] [chains $estimates 0 $ohms]]
-        lappend sweep [format "%g ohm" $ohms] $figures
-        lappend known_resistance [list $ohms [dict get $figures iso_min_db]]
     }
     foreach name {trim_code il_max_db iso_min_db s11_max_db} {
         set format [expr {$name eq "trim_code" ? "%s = %d" : "%s = %.4f"}]
         puts [format $format estimate_$name [dict get $estimated $name]]
     }
 
-    # LARGEST VALUES FOR THE FLOOR
-    set inductance [grounds::largest [list ground::isolation $folder $estimates l] $floor_db \
-        $known_inductance $inductance_step]
-    set resistance [grounds::largest [list ground::isolation $folder $estimates r] $floor_db \
-        $known_resistance $resistance_step]
-    # Round down to the step, so that no limit lies above the last value that passed
-    set l_max [expr {floor([dict get $inductance value] / $inductance_step + 1e-9) * $inductance_step}]
-    set r_max [expr {floor([dict get $resistance value] / $resistance_step + 1e-9) * $resistance_step}]
-    puts [format "l_max_ph = %.0f" [expr {$l_max * 1e12}]]
-    puts [format "r_max_ohm = %.2f" $r_max]
+    # LARGEST VALUES FOR ISOLATION AND LOSS
+    # Loss rises with either, so it is searched only where it passes its limit
+    # at the largest value that keeps the isolation.
+    set searches {}
+    set limits [dict create]
+    foreach {kind step unit scale format} [list l $inductance_step ph 1e12 %.0f r $resistance_step ohm 1 %.2f] {
+        set result [search $folder $estimates $kind iso_min_db 1 $floor_db $step]
+        lappend searches $kind isolation $result
+        set limit [rounded [dict get $result value] $step]
+        puts [format "${kind}_iso_max_$unit = $format" [expr {$limit * $scale}]]
+        set loss [dict get [figures_at $folder $estimates $kind [dict get $result value]] il_max_db]
+        if {$loss > $loss_limit_db} {
+            set result [search $folder $estimates $kind il_max_db -1 [expr {-$loss_limit_db}] $step]
+            lappend searches $kind loss $result
+            set limit [expr {min($limit, [rounded [dict get $result value] $step])}]
+            puts [format "${kind}_loss_max_$unit = $format" [expr {[rounded [dict get $result value] $step] * $scale}]]
+        }
+        dict set limits $kind $limit
+        puts [format "${kind}_max_$unit = $format" [expr {$limit * $scale}]]
+    }
 
     # RIGHT-EDGE PIN ONLY
     set edge [dict get [lindex $pins 0] name]
@@ -236,12 +271,14 @@ proc ::ground::main {} {
 
     # TABLES
     set searched {}
-    foreach {label result unit scale format} [list inductance $inductance pH 1e12 %.1f \
-        resistance $resistance ohm 1 %.4f] {
+    foreach {kind row result} $searches {
+        set unit [expr {$kind eq "l" ? "pH" : "ohm"}]
+        set scale [expr {$kind eq "l" ? 1e12 : 1}]
         foreach pair [dict get $result measured] {
-            lassign $pair value figure
-            lappend searched [format "   * - %s\n     - $format %s\n     - %.2f" $label \
-                [expr {$value * $scale}] $unit $figure]
+            set value [lindex $pair 0]
+            set figures [dict get $cache $kind $value]
+            lappend searched [format "   * - %s\n     - %.4g %s\n     - %.3f\n     - %.4f" $row \
+                [expr {$value * $scale}] $unit [dict get $figures iso_min_db] [dict get $figures il_max_db]]
         }
     }
     set text [join [list \
@@ -252,12 +289,13 @@ proc ::ground::main {} {
         [table "Ideal pins, no estimate" [list zero $zero]] "" \
         [table "Added at every pin, with the estimate" $sweep] "" \
         [table "Added at the right-edge pin only, with the estimate" $alone] "" \
-        "Search for [format %g $floor_db] dB of isolation" "" \
+        [format "Search for %g dB of isolation and %g dB of loss" $floor_db $loss_limit_db] "" \
         ".. list-table::" "   :header-rows: 1" "" \
-        "   * - Added\n     - Value\n     - Isolation, dB" \
+        "   * - Search\n     - Added at every pin\n     - Isolation, dB\n     - Loss, dB" \
         {*}$searched "" \
         [format "Largest inductance %.0f pH (step %.0f pH), largest resistance %.2f ohm (step %.2f ohm)." \
-            [expr {$l_max * 1e12}] [expr {$inductance_step * 1e12}] $r_max $resistance_step] \
+            [expr {[dict get $limits l] * 1e12}] [expr {$inductance_step * 1e12}] \
+            [dict get $limits r] $resistance_step] \
         [format "%d ngspice runs of 16 sweeps of 50 points in %.0f s." $runs \
             [expr {([clock milliseconds] - $started) / 1000.0}]]] \n]
     set channel [open [file join $folder ground.rst] w]
@@ -266,7 +304,9 @@ proc ::ground::main {} {
     puts "ngspice_runs = $runs"
 }
 
-if {[catch ground::main message]} {
-    puts stderr "ground bench: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch ground::main message]} {
+        puts stderr "ground bench: $message"
+        exit 1
+    }
 }

@@ -810,9 +810,15 @@ integrator adds, beyond the estimates.
 
 S11 after trim stays at -14.48 dB in every case. The isolation row (at least
 25 dB) holds at ss_hot with up to 271 pH, or up to 6.92 ohm, added at every
-vss port, each with the other zero (bisection to 1 pH and 0.01 ohm). The
-right-edge port carries no RF return of the line, and 200 pH or 2 ohm there
-alone leaves 29.50 and 29.52 dB.
+vss port. Resistance also costs loss, and the insertion-loss row (at most
+2.5 dB) holds only up to 5.62 ohm, while 271 pH leaves 2.376 dB. So the
+integrator may add at most 271 pH or at most 5.62 ohm between each vss port
+and the ports' ground, beyond the estimates. Each limit is found with the
+other zero, by bisection to 1 pH and 0.01 ohm, and the two together have not
+been run.
+
+The right-edge port carries no RF return of the line, and 200 pH or 2 ohm
+there alone leaves 29.50 and 29.52 dB of isolation.
 
 Behavioural model
 -----------------

@@ -194,6 +194,11 @@ no row and runs outside CI, one corner at a time. At tt it runs 13 levels of
 960 cycles at 32 points a cycle and the 12 dBm level again at 128 points a
 cycle, in about 270 s. At ss_cold it leaves four levels out and takes 195 s.
 
+The ground bench (``make ground``) carries no row and runs outside CI at
+ss_hot alone. It runs 40 ngspice runs of 16 sweeps of 50 points on the whole
+extracted core with a port for each vss pin, in 15 min 26 s of CPU time on
+one thread (The ground bench, below).
+
 A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 3 min 29 s
 with its two faults, whose build steps remake the layout and the extracted
 core.
@@ -1334,22 +1339,48 @@ S11 after trim stays at -14.48 dB in every case. The largest inductance and
 the largest resistance that keep 25 dB of isolation come from a bisection
 between the last value that keeps it and the next one that does not,
 doubling past the table's end while isolation still holds, down to a step of
-1 pH and 0.01 ohm. Each is searched with the other zero. They are 272 pH
-(25.00 dB at 271.9 pH, 24.98 dB at 273.4 pH) and 6.92 ohm (25.00 dB at 6.922
-ohm, 24.99 dB at 6.938 ohm).
+1 pH and 0.01 ohm, and the bench rounds each down to its step. Each is
+searched with the other zero. Where the loss at that value is above the
+specification's 2.5 dB, the bench searches the loss limit the same way.
 
-The same 200 pH or 2 ohm at the right-edge pin alone, with the four RF pins
-ideal, leaves 29.50 and 29.52 dB. That pin carries no shunt foot and no line
+.. list-table::
+   :header-rows: 1
+
+   * - Added at every pin
+     - Last value that passes
+     - First value that fails
+     - Limit
+   * - inductance, isolation
+     - 271.9 pH, 25.011 dB
+     - 272.7 pH, 24.998 dB
+     - 271 pH
+   * - resistance, isolation
+     - 6.922 ohm, 25.001 dB
+     - 6.930 ohm, 24.998 dB
+     - 6.92 ohm
+   * - resistance, loss
+     - 5.625 ohm, 2.4999 dB
+     - 5.633 ohm, 2.5001 dB
+     - 5.62 ohm
+
+At 271 pH the loss is 2.376 dB, so the inductance limit is set by isolation
+alone. Resistance at the pins also sits in series with the on arm's line
+capacitor and off shunt cell, which makes them lossy, and it reaches the loss
+limit first. The integrator's limits are therefore 271 pH or 5.62 ohm at
+every vss pin. The two together have not been run.
+
+The same 200 pH or 2 ohm at the right-edge pin alone, with only the
+estimates at the four RF pins, leaves 29.50 and 29.52 dB. That pin carries no shunt foot and no line
 capacitor, so it no longer sets the isolation, and the integrator's ground
 impedance only matters at the four pins beside the RF returns.
 
-The bench printed "the command of bench ground never read $SIGNOFF_NETLIST,
-so its figures are not this circuit's" and left its figures out, since it
-took the core from core_pins.spice alone. It now reads the ports that sign-off
-simulates from that netlist, and the stale-build check above compares the
-two.
+The bench's first run took the core from core_pins.spice alone, and
+sign-off left its figures out with "the command of bench ground never read
+$SIGNOFF_NETLIST, so its figures are not this circuit's". The bench now
+reads the ports that sign-off simulates from that netlist, and the
+stale-build check above compares the two netlists.
 
-One ``make ground`` takes 32 ngspice runs of 16 sweeps of 50 points (25,600
-frequency points) and about 12 min of CPU time on one thread: 15 runs for
-the zero case, the table and the right-edge cases, and 17 for the two
+One ``make ground`` takes 40 ngspice runs of 16 sweeps of 50 points (32,000
+frequency points) and 15 min 26 s of CPU time on one thread: 12 runs for
+the zero case, the table and the right-edge cases, and 28 for the three
 searches.

@@ -257,4 +257,18 @@ test largest-garbled-known {a garbled known value fails} -body {
     catch {grounds::largest falling 25.0 {{0 30.0} {x 20.0}} 1.0}
 } -result 1
 
+# LIMITS
+# The bench's limits round down to the search step.
+
+source [file join $root benches ground.tcl]
+
+test rounded-down {a limit between steps rounds down} -body {
+    list [format %.3f [expr {[ground::rounded 271.875e-12 1e-12] * 1e12}]] \
+        [format %.3f [ground::rounded 6.921875 0.01]]
+} -result {271.000 6.920}
+
+test rounded-on-step {a limit on a step stays} -body {
+    list [format %.3f [expr {[ground::rounded 50e-12 1e-12] * 1e12}]] [format %.3f [ground::rounded 0.07 0.01]]
+} -result {50.000 0.070}
+
 cleanupTests
