@@ -1,11 +1,6 @@
 Design notes
 ============
 
-The ground bench (``make ground``) carries no row and runs outside CI at
-ss_hot alone. It runs 40 ngspice runs of 16 sweeps of 50 points on the whole
-extracted core with a port for each vss pin, in 15 min 26 s of CPU time on
-one thread (The ground bench, below).
-
 These are the design failures met while building urbswt, each with its cause
 and its fix. Figures name the run that gave them.
 
@@ -210,6 +205,11 @@ The power characterisation bench (``make power-characterisation``) carries
 no row and runs outside CI, one corner at a time. At tt it runs 13 levels of
 960 cycles at 32 points a cycle and the 12 dBm level again at 128 points a
 cycle, in about 270 s. At ss_cold it leaves four levels out and takes 195 s.
+
+The ground bench (``make ground``) carries no row and runs outside CI at
+ss_hot alone. It runs 40 ngspice runs of 16 sweeps of 50 points on the whole
+extracted core with a port for each vss pin, in 15 min 26 s of CPU time on
+one thread (The ground bench, below).
 
 A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 3 min 29 s
 with its two faults, whose build steps remake the layout and the extracted
