@@ -1295,10 +1295,12 @@ proc ::extract::read_wiring {path networks nets} {
 proc ::extract::Terminals {devices run nets} {
     set found [dict get $run devices]
     set terminals [dict create]
+    set ties [dict create]
     foreach device $devices {
         set name [dict get $device name]
         set kind [DeviceKind [dict get $device model]]
         set rf [expr {$kind in {mos capacitor}}]
+        set body [dict get {mos 3 resistor 2 capacitor -1 other -1} $kind]
         if {[dict exists $device fingers]} {
             dict for {position fingers} [dict get $device fingers] {
                 set nodes {}
@@ -1312,21 +1314,32 @@ proc ::extract::Terminals {devices run nets} {
                 if {[llength $nodes] && [llength $nodes] != [llength $fingers]} {
                     Fail WIRING "[dict get $run path]: $name has fingers on and off a wired net"
                 }
-                if {[llength $nodes]} {
-                    dict lappend terminals [WiredNet [lindex $nodes 0] $nets] [list $name $position $nodes $rf]
+                if {![llength $nodes]} {
+                    continue
+                }
+                set net [WiredNet [lindex $nodes 0] $nets]
+                if {$position == $body} {
+                    dict lappend ties $net [list $name $position]
+                } else {
+                    dict lappend terminals $net [list $name $position $nodes $rf]
                 }
             }
         } else {
             set position 0
             foreach node [dict get [lindex $found [dict get $device index]] wired] {
                 if {$node ne ""} {
-                    dict lappend terminals [WiredNet $node $nets] [list $name $position [list $node] $rf]
+                    set net [WiredNet $node $nets]
+                    if {$position == $body} {
+                        dict lappend ties $net [list $name $position]
+                    } else {
+                        dict lappend terminals $net [list $name $position [list $node] $rf]
+                    }
                 }
                 incr position
             }
         }
     }
-    return $terminals
+    list $terminals $ties
 }
 
 # One wired net of one run, reduced. Each terminal on one node keeps it,
@@ -1447,7 +1460,7 @@ proc ::extract::summary {devices run} {
     foreach net [dict get $run nets] {
         dict set nets $net 1
     }
-    set terminals [Terminals $devices $run $nets]
+    lassign [Terminals $devices $run $nets] terminals
     set graph [Graph [dict get $run resistors]]
     set result [dict create]
     foreach net [dict keys $nets] {
@@ -1478,7 +1491,7 @@ proc ::extract::wire {devices run summaries factors names ext} {
     foreach net [dict get $run nets] {
         dict set nets $net 1
     }
-    set terminals [Terminals $devices $run $nets]
+    lassign [Terminals $devices $run $nets] terminals ties
     set graph [Graph [dict get $run resistors]]
     set taken [dict create]
     foreach name [dict values $names] {
@@ -1537,6 +1550,13 @@ proc ::extract::wire {devices run summaries factors names ext} {
             }
             set index [dict get $position_of $name]
             lset devices $index [MoveTerminal [lindex $devices $index] $position [dict get $claimed $node]]
+        }
+        # A body or a resistor's third terminal meets the net through the
+        # substrate and its taps, which are no wiring, so it sits on the label.
+        foreach tie [expr {[dict exists $ties $net] ? [dict get $ties $net] : {}}] {
+            lassign $tie name position
+            set index [dict get $position_of $name]
+            lset devices $index [MoveTerminal [lindex $devices $index] $position $final]
         }
         set inner 0
         set network [dict get $result graph]
