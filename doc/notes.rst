@@ -1197,3 +1197,125 @@ before and after.
 These figures still rest on the extraction's star from the vss labels, which
 carries no wiring to the line capacitors' plates and ties every vss pin to
 the port.
+
+Margin after the wiring corrections
+-----------------------------------
+
+With the wiring written as Magic's network at the corner's metal and
+contacts, the whole extracted core loses 2.262 dB at ss_hot, and the trim
+picks code 0 at both ss corners. The targets are at most 2.2 dB of loss and
+at least 28 dB of isolation at ss_hot with ideal vss pins, and a trim that
+picks code 3 to 5 at tt and code 1 to 6 at every corner. Every figure below
+comes from the trim bench on the whole extracted core (``signoff sim
+signoff/urbswt.toml trim --corner C --samples 0``), and J from the jnode
+bench at tt.
+
+Where the resistance is
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We reduced each net of the series path between its device nodes and took
+each class's share of the dissipation. At nominal metal the transmit series
+cell carries 4.46 ohm of wiring from pin j to pin t1. Its ends take 0.86 ohm
+(j) and 0.75 ohm (t1) and each inner net about 0.95 ohm. The n-diffusion
+contacts take 2.14 ohm of the 4.46 ohm, and metal 3 and 4 about 0.75 ohm,
+most of it in the two end straps. At res high the kit raises the diffusion
+contacts 1.63 times, via 1 2.63 times, via 2 and 3 1.94 times, and metal 3
+and 4 only 1.13 times. The contacts and vias lie inside the stack cell, so
+the arm can only shorten the straps outside it.
+
+A copy of the extracted netlist with 30% less wiring on the series paths
+(j, t1, r1 and the series cells' inner nets) lost 2.087 dB at ss_hot and
+kept the codes at 3, 0 and 6 (tt, ss_hot, ff_hot), so each ohm of series
+wiring at ss_hot is worth about 0.09 dB.
+
+Attempts on the loss
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - J at tt
+   * - Before
+     - 3, 1.791, 33.97, -16.41
+     - 0, 2.262, 29.50, -14.48
+     - 0, 1.946, 31.89, -15.67
+     - 6, 1.786, 34.47, -16.40
+     - 599.2 fF
+   * - J and far straps on metal 4 and 5
+     - 2, 1.738, 33.78, -16.53
+     - 0, 2.256, 29.40, -14.61
+     - 0, 1.948, 31.77, -15.76
+     - 5, 1.731, 34.33, -16.51
+     - 616.9 fF
+   * - Far straps on metal 4 and 5, series buses 2.5 um
+     - 3, 1.815, 33.92, -16.29
+     - 0, 2.293, 29.44, -14.36
+     - 0, 1.965, 31.84, -15.58
+     - 6, 1.807, 34.41, -16.28
+     - 603.5 fF
+   * - Far straps on metal 4 and 5
+     - 3, 1.787, 33.87, -16.45
+     - 0, 2.254, 29.39, -14.52
+     - 0, 1.942, 31.78, -15.69
+     - 6, 1.779, 34.37, -16.44
+     - 604.6 fF
+
+Each cell gives the trim code, the worst loss in dB, the worst isolation in
+dB and the worst S11 after trim in dB.
+
+- The first attempt doubled each series cell's J strap and far strap on
+  metal 5 from its side strap to the band or to the outer edge. It cut the
+  j end from 0.86 to 0.66 ohm and the t1 end from 0.75 to 0.64 ohm, but the
+  metal 5 over the J straps added 18 fF at J. The loss at ss_hot fell by
+  only 0.006 dB, and the trim at tt fell to code 2. Not kept.
+- The second kept the far straps doubled and narrowed the series cells'
+  metal 3 buses from 4 to 2.5 um, to take capacitance off J. J still rose
+  by 4 fF, and each inner net gained 0.04 ohm, so the loss at ss_hot rose to
+  2.293 dB. Not kept.
+- The third doubles the far straps alone. It gives 2.254 dB at ss_hot with
+  the codes unchanged. Kept. It is the best of the three and falls short of
+  the 2.2 dB target by 0.054 dB. Isolation keeps its target at every corner.
+
+One fault was met on the way. The first drawing of the doubled straps put
+via 4 over the whole length of each strap. Magic takes such a region of cuts
+for one contact that conducts as metal 4, so the extraction gave the far
+strap no share in metal 5 and the t1 end stayed at 0.75 ohm. Via 4 now
+joins the two metals only over the side strap and over the last 3 um at the
+edge.
+
+With the third layout, `signoff run signoff/core.toml` passes with 29.98 dB
+of isolation on the core alone, and `signoff run signoff/txcore.toml` passes
+with 2.42 dB of loss on the transmit arm alone, against the 2.5 dB limit.
+
+Trim centring
+~~~~~~~~~~~~~
+
+No layout attempt was made on the centring. Trials on copies of the
+extracted netlist show why the targets pull against each other. At every
+corner the pick is set by S11 at 1 GHz, where the series path's resistance
+(the series cell and the inductors' loss, about 21 ohm) leaves a floor that
+moves by 0.01 to 0.03 dB a code. The higher codes pass that floor at 5 GHz.
+At ss the floor gets worse with every code and at ff it gets better, so
+the pick runs to either end of the plateau.
+
+- An ideal -48 fF at J, two steps, gave codes 5, 1 and 7 (tt, ss_hot,
+  ff_hot). J's spread between the corners, 712 fF at ss_hot to 509 fF at
+  ff_hot at code 4, is about 8.5 trim steps of 24 fF, more than the six
+  steps that codes 1 to 6 span.
+- Unit capacitors of 5.3 um, a step of about 40 fF, gave codes 1, 0 and 3.
+  With an ideal -72 fF at J as well they gave 3, 1 and 5, and with 5.0 um
+  units and -60 fF 3, 1 and 6. So a larger step with 60 to 70 fF less fixed
+  capacitance at J would centre the trim. But every code on costs loss: the
+  ss_hot loss rose to 2.37 to 2.40 dB at code 1, against 2.26 dB at code 0.
+- The on trim switches and their units add loss at each code. At ss_hot code
+  1 loses 0.046 dB more than code 0 with today's units.
+
+A trim at code 1 or above at ss_hot therefore needs about 0.1 dB more loss
+margin than the loss target. It also needs a larger step and less fixed
+capacitance at J, from the trim lines or the off trim switches, and
+wider trim switches. These stay open.

@@ -80,6 +80,17 @@ proc via_stack {x1 y1 x2 y2 from to} {
     }
 }
 
+# Metal 5 over a strap of metal 4 from the span of a side strap to the
+# strap's other end at y, joined by via 4 over the side strap and over the
+# last 3 um at y
+proc double_strap {x1 x2 span y} {
+    lassign $span s1 s2
+    set end [expr {$y > $s2 ? $y - 3.0 : $y + 3.0}]
+    area metal5 $x1 [expr {min($s1, $y)}] $x2 [expr {max($s2, $y)}]
+    via_stack $x1 $s1 $x2 $s2 metal4 metal5
+    via_stack $x1 [expr {min($y, $end)}] $x2 [expr {max($y, $end)}] metal4 metal5
+}
+
 # Runs a gate pin on metal 2 from its band side to its control track and
 # drops a via to the track on metal 3
 proc gate_to_track {gate track} {
@@ -208,6 +219,16 @@ proc draw_arm {cell side} {
     area metal4 $jx1 0.0 $jx2 $jy2
     pin j metal4 $jx1 0.0 $jx2 1.0
 
+    # The series cell's far strap is doubled on metal 5 from its side strap
+    # to the outer edge, where metal 4 alone carried about a third of that
+    # end's wiring resistance. Via 4 joins the two only over the side strap
+    # and at the edge: Magic takes a region of cuts for one contact that
+    # conducts as metal 4, so cuts along the whole strap would hide the
+    # metal 5 from the extraction. The J strap stays on metal 4, since metal
+    # 5 over it added 18 fF at J.
+    lassign [pin_of $pins(series) s3] - fy1 - fy2
+    set doubled [dict create $far [list [expr {min($fy1, $fy2)}] [expr {max($fy1, $fy2)}]]]
+
     # Controls
     gate_to_track [pin_of $pins(series) $series_gate] $series_gate
     gate_to_track [pin_of $pins(shunt) $shunt_gate] $shunt_gate
@@ -255,15 +276,17 @@ proc draw_arm {cell side} {
 
     set right [expr {$stripe + $cap_riser + $cell_gap}]
     set top [expr {max($series_top, $shunt_top)}]
-    return [dict create pins [concat $pins(series) $pins(shunt)] right $right top $top grounds $grounds]
+    return [dict create pins [concat $pins(series) $pins(shunt)] right $right top $top grounds $grounds \
+        doubled $doubled]
 }
 
 # OUTER EDGE
 # vdd on metal 2 along the outer edge, reached by every cell's vdd pin, the
-# arm's straps carried up to the edge, and the RF returns' vss pins. Returns
-# the edge, its pins, and each return with its pin and its path there as
-# layer, length and width.
-proc outer_edge {pins top straps right {grounds {}}} {
+# arm's straps carried up to the edge, those in doubled on metal 4 and 5
+# from the side strap's span given there, and the RF returns' vss pins. Returns the edge,
+# its pins, and each return with its pin and its path there as layer,
+# length and width.
+proc outer_edge {pins top straps right {grounds {}} {doubled {}}} {
     set vdd_y [list [expr {$top + 4.0}] [expr {$top + 5.5}]]
     set edge [expr {$top + 7.0}]
     set left $right
@@ -282,6 +305,9 @@ proc outer_edge {pins top straps right {grounds {}}} {
     foreach name $straps {
         lassign [pin_of $pins $name] x1 y1 x2 y2
         area metal4 $x1 $y2 $x2 $edge
+        if {[dict exists $doubled $name]} {
+            double_strap $x1 $x2 [dict get $doubled $name] $edge
+        }
         lappend added [list $name metal4 $x1 [expr {$edge - 2.5}] $x2 [expr {$edge - 1.5}]]
     }
     label_pins $added

@@ -7,6 +7,6 @@ proc draw_rxarm {cell} {
     set right [dict get $arm right]
     set pins [dict get $arm pins]
     lappend pins {*}[band_lines $pins $right {crx ctx}]
-    lassign [outer_edge $pins [dict get $arm top] {r1 r2} $right [dict get $arm grounds]] edge added returns
+    lassign [outer_edge $pins [dict get $arm top] {r1 r2} $right [dict get $arm grounds] [dict get $arm doubled]] edge added returns
     return [dict create right $right top $edge pins [concat $pins $added] returns $returns]
 }

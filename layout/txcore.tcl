@@ -107,6 +107,6 @@ proc draw_txcore {cell} {
         lappend all {*}$pins(s$k)
     }
     lappend all {*}[band_lines $all $right {ctx crx trim0 trim1 trim2}]
-    lassign [outer_edge $all $top {t1 t2} $right [dict get $arm grounds]] edge added returns
+    lassign [outer_edge $all $top {t1 t2} $right [dict get $arm grounds] [dict get $arm doubled]] edge added returns
     return [dict create right $right top $edge pins [concat $all $added] returns $returns trims $trims]
 }
