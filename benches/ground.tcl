@@ -86,28 +86,7 @@ proc ::ground::run_case {folder name chains} {
     sweeps::run $case trim
     incr runs
 
-    # TRIM AT 27 C AND 1.8 V
-    set chosen [trim::choose [sweeps::convert [file join $case trim]]]
-    set code [dict get $chosen code]
-
-    # FIGURES AT THIS CORNER
-    sweeps::convert [file join $case corner]
-    set data {}
-    foreach index [list $code 4] {
-        foreach state {tx rx} {
-            dict set data $index $state [trim::read_touchstone [file join $case corner ${state}_code$index.s3p]]
-        }
-    }
-    set trimmed [sparams::figures [dict get $data $code tx] [dict get $data $code rx]]
-    set untrimmed [sparams::figures [dict get $data 4 tx] [dict get $data 4 rx]]
-    set figures [dict create trim_code $code]
-    foreach figure {il_max_db iso_min_db s11_max_db il_5ghz_db} {
-        dict set figures $figure [dict get $trimmed $figure]
-    }
-    dict set figures s11_code4_db [dict get $untrimmed s11_max_db]
-    dict set figures trim_s11_before_db [dict get $chosen s11_code4_db]
-    dict set figures trim_s11_after_db [dict get $chosen s11_trim_db]
-    return $figures
+    sweeps::figures $case
 }
 
 proc ::ground::case_name {kind value} {

@@ -129,3 +129,28 @@ proc ::sweeps::convert {folder} {
     }
     return $files
 }
+
+# The production trim on the sweeps at 27 C and 1.8 V, and the figures of the
+# chosen code and of code 4 at the corner. The caller sources trim/trim.tcl
+# and benches/sparams.tcl.
+proc ::sweeps::figures {folder} {
+    set chosen [trim::choose [convert [file join $folder trim]]]
+    set code [dict get $chosen code]
+    convert [file join $folder corner]
+    set data {}
+    foreach index [list $code 4] {
+        foreach state {tx rx} {
+            dict set data $index $state [trim::read_touchstone [file join $folder corner ${state}_code$index.s3p]]
+        }
+    }
+    set trimmed [sparams::figures [dict get $data $code tx] [dict get $data $code rx]]
+    set untrimmed [sparams::figures [dict get $data 4 tx] [dict get $data 4 rx]]
+    set figures [dict create trim_code $code]
+    foreach figure {il_max_db iso_min_db s11_max_db il_5ghz_db} {
+        dict set figures $figure [dict get $trimmed $figure]
+    }
+    dict set figures s11_code4_db [dict get $untrimmed s11_max_db]
+    dict set figures trim_s11_before_db [dict get $chosen s11_code4_db]
+    dict set figures trim_s11_after_db [dict get $chosen s11_trim_db]
+    return $figures
+}

@@ -103,7 +103,7 @@ Operating conditions
    * - TXRX and TRIM levels
      - VSS for 0, VDD for 1
    * - available input power at TX, in transmit
-     - at most 23 dBm, the highest level that the power bench runs
+     - at most @RATED_MIN@, the lowest rated input over the corners (Power handling)
 
 Every RF node sits at 0 V DC, held there by a bleed of about 110 kohm from J
 to VSS inside the core, so no DC may be applied to a port. No stack carries
@@ -171,44 +171,46 @@ Power handling
 --------------
 
 The rated input is the highest available power at TX, in transmit, at which
-every off device stays within its 1.8 V rating. The power bench runs at trim
-code 0, where all three trim switches are off and their stacks are stressed
-most, and steps the level from 0 to 23 dBm.
+every off device stays within its 1.8 V rating. Both it and P1dB are
+measured by the power characterisation bench (``make power-characterisation``,
+outside CI, on the whole extracted core), which steps the level from 0 dBm
+to 25 dBm at trim code 0, where all three trim switches are off and their
+stacks are stressed most, and brackets each figure between two levels
+0.25 dB apart.
+
+@POWER_TABLE@
+
+The binding power bench of sign-off runs seven levels from 0 to 22 dBm,
+which converge with margin at every corner, so it gives P1dB and the rated
+input only as at least 22 dBm. A level that stops voids the run, and levels
+from 23 dBm stop at ss_cold (design notes, Binding power bench held to
+22 dBm). At 12 dBm the worst off device swings as below (power bench, last
+whole sign-off run). The figure includes the DC that builds up between the
+stacks' inner nodes, since the rating holds for the instantaneous voltage.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rated input
      - Worst off device at 12 dBm
-     - Gain drop at 23 dBm
+     - Its DC part
+     - Gain drop at 22 dBm
    * - tt
-     - at least 23 dBm
-     - 0.65 V
-     - 0.61 dB
+     - 0.621 V
+     - 0.089 V
+     - 0.49 dB
    * - ss_hot
-     - at least 23 dBm
-     - 0.66 V
-     - 0.70 dB
+     - 0.655 V
+     - 0.107 V
+     - 0.47 dB
    * - ss_cold
-     - at least 23 dBm
-     - 0.54 V
-     - 0.66 dB
+     - 0.541 V
+     - 0.005 V
+     - 0.50 dB
    * - ff_hot
-     - at least 23 dBm
-     - 0.62 V
-     - 0.68 dB
-
-Every off device stays within its rating up to 23 dBm at every corner, and
-the gain has not dropped by 1 dB there, so both the rated input and P1dB are
-given as at least 23 dBm. The bench stops at 23 dBm because its 24 dBm level
-did not run at ss_cold. There the body junctions of the off transmit shunt
-cell's top device forward-bias on the peaks, and ngspice stopped with
-"timestep too small" (design notes, Power bench stopped at 24 dBm on the
-whole core). The figures come from the last whole sign-off run on the whole
-extracted core. The power bench run by ``make plots`` at tt gives the same
-figures, and its waveforms show the worst off device at 1.75 V at 23 dBm,
-close to its rating (Plots, below).
+     - 0.612 V
+     - 0.090 V
+     - 0.49 dB
 
 Production trim
 ---------------
@@ -245,34 +247,38 @@ the trim bench in the last whole sign-off run, on the whole extracted core.
      - Corner S11, chosen code
    * - tt
      - 3
-     - -16.4 dB
+     - -16.2 dB
      - -16.5 dB
-     - -16.4 dB
+     - -16.2 dB
      - -16.4 dB
    * - ss_hot
-     - 1
-     - -14.4 dB
-     - -16.4 dB
-     - -14.1 dB
+     - 0
+     - -13.3 dB
      - -15.5 dB
+     - -13.0 dB
+     - -14.5 dB
    * - ss_cold
-     - 1
-     - -14.4 dB
-     - -16.4 dB
-     - -14.6 dB
-     - -16.4 dB
+     - 0
+     - -13.3 dB
+     - -15.5 dB
+     - -13.4 dB
+     - -15.7 dB
    * - ff_hot
      - 6
-     - -16.6 dB
-     - -16.7 dB
-     - -15.9 dB
-     - -15.9 dB
+     - -17.3 dB
+     - -17.3 dB
+     - -16.4 dB
+     - -16.4 dB
 
 The two ss corners share one trim, since the trim runs at 27 C and 1.8 V.
-The trim picks code 3 at tt and codes 1 to 6 over the corners, so it keeps a
-step on each side at every corner.
+The trim picks code 3 at tt, 0 at both ss corners and 6 at ff_hot, so it
+keeps no step on the low side at ss. Since the wiring capacitance follows
+the corner, J moves by about 8.5 trim steps from ss_hot to ff_hot. At ss the
+worst S11 of codes 0 to 2 lies within 0.03 dB, set at 1 GHz by the path's
+resistance, and the lowest code wins that tie. This is an open item
+(signoff/pending, trim-centring).
 
-The three bits add 22.0, 53.3 and 105.3 fF at J at tt (model bench, sign-off
+The three bits add 22.2, 54.3 and 104.9 fF at J at tt (model bench, sign-off
 run), so the steps are not exactly binary. The off switches and their
 division capacitors do not scale with the branch. In the transmit state the
 core alone carries 481.9 fF at J at code 0, 587.6 fF at code 4 and 649.8 fF
@@ -284,11 +290,12 @@ Results
 
 The figures below come from the last whole sign-off run, ``signoff run
 signoff/urbswt.toml``, at the four corners, unless the run column names
-another. Every row runs on the whole core extracted from its layout, with
-its wiring capacitance, the wiring resistance of its RF nets and of vss, and
-its island junctions measured on the drawn core. No row is simulated from a
-schematic. The run ended in SIGNOFF PASS. The limits are the
-specification's.
+another. Every row runs on the whole core extracted from its layout: its
+wiring as Magic's resistance network at the corner's metal and temperature,
+its wiring capacitance at the corner's cap setting, and its island junctions
+measured on the drawn core, with the five vss pins ideal (one node at the
+ports' ground). No row is simulated from a schematic. The run ended in
+SIGNOFF PASS. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -301,43 +308,43 @@ specification's.
      - Run
    * - insertion loss, 0.1 to 5 GHz, after trim
      - at most 2.5 dB
-     - 2.01 dB
+     - 2.26 dB
      - ss_hot
      - whole extracted core
      - sign-off, trim bench
    * - return loss (S11), 0.1 to 5 GHz, after trim
      - at most -10 dB
-     - -15.5 dB
+     - -14.5 dB
      - ss_hot
      - whole extracted core
      - sign-off, trim bench
    * - isolation, 0.1 to 5 GHz
      - at least 25 dB
-     - 30.5 dB
+     - 29.4 dB
      - ss_hot
      - whole extracted core
      - sign-off, trim bench
    * - insertion loss, 20 mismatch samples at tt and ss_hot
      - at most 2.5 dB
-     - 2.01 dB
-     - ss_hot, sample 20
+     - 2.26 dB
+     - ss_hot, sample 7
      - whole extracted core
      - sign-off, trim bench
    * - isolation, 20 mismatch samples at tt and ss_hot
      - at least 25 dB
-     - 30.5 dB
-     - ss_hot, sample 14
+     - 29.4 dB
+     - ss_hot, sample 3
      - whole extracted core
      - sign-off, trim bench
    * - input P1dB at 2.4 GHz
      - at least 12 dBm
-     - at least 23 dBm
+     - at least 22 dBm (24.x dBm measured, see Power handling)
      - every corner
      - whole extracted core
      - sign-off, power bench
    * - switching time
      - at most 250 ns
-     - 158 ns
+     - 164 ns
      - ss_hot
      - whole extracted core
      - sign-off, sequence bench
@@ -355,33 +362,33 @@ specification's.
      - sign-off, sequence bench
    * - TX-RX-TX gain error
      - at most 0.2 dB
-     - 0.005 dB
+     - 0.007 dB
      - ss_cold
      - whole extracted core
      - sign-off, sequence bench
    * - model insertion loss at 2.4 GHz against the transistors
      - at most 0.25 dB
-     - 0.008 dB
+     - 0.009 dB
      - ff_hot
      - model against the whole extracted core
      - sign-off, model bench
    * - stretch: input P1dB
      - at least 15 dBm
-     - at least 23 dBm
+     - at least 22 dBm
      - every corner
      - whole extracted core
      - sign-off, power bench
    * - stretch: insertion loss at 5 GHz
      - at most 1.8 dB
-     - 2.01 dB, missed
+     - 2.26 dB, missed
      - ss_hot
      - whole extracted core
      - sign-off, trim bench
 
 The figures at each corner are below, from the same run. The quiescent
-current at ss_hot, ss_cold and ff_hot comes from ``signoff sim
-signoff/urbswt.toml quiescent --corner C --samples 0`` on the same netlist,
-since sign-off judges the quiescent current at tt only.
+current at ss_hot, ss_cold and ff_hot is the earlier run's (``signoff sim
+signoff/urbswt.toml quiescent --corner C --samples 0``), since sign-off
+judges the quiescent current at tt only and the wiring does not carry it.
 
 .. list-table::
    :header-rows: 1
@@ -393,49 +400,39 @@ since sign-off judges the quiescent current at tt only.
      - ff_hot
    * - insertion loss, 0.1 to 5 GHz, after trim
      - 1.78 dB
-     - 2.01 dB
+     - 2.26 dB
+     - 1.94 dB
      - 1.78 dB
-     - 1.92 dB
    * - insertion loss at 5 GHz, after trim
      - 1.78 dB
-     - 2.01 dB
+     - 2.26 dB
+     - 1.94 dB
      - 1.78 dB
-     - 1.92 dB
    * - S11, 0.1 to 5 GHz, after trim
      - -16.4 dB
-     - -15.5 dB
+     - -14.5 dB
+     - -15.7 dB
      - -16.4 dB
-     - -15.9 dB
    * - isolation, 0.1 to 5 GHz
-     - 32.5 dB
-     - 30.5 dB
-     - 32.3 dB
-     - 32.0 dB
+     - 33.9 dB
+     - 29.4 dB
+     - 31.8 dB
+     - 34.4 dB
    * - trim code
      - 3
-     - 1
-     - 1
+     - 0
+     - 0
      - 6
-   * - input P1dB at 2.4 GHz
-     - at least 23 dBm
-     - at least 23 dBm
-     - at least 23 dBm
-     - at least 23 dBm
-   * - rated input
-     - at least 23 dBm
-     - at least 23 dBm
-     - at least 23 dBm
-     - at least 23 dBm
    * - switching time
      - 109 ns
-     - 158 ns
-     - 137 ns
-     - 98 ns
+     - 164 ns
+     - 143 ns
+     - 97 ns
    * - TX-RX-TX gain error
      - 0.0030 dB
-     - 0.0041 dB
-     - 0.0052 dB
-     - 0.0012 dB
+     - 0.0054 dB
+     - 0.0065 dB
+     - 0.0010 dB
    * - quiescent current
      - 0.0029 uA
      - 0.0072 uA (signoff sim)
@@ -447,26 +444,26 @@ since sign-off judges the quiescent current at tt only.
      - 0 ns
      - 0 ns
    * - crossover
-     - -12.5 dB
-     - -10.6 dB
-     - -10.5 dB
      - -13.0 dB
+     - -10.3 dB
+     - -10.4 dB
+     - -13.9 dB
 
-Over the 20 mismatch samples the insertion loss runs from 1.7761 to
-1.7770 dB at tt and from 2.0098 to 2.0108 dB at ss_hot, and the isolation from
-32.458 to 32.460 dB at tt and from 30.450 to 30.452 dB at ss_hot. At ff_hot
+Over the 20 mismatch samples the insertion loss runs from 1.7842 to
+1.7853 dB at tt and from 2.2551 to 2.2567 dB at ss_hot, and the isolation from
+33.863 to 33.868 dB at tt and from 29.379 to 29.384 dB at ss_hot. At ff_hot
 the quiescent current is mostly the buffer pair's leakage (design notes,
 Buffer pair slowed the gate edge, found on the schematic buffer pair), and it
 is still within the 2 uA that the specification gives at tt.
 
 The same run plants two circuit faults in the schematic and the layout
 script together, rebuilds the layout and the extracted core, and checks that
-a row fails. Shunt cells drawn at 60 um fail the isolation row (19.05 dB at
-ss_hot, 19.05 to 20.11 dB over the corners). A receive shunt cell whose gate
-hangs on crx fails the model agreement row (11.55 dB at tt, 10.35 to
-11.55 dB over the corners).
+a row fails. Shunt cells drawn at 60 um fail the isolation row (18.31 dB at
+ss_hot, 18.31 to 20.42 dB over the corners). A receive shunt cell whose gate
+hangs on crx fails the model agreement row (13.04 dB at ff_hot, 10.12 to
+13.04 dB over the corners).
 
-Two more configurations hold the drawn cells on their own.
+Two more configurations hold the drawn cells on their own (last runs of each).
 
 .. list-table::
    :header-rows: 1
@@ -482,16 +479,18 @@ Two more configurations hold the drawn cells on their own.
      - isolation from the antenna to the off port, with the line inductors
        between 50 ohm ports, code 4, both states, 0.1 to 5 GHz, at least
        25 dB
-     - 32.04 dB at ss_hot, 34.15 dB at the best corner
+     - 29.97 dB at ss_hot, 34.31 dB at the best corner
    * - ``signoff run signoff/txcore.toml``, the transmit core
      - PASS. The planted layout fault (a well ring strapped to vdd) is caught
        by LVS.
      - transmit arm loss between 50 ohm ports, code 4, at most 2.5 dB
-     - 2.07 dB at ss_hot, 1.67 dB at the best corner
+     - 2.42 dB at ss_hot, 1.58 dB at the best corner
 
 The crossings of process with supply and of the line inductors at 0.9 and
-1.1 times their value meet every binding row on the whole extracted core, and
-the power bench runs every level at ss, 1.98 V and -40 C (crossings note).
+1.1 times their value met every binding row on the whole core as extracted
+before its wiring became a network at the corner's metal, and the power
+bench ran every level at ss, 1.98 V and -40 C (crossings note). They have
+not been rerun on the present extraction.
 
 The macro
 ---------
@@ -768,57 +767,57 @@ integrator adds, beyond the estimates.
      - Insertion loss
      - Trim code
    * - nothing, ports ideal, no estimate
-     - 29.49 dB
-     - 2.269 dB
+     - 29.38 dB
+     - 2.256 dB
      - 0
    * - nothing
-     - 29.52 dB
-     - 2.295 dB
+     - 29.42 dB
+     - 2.294 dB
      - 0
    * - 20 pH
-     - 29.41 dB
-     - 2.305 dB
+     - 29.30 dB
+     - 2.304 dB
      - 0
    * - 50 pH
-     - 28.95 dB
-     - 2.320 dB
+     - 28.82 dB
+     - 2.319 dB
      - 0
    * - 100 pH
-     - 28.04 dB
-     - 2.334 dB
+     - 27.91 dB
+     - 2.333 dB
      - 0
    * - 200 pH
-     - 26.24 dB
-     - 2.357 dB
+     - 26.14 dB
+     - 2.356 dB
      - 0
    * - 0.25 ohm
-     - 29.23 dB
-     - 2.309 dB
+     - 29.12 dB
+     - 2.308 dB
      - 0
    * - 0.5 ohm
-     - 28.97 dB
-     - 2.321 dB
+     - 28.86 dB
+     - 2.320 dB
      - 0
    * - 1 ohm
-     - 28.51 dB
+     - 28.40 dB
      - 2.343 dB
      - 0
    * - 2 ohm
-     - 27.72 dB
-     - 2.384 dB
+     - 27.61 dB
+     - 2.383 dB
      - 0
 
-S11 after trim stays at -14.48 dB in every case. The isolation row (at least
-25 dB) holds at ss_hot with up to 271 pH, or up to 6.92 ohm, added at every
+S11 after trim stays at -14.52 dB in every case. The isolation row (at least
+25 dB) holds at ss_hot with up to 267 pH, or up to 6.74 ohm, added at every
 vss port. Resistance also costs loss, and the insertion-loss row (at most
-2.5 dB) holds only up to 5.62 ohm, while 271 pH leaves 2.376 dB. So the
-integrator may add at most 271 pH or at most 5.62 ohm between each vss port
+2.5 dB) holds only up to 5.70 ohm, while 267 pH leaves 2.374 dB. So the
+integrator may add at most 267 pH or at most 5.70 ohm between each vss port
 and the ports' ground, beyond the estimates. Each limit is found with the
 other zero, by bisection to 1 pH and 0.01 ohm, and the two together have not
 been run.
 
 The right-edge port carries no RF return of the line, and 200 pH or 2 ohm
-there alone leaves 29.50 and 29.52 dB of isolation.
+there alone leaves 29.39 and 29.41 dB of isolation.
 
 Behavioural model
 -----------------
@@ -939,9 +938,13 @@ doc/plots.tcl draws the PNGs below from those runs with gnuplot. The PNGs
 here were drawn from one such set of runs on the whole extracted core. The script checks the loss, isolation and S11 that it
 reads from the Touchstone files, and the gain drop and the worst off device
 that it reads from the power waveforms, against the figures that the benches
-printed. Those figures are the sign-off run's: the trim picks code 3 at tt
-and code 1 at ss_hot, with 1.78 and 2.01 dB of worst loss, 32.5 and 30.5 dB
-of isolation and -16.4 and -15.5 dB of S11.
+printed. Those figures are an earlier sign-off run's, on the whole core as
+extracted before its wiring became a network at the corner's metal and
+before its vss pins: the trim picked code 3 at tt and code 1 at ss_hot, with
+1.78 and 2.01 dB of worst loss, 32.5 and 30.5 dB of isolation and -16.4 and
+-15.5 dB of S11. The plots have not been drawn again on the present
+extraction, whose figures are in Results; the power plot runs the earlier
+power bench to 23 dBm.
 
 .. figure:: loss.png
 
@@ -993,23 +996,35 @@ These figures rest on estimates in the following places.
 - The wiring from each core pin (j, t1, t2, r1 and r2) to its inductor is an
   estimated 5 fF, carried beside the top level.
 - The five line inductors are lumped models with Q = 12 at 5 GHz. Magic
-  extracts no inductance, and the inductors are not drawn.
-- The extracted core carries Magic's wiring resistance at the metals'
-  nominal sheet resistance. Hot metal at the high end of its spread would add
-  loss and take isolation, and this has not been run on the whole core.
+  extracts no inductance, and the inductors are not drawn. The inductance of
+  the core's own vss returns is an estimate from their drawn length and
+  width, carried by the ground bench alone.
+- The extracted wiring follows the corner through the kit's r+c parameters
+  of each class of metal and contact and their temperature coefficients,
+  taken as each resistor's share of each class to first order. The kit's
+  width tolerance of its metal resistors (tol_m1 to tol_m5) is not applied.
+  The wells and the substrate keep their nominal resistance, and bodies and
+  the resistors' third terminals sit on their net's label, since they meet
+  it through the substrate.
+- The wiring capacitance follows the kit's cap corner between Magic's
+  largest and smallest corners, interpolated on the kit's sw_fox_cap.
+- The sign-off rows hold with the five vss pins ideal; the ground bench
+  gives what the integrator may add.
 
 These items are open, as listed in signoff/pending.
 
-- The 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot (2.01 dB) and
-  ff_hot (1.92 dB), and met at tt and ss_cold (1.78 dB). The 500 um series
-  cells that centre the trim carry 10.52 ohm with their wiring at tt (model
-  bench). Wider series cells lose less at ss_hot but leave the trim at code
-  0. The row stays open after three recorded attempts (design notes, Wiring
-  resistance of the RF nets, and Trim centred by the series width).
+- The 5 GHz stretch row (at most 1.8 dB) is missed at ss_hot (2.26 dB) and
+  ss_cold (1.94 dB), and met at tt and ff_hot (1.78 dB). The row stays open
+  after three recorded attempts (design notes, Wiring resistance of the RF
+  nets, Trim centred by the series width, and Margin after the wiring
+  corrections).
+- The project's own target of at most 2.2 dB of loss at ss_hot stands at
+  2.26 dB after three recorded attempts.
+- The trim picks code 0 at both ss corners, so it keeps no step on the low
+  side there (Production trim).
 - The three-throw variant with its isolate state (urbswt3) is not built yet.
 
 These are not characterised.
 
-- P1dB and the rated input are known only as lower bounds of 23 dBm.
 - The coupling from TX to RX during a change of state is not measured.
 - The TXRX input thresholds have not been characterised.

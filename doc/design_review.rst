@@ -460,3 +460,117 @@ not built yet, so their runs have not been made.
        SPDT's sequence bench, and write the step count into the CPU budget.
      - The per-bench times of the three-throw sign-off run. Not run yet,
        since the three-throw variant is not built (signoff/pending).
+
+Cases from the review of the whole core
+---------------------------------------
+
+The signed-off whole core was rerun in scratch copies, each a change of its
+extracted netlist, its top level or its power bench, and the plan for the RF
+ground and the wiring was then read against sign-off's documentation. Figures
+below come from the whole extracted core at ss_hot unless they say otherwise;
+the sign-off figures are from the last whole ``signoff run
+signoff/urbswt.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The extraction reduced each wired net to a star from its label, one
+       transistor at a time, and gave the line capacitors' plates no wiring.
+       It dropped the vss trunk of about 0.86 ohm that every return shares
+       and the line capacitors' returns of 3.5 and 1.6 ohm.
+     - Loss and isolation read 0.18 dB and 2.1 dB optimistic at ss_hot.
+     - Each wired net is Magic's network reduced exactly onto its
+       terminals, each device's fingers on one node behind their
+       equal-share resistance (layout/extract.tcl, layout/network.tcl).
+     - A run against Magic's full network (2079 devices, 81,332 resistors)
+       at ss_hot and nominal metal: 2.191 dB and 28.369 dB for the reduced
+       netlist against 2.189 dB and 28.376 dB (design notes, Wiring kept as
+       Magic's network). tests/network.test and tests/extract.test.
+   * - Y2
+     - The wiring was at its nominal sheet resistance at every corner.
+     - Loss and isolation read optimistic at the slow corners.
+     - Each wiring resistor carries the kit's r+c parameters and temperature
+       coefficients of its classes as instance parameters, and each wiring
+       capacitor the kit's cap corner. The contacts, which rise 1.6 to 2.6
+       times at res high, carry most of the change.
+     - tests/extract.test (a known resistor taken by ngspice to the high
+       corner at 85 C). At ss_hot on one vss pin the corner's metal took the
+       loss from 2.191 to 2.497 dB and the isolation from 28.37 to 26.52 dB.
+   * - Y3
+     - The shunt cells and the line capacitors returned through one vss pin
+       at the right edge, so 57 pH or 1.23 ohm there left 25 dB of
+       isolation at ss_hot.
+     - The isolation row rested on a ground figure the integrator was not
+       given.
+     - A vss pin at each shunt cell's foot and at each line capacitor's
+       return, on the arms' outer edges, joined inside the core; the
+       datasheet gives the largest inductance and resistance at the pins.
+     - ``signoff run signoff/core.toml`` (LVS, LEF with five vss ports) and
+       the ground bench (``make ground``, datasheet, Line inductors and
+       ground).
+   * - Y4
+     - A hierarchical extraction of the built core put every stack device's
+       body on a floating substrate node of the kit's device cell.
+     - A chip-level LVS by the integrator would fail.
+     - Each generated transistor and MIM capacitor is flattened into the
+       cell that places it, beside its island.
+     - tests/hierarchy.test, which extracts build/layout/core.gds
+       hierarchically: 0 floating bodies against 1984 before.
+   * - Y5
+     - The power bench stopped at 23 dBm, so P1dB and the rated input were
+       bounds, and its off-device swing moved with the time step (0.542 V
+       against 0.726 V at ss_cold and 12 dBm).
+     - The datasheet's power figures were bounds and the stress figure
+       depended on the step.
+     - A characterisation bench outside CI measures P1dB and the rated
+       input at every corner; the 12 dBm level runs at a relative tolerance
+       of 1e-4.
+     - ``make power-characterisation`` (datasheet, Power handling) and the
+       design notes' run at two steps.
+   * - Z1
+     - Wiring written as expressions in place of values cannot be read by
+       sign-off, which reads each R and C value as a plain number.
+     - Every row on the core would fail with the extraction check.
+     - Magic's nominal value stays the number; the scale, tc1, tc2 and dtemp
+       are instance parameters.
+     - The pex check of ``signoff run signoff/core.toml``, which passes.
+   * - Z2
+     - A reduction onto terminals alone loses the nodes that the benches
+       probe by name.
+     - The power and sequence runs would be void.
+     - Each wired net keeps its label's node under its own name.
+     - tests/probes.test, which finds every probe of the benches in the
+       built netlist; the power and sequence benches at every corner.
+   * - Z3
+     - Sign-off cuts the extracted core to the schematic's ports, so with
+       several vss pins only the one named vss would reach the bench's
+       ground.
+     - Sign-off would judge a one-pin ground.
+     - In the netlist that sign-off simulates every vss pin is the one vss
+       node (ideal pins). A second netlist, build/layout/core_pins.spice,
+       keeps each pin as a port for the ground bench.
+     - The ground bench's zero case, which gives the trim bench's figures at
+       ss_hot to every printed digit.
+   * - Z4
+     - Levels between 23 and 25 dBm in the binding power bench would stop at
+       ss_cold and void the P1dB row.
+     - The binding row would fail at one corner.
+     - The binding bench runs seven levels to 22 dBm, which converge at
+       every corner; the measured figures come from the characterisation
+       bench, which carries no row.
+     - The power bench in every sign-off run.
+   * - Z5
+     - Magic extracts no inductance, so the core's own returns would carry
+       none and the published ground limit would be optimistic.
+     - The datasheet's ground limit would be too large.
+     - The ground bench carries an estimated inductance for each return
+       inside the core, from its drawn length and width, and publishes the
+       limit net of it.
+     - The ground bench's table (datasheet, Line inductors and ground).

@@ -1502,7 +1502,11 @@ At 271 pH the loss is 2.376 dB, so the inductance limit is set by isolation
 alone. Resistance at the pins also sits in series with the on arm's line
 capacitor and off shunt cell, which makes them lossy, and it reaches the loss
 limit first. The integrator's limits are therefore 271 pH or 5.62 ohm at
-every vss pin. The two together have not been run.
+every vss pin. The two together have not been run. On the layout after the
+margin attempts (metal 5 over the series cells' far straps) and with the
+substrate ties on the label, the same ``make ground`` gives 267 pH and
+5.70 ohm, and its zero case 2.2557 dB and 29.381 dB, equal to the last whole
+sign-off run; the datasheet gives that run.
 
 The same 200 pH or 2 ohm at the right-edge pin alone, with only the
 estimates at the four RF pins, leaves 29.50 and 29.52 dB. That pin carries no shunt foot and no line

@@ -107,66 +107,76 @@ both figures.
 
 Every figure below comes from the last whole run of `signoff run
 signoff/urbswt.toml` at the four corners (tt, ss_hot, ss_cold, ff_hot), on the
-whole core extracted from its layout with its wiring capacitance, the wiring
-resistance of its RF nets and of vss, and its junctions measured on the drawn
-core. No row is simulated from a schematic. The limits are the
-specification's.
+whole core extracted from its layout: its wiring as Magic's resistance
+network at the corner's metal and temperature, its wiring capacitance at the
+corner's cap setting and its junctions measured on the drawn core, with the
+five vss pins ideal. No row is simulated from a schematic. The run ended in
+SIGNOFF PASS. The limits are the specification's.
 
 | row | limit | worst | corner | bench | netlist | run |
 |---|---|---|---|---|---|---|
-| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 2.01 dB | ss_hot | trim | whole extracted core | sign-off |
-| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -15.5 dB | ss_hot | trim | whole extracted core | sign-off |
-| isolation, 0.1 to 5 GHz | at least 25 dB | 30.5 dB | ss_hot | trim | whole extracted core | sign-off |
-| insertion loss, 20 mismatch samples at tt and ss_hot | at most 2.5 dB | 2.01 dB | ss_hot | trim | whole extracted core | sign-off |
-| isolation, 20 mismatch samples at tt and ss_hot | at least 25 dB | 30.5 dB | ss_hot | trim | whole extracted core | sign-off |
-| input P1dB at 2.4 GHz | at least 12 dBm | at least 23 dBm | every corner | power | whole extracted core | sign-off |
-| switching time | at most 250 ns | 158 ns | ss_hot | sequence | whole extracted core | sign-off |
+| insertion loss, 0.1 to 5 GHz, after trim | at most 2.5 dB | 2.26 dB | ss_hot | trim | whole extracted core | sign-off |
+| return loss (S11), 0.1 to 5 GHz, after trim | at most -10 dB | -14.5 dB | ss_hot | trim | whole extracted core | sign-off |
+| isolation, 0.1 to 5 GHz | at least 25 dB | 29.4 dB | ss_hot | trim | whole extracted core | sign-off |
+| insertion loss, 20 mismatch samples at tt and ss_hot | at most 2.5 dB | 2.26 dB | ss_hot | trim | whole extracted core | sign-off |
+| isolation, 20 mismatch samples at tt and ss_hot | at least 25 dB | 29.4 dB | ss_hot | trim | whole extracted core | sign-off |
+| input P1dB at 2.4 GHz | at least 12 dBm | at least 22 dBm | every corner | power | whole extracted core | sign-off |
+| switching time | at most 250 ns | 164 ns | ss_hot | sequence | whole extracted core | sign-off |
 | quiescent current, judged at tt | at most 2 uA | 0.0029 uA | tt | quiescent | whole extracted core | sign-off |
 | TX-RX-TX gain error at tt | at most 0.2 dB | 0.003 dB | tt | sequence | whole extracted core | sign-off |
-| TX-RX-TX gain error | at most 0.2 dB | 0.005 dB | ss_cold | sequence | whole extracted core | sign-off |
-| model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | 0.008 dB | ff_hot | model | model against the whole extracted core | sign-off |
-| stretch: input P1dB | at least 15 dBm | at least 23 dBm | every corner | power | whole extracted core | sign-off |
-| stretch: insertion loss at 5 GHz | at most 1.8 dB | 2.01 dB, missed | ss_hot | trim | whole extracted core | sign-off |
+| TX-RX-TX gain error | at most 0.2 dB | 0.007 dB | ss_cold | sequence | whole extracted core | sign-off |
+| model insertion loss at 2.4 GHz against the transistors | at most 0.25 dB | 0.009 dB | ff_hot | model | model against the whole extracted core | sign-off |
+| stretch: input P1dB | at least 15 dBm | at least 22 dBm | every corner | power | whole extracted core | sign-off |
+| stretch: insertion loss at 5 GHz | at most 1.8 dB | 2.26 dB, missed | ss_hot | trim | whole extracted core | sign-off |
+
+The wiring as the chip sees it costs margin against the earlier star from one
+vss label at nominal metal, which gave 2.01 dB and 30.5 dB at ss_hot. The
+corner's contacts and vias, which rise 1.6 to 2.6 times at res high, carry
+most of the loss, and the network's shared vss paths most of the isolation;
+the vss pins at the returns win back about 3 dB of it (design notes, Wiring
+kept as Magic's network, Wiring at the corner's metal, RF returns at their
+own vss pins). The project's own targets of 2.2 dB and 28 dB at ss_hot are
+met for isolation and missed for loss (2.26 dB), which stays open with its
+attempts in signoff/pending.
 
 The trim runs at 27 C and 1.8 V with the corner's process. It picks code 3
-at tt, 1 at both ss corners and 6 at ff_hot, so it keeps a step on each side
-at every corner. S11 before trim (code 4) is -14.1 dB at ss_hot and -16.4 dB
+at tt, 0 at both ss corners and 6 at ff_hot. With the wiring capacitance at
+the corner, J moves by about 8.5 trim steps from ss_hot to ff_hot, and at ss
+codes 0 to 2 lie within 0.03 dB, where the lowest code wins the tie. The trim
+therefore keeps no step on the low side at ss, which stays open in
+signoff/pending. S11 before trim (code 4) is -13.0 dB at ss_hot and -16.2 dB
 at tt.
 
-The 5 GHz stretch row is missed at ss_hot (2.01 dB) and ff_hot (1.92 dB) and
-met at tt and ss_cold (1.78 dB). The series cells carry about 10.5 ohm at tt
-with their wiring (model bench), and most of the wiring lies inside the kit's
-finger devices. Series cells of 800 um gave 1.89 dB at ss_hot but left the
-trim at code 0. Three recorded attempts did not bring the row back, so it
-stays on the pending list with its best figure (design notes, Wiring
-resistance of the RF nets, and Trim centred by the series width).
+The 5 GHz stretch row is missed at ss_hot (2.26 dB) and ss_cold (1.94 dB)
+and met at tt and ff_hot (1.78 dB). Three recorded attempts did not bring it
+back, so it stays on the pending list with its best figure.
 
 The quiescent current at the other corners, from `signoff sim
-signoff/urbswt.toml quiescent --corner C --samples 0`, is 0.0072 uA at
-ss_hot, 0.00091 uA at ss_cold and 0.48 uA at ff_hot. The datasheet gives
-every figure at every corner.
+signoff/urbswt.toml quiescent --corner C --samples 0` on the earlier
+extraction, is 0.0072 uA at ss_hot, 0.00091 uA at ss_cold and 0.48 uA at
+ff_hot. The datasheet gives every figure at every corner.
 
 `signoff run signoff/core.toml` holds the whole core on its own: DRC in Magic
 and KLayout finds nothing, LVS matches, the project's extracted netlist
-matches the schematic with its wiring resistors, the LEF is true of the
+passes the extraction check with its wiring networks, the LEF is true of the
 layout, and the isolation from the antenna to the off port of the core with
 its line inductors between 50 ohm ports (code 4, both states) is at least
-32.0 dB from 0.1 to 5 GHz, at ss_hot, against the 25 dB limit. `signoff run
+29.97 dB from 0.1 to 5 GHz, at ss_hot, against the 25 dB limit. `signoff run
 signoff/txcore.toml` holds the transmit core alone, whose arm loses at most
-2.07 dB at ss_hot against the 2.5 dB limit.
+2.42 dB at ss_hot against the 2.5 dB limit.
 
-The power bench runs at trim code 0, where every trim switch is off, and stops
-at 23 dBm, where the gain has dropped by 0.61 to 0.70 dB, so its P1dB is a
-lower bound. Every off device stays within its 1.8 V rating up to that level
-at every corner, so the rated input, the highest level at which it does, is
-at least 23 dBm. At 12 dBm the worst off device swings 0.54 to 0.66 V.
+The binding power bench runs seven levels to 22 dBm, where the gain has
+dropped by 0.47 to 0.50 dB, so in sign-off P1dB and the rated input are at
+least 22 dBm. The power characterisation bench (`make power-characterisation`,
+outside CI, whole extracted core) measures both figures at every corner:
 
-| corner | rated input | worst off device at 12 dBm |
-|---|---|---|
-| tt | at least 23 dBm | 0.65 V |
-| ss_hot | at least 23 dBm | 0.66 V |
-| ss_cold | at least 23 dBm | 0.54 V |
-| ff_hot | at least 23 dBm | 0.62 V |
+@POWER_README@
+
+The ground bench (`make ground`, outside CI, ss_hot, whole extracted core
+with a port for each vss pin) gives what the integrator may add between each
+vss pin and the chip's ground, beyond the estimated inductance of the core's
+own returns: at most 267 pH (isolation) or at most 5.70 ohm (insertion loss).
+The datasheet tables it.
 
 Open items, with their reasons, are listed in signoff/pending.
 
@@ -208,8 +218,15 @@ stack cell in layout/stack4.tcl) and writes their GDS to build/layout, with
 the whole core's LEF and its list of vss pins. It then extracts each core flat
 in Magic and writes the project's netlist of it, build/layout/core.spice and
 build/layout/txcore.spice, with each device written as one finger repeated (m
-and mult the finger count), the wiring resistance of the RF nets and vss, and
-without the well plates that the island diodes replace. Last, it measures each
+and mult the finger count), and without the well plates that the island
+diodes replace. The RF nets, the stacks' inner nets and vss are Magic's
+resistance networks (`extresist`), reduced exactly onto every terminal, pin
+and probed node by layout/network.tcl, with each resistor's scale and
+temperature coefficients taken from the kit's r+c parameters of its classes
+of metal and contact (one Magic run for each class, 1.1 times larger), and
+every wiring capacitor scaled to the kit's cap corner between Magic's
+largest and smallest corners. A second netlist, build/layout/core_pins.spice,
+keeps each vss pin as a port of its own for the ground bench. Last, it measures each
 island and deep n-well of the whole core on the layout and writes the junction
 file build/layout/junctions.sp, whose committed copy is cells/junctions.sp
 (`make cells/junctions.sp`). The arms' sizes are set at the top of
@@ -231,7 +248,15 @@ doc/records.rst. CI does not run it.
 benches at tt with `signoff sim` into build/plots, and doc/plots.tcl draws the
 datasheet's PNGs in doc from those runs. It needs gnuplot (Debian's
 gnuplot-nox), and CI does not run it. `make crossings` runs the crossings of
-doc/crossings.rst, and CI does not run it either.
+doc/crossings.rst, and CI does not run it either. The plots and the
+crossings were last made on the extraction before its wiring became a
+network at the corner's metal, and their figures are that extraction's.
+
+`make power-characterisation` runs the power characterisation bench
+(characterisation/power.toml) at every corner and writes its table to
+build/characterisation/power.rst, and `make ground` runs the ground bench
+(characterisation/ground.toml) at ss_hot into build/ground. Their
+configurations lie outside signoff/, so neither sign-off nor CI runs them.
 
 The sign-off command `signoff` is a tool that the project needs, together with
 ngspice, OpenVAF, Magic, netgen, KLayout, tclsh with tcltest and the SKY130 kit under
