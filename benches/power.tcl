@@ -140,8 +140,9 @@ proc binding {directory} {
 
 # P1dB and the rated input as figures bracketed by two levels that ran, and
 # the swing at the stress level at the bench's step and at a finer one. A
-# bound fails. The row for the table goes to power_characterisation in the
-# run folder.
+# bound fails, but for a P1dB above the top level when every level tried
+# above it stops: that is the most the bench can say, and the row says it.
+# The row for the table goes to power_characterisation in the run folder.
 proc characterisation {directory corner} {
     global rated_vds stress_level step_tolerance
     set run [run_results $directory]
@@ -158,8 +159,15 @@ proc characterisation {directory corner} {
 
     # COMPRESSION
     set result [measure::p1db $levels [dict get $run gains]]
+    set top [tcl::mathfunc::max {*}$levels]
+    set stopped_above [expr {[llength $left_out] && [tcl::mathfunc::max {*}$left_out] > $top}]
     if {![dict get $result compressed]} {
-        error "the gain never drops 1 dB up to [dict get $result dbm] dBm, so P1dB is not bracketed"
+        if {!$stopped_above} {
+            error "the gain never drops 1 dB up to [dict get $result dbm] dBm, so P1dB is not bracketed"
+        }
+        puts stderr "power: the gain never drops 1 dB up to $top dBm and every level tried above it stops, so P1dB is at least $top dBm"
+        dict set result below $top
+        dict set result above {}
     }
 
     # RATED INPUT
@@ -185,7 +193,9 @@ proc characterisation {directory corner} {
 
     measure::figure p1db_dbm [dict get $result dbm]
     measure::figure p1db_below_dbm [dict get $result below]
-    measure::figure p1db_above_dbm [dict get $result above]
+    if {[dict get $result above] ne ""} {
+        measure::figure p1db_above_dbm [dict get $result above]
+    }
     measure::figure rated_input_dbm [dict get $rated dbm]
     measure::figure rated_below_dbm [dict get $rated below]
     measure::figure rated_above_dbm [dict get $rated above]

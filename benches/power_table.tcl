@@ -24,9 +24,21 @@ proc read_row {folder corner} {
     return $row
 }
 
+# A figure above the top level, where every level tried above it stops,
+# has no upper level
 proc between {levels} {
     lassign $levels below above
+    if {$above eq ""} {
+        return "above $below dBm, every higher level stops"
+    }
     return "$below and $above dBm"
+}
+
+proc figure {value levels} {
+    if {[lindex $levels 1] eq ""} {
+        return "at least [lindex $levels 0] dBm"
+    }
+    return "$value dBm"
 }
 
 proc main {arguments} {
@@ -50,7 +62,7 @@ proc main {arguments} {
         set left_out [dict get $row left_out]
         lappend lines \
             "   * - $corner" \
-            "     - [dict get $row p1db_dbm] dBm" \
+            "     - [figure [dict get $row p1db_dbm] [dict get $row p1db_between]]" \
             "     - [between [dict get $row p1db_between]]" \
             "     - [dict get $row rated_input_dbm] dBm" \
             "     - [between [dict get $row rated_between]]" \

@@ -176,30 +176,50 @@ CPU budget on the extracted core
 Magic writes 2079 devices for the whole core, one for each finger.
 layout/extract.tcl merges the fingers of each transistor into one finger
 repeated, so the extracted whole core has 115 devices (36 of them
-transistors), with 697 wiring capacitors and 37 wiring resistors. Each
-bench's time for one run at tt, from ``time signoff sim signoff/urbswt.toml
-BENCH --corner tt --samples 0 -j 1`` on one ngspice thread, is below. The
-times include sign-off's own start-up of a few seconds.
+transistors), with 696 wiring capacitors and 1313 wiring resistors, the
+networks of the RF nets, the stacks' inner nets and vss. Each bench's time
+for one run at tt, from ``time signoff sim signoff/urbswt.toml BENCH
+--corner tt --samples 0 -j 1`` on one ngspice thread, is below, on the
+present extraction and, for comparison, on the extraction with a star from
+each label. The times include sign-off's own start-up of a few seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU time
+     - With the star
    * - trim (16 sweeps of 50 points)
+     - 14 s
      - 11 s
    * - sequence (1.5 us at 32 points a cycle)
+     - 143 s
      - 65 s
    * - power (7 levels of 960 cycles at 32 points a cycle)
+     - 345 s
      - 105 s
    * - quiescent (4 us)
+     - 19 s
      - 13 s
    * - model (the trim sweeps, one .ac of 15 copies of the core, one ladder run)
+     - 20 s
      - 14 s
    * - jnode (one .ac of 13 copies)
+     - 19 s
      - 13 s
    * - isolation of signoff/core.toml (two sweeps of 50 points)
      - 12 s
+     - 12 s
+
+The transient benches slow most. ngspice's sparse solver factors the
+networks' nodes at every time point, and a first reduction that kept the
+resistors' third terminals on vss left a vss block of 113 nodes that made
+one power level 23 times slower than the star; tying those terminals to the
+label, as the substrate joins them, brought it to about 3 times.
+
+The extraction of the whole core (``make extracted``) runs 17 Magic runs,
+eight at a time, in about 40 s, and reduces the networks in about 40 s,
+each scaled run in a tclsh of its own.
 
 The power characterisation bench (``make power-characterisation``) carries
 no row and runs outside CI, one corner at a time. At tt it runs 13 levels of
@@ -211,9 +231,9 @@ ss_hot alone. It runs 40 ngspice runs of 16 sweeps of 50 points on the whole
 extracted core with a port for each vss pin, in 15 min 26 s of CPU time on
 one thread (The ground bench, below).
 
-A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 3 min 29 s
+A whole ``signoff run signoff/urbswt.toml`` on 8 cores takes 17 min 8 s
 with its two faults, whose build steps remake the layout and the extracted
-core.
+core (it took 3 min 29 s with the star).
 
 Finger metal took the isolation margin
 --------------------------------------

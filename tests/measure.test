@@ -846,6 +846,29 @@ test post-characterisation-uncompressed {a P1dB beyond the top level fails} -set
     removeDirectory uncompressed-characterisation
 } -result {1 1}
 
+test post-characterisation-stopped {a P1dB above the top level stands as a bound when every level above it stops} -setup {
+    set directory [makeDirectory stopped-characterisation]
+    write_characterisation_run $directory {0 12 16 20 22 23} {23.5 25} v(xdut.j) v(xdut.t2) 1.0
+} -body {
+    lassign [run_characterisation $directory] status output
+    set result [figures $output]
+    set row [read_file [file join $directory power_characterisation]]
+    list $status [dict get $result p1db_below_dbm] [dict exists $result p1db_above_dbm] [dict get $row p1db_between] \
+        [string match "*P1dB is at least 23 dBm*" $output]
+} -cleanup {
+    removeDirectory stopped-characterisation
+} -result {0 23 0 {23 {}} 1}
+
+test post-characterisation-stopped-below {a level that stops below the top level does not excuse a P1dB beyond it} -setup {
+    set directory [makeDirectory stopped-below-characterisation]
+    write_characterisation_run $directory {0 12 16 20 22 23} {21} v(xdut.j) v(xdut.t2) 1.0
+} -body {
+    lassign [run_characterisation $directory] status output
+    list $status [string match "power: *P1dB is not bracketed*" $output]
+} -cleanup {
+    removeDirectory stopped-below-characterisation
+} -result {1 1}
+
 test post-characterisation-unrated {a rated input beyond the top level fails} -setup {
     set directory [makeDirectory unrated-characterisation]
     write_characterisation_run $directory $characterisation_levels {} v(xdut.j) v(xdut.t2) 1.0
@@ -935,6 +958,16 @@ test power-table-known {one row a corner, in the order given} -setup {
 } -cleanup {
     removeDirectory table-known
 } -result {0 4 1 1}
+
+test power-table-bound {a P1dB that every higher level leaves unbracketed reads as a bound} -setup {
+    set folder [makeDirectory table-bound]
+    write_power_row $folder ss_cold [dict replace [power_row ss_cold 24.5 23.10] p1db_between {24.5 {}}]
+} -body {
+    lassign [run_table $folder ss_cold] status output
+    list $status [regexp {\* - ss_cold\s+- at least 24.5 dBm\s+- above 24.5 dBm, every higher level stops\s+- 23.10 dBm} $output]
+} -cleanup {
+    removeDirectory table-bound
+} -result {0 1}
 
 test power-table-missing {a corner without a row fails} -setup {
     set folder [makeDirectory table-missing]
