@@ -279,10 +279,11 @@ tclsh trim/trim.tcl tx_code*.s3p rx_code*.s3p
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block: stack4, wells, trimbank, txcore, rxarm, ctlbuf, the whole core, inductor and the top level urbswt, and the generated junction file |
-| benches | the ngspice decks, the trim bench command and the Tcl measurements they share |
+| benches | the ngspice decks, the trim, model, jnode and ground bench commands and the Tcl measurements they share |
+| characterisation | the configurations of the power characterisation and ground benches, which neither sign-off nor CI runs |
 | trim | the production trim |
 | model | the Verilog-A ladder and the script that writes its records |
 | tests | tcltest suites, hand-written cases and the planted faults |
 | signoff | the sign-off configurations of the switch, the whole core and the transmit core, the locked limits and the pending list |
-| layout | the Magic Tcl that draws the cores, their extraction, the junction file and the picture |
+| layout | the Magic Tcl that draws the cores, their extraction with the wiring networks (extract.tcl, network.tcl), the junction file and the picture |
 | doc | the datasheet and its plots with the script that draws them, the model records, the design review table, the design notes, the crossings note and the picture of the core |
