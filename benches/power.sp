@@ -5,8 +5,8 @@
 * 24 dBm the transient stops at ss_cold on the whole core, where the bodies
 * of the off transmit shunt cell forward-bias their junctions on every peak,
 * and a copy of the bench that kept every point from the start stopped there
-* at 23 dBm too. The levels above 22 dBm are measured by the
-* characterisation bench, which carries no row.
+* at 23 dBm too. The characterisation bench, which carries no row, runs
+* the levels above 22 dBm.
 .control
 set levels = ( 0 12 16 18 20 21 22 )
 set points = 32

@@ -103,7 +103,7 @@ Operating conditions
    * - TXRX and TRIM levels
      - VSS for 0, VDD for 1
    * - available input power at TX, in transmit
-     - at most @RATED_MIN@, the lowest rated input over the corners (Power handling)
+     - at most 22 dBm, the top level of the binding power bench (Power handling)
 
 Every RF node sits at 0 V DC, held there by a bleed of about 110 kohm from J
 to VSS inside the core, so no DC may be applied to a port. No stack carries
@@ -171,20 +171,25 @@ Power handling
 --------------
 
 The rated input is the highest available power at TX, in transmit, at which
-every off device stays within its 1.8 V rating. Both it and P1dB are
-measured by the power characterisation bench (``make power-characterisation``,
-outside CI, on the whole extracted core), which steps the level from 0 dBm
-to 25 dBm at trim code 0, where all three trim switches are off and their
-stacks are stressed most, and brackets each figure between two levels
-0.25 dB apart.
+every off device stays within its 1.8 V rating. The binding power bench of
+sign-off runs seven levels from 0 to 22 dBm at trim code 0, where all three
+trim switches are off and their stacks are stressed most. It runs the 12 dBm
+level at a tenth of ngspice's default relative tolerance and the others at
+the default, where every level converges at every corner. It gives P1dB and
+the rated input only as at least 22 dBm, which is the most that the
+operating conditions allow at TX. A level that stops voids the run. At a
+tighter tolerance the higher levels stop at ss_cold (design notes, Swing
+figure drifted with the time step). At 22 dBm and ss_hot, at a tenth of the
+default tolerance, the off transmit shunt cell's top device peaks at 1.80 V,
+at its rating, so the limit at TX leaves no margin there (design notes,
+Measured P1dB and rated input).
 
-@POWER_TABLE@
+The power characterisation bench (``make power-characterisation``, outside
+CI, on the whole extracted core) adds levels above 22 dBm. They run at the
+default tolerance, which reads the off devices' swing low, so they give no
+rating.
 
-The binding power bench of sign-off runs seven levels from 0 to 22 dBm,
-which converge with margin at every corner, so it gives P1dB and the rated
-input only as at least 22 dBm. A level that stops voids the run, and levels
-from 23 dBm stop at ss_cold (design notes, Binding power bench held to
-22 dBm). At 12 dBm the worst off device swings as below (power bench, last
+At 12 dBm the worst off device swings as below (power bench, last
 whole sign-off run). The figure includes the DC that builds up between the
 stacks' inner nodes, since the rating holds for the instantaneous voltage.
 
@@ -338,7 +343,7 @@ SIGNOFF PASS. The limits are the specification's.
      - sign-off, trim bench
    * - input P1dB at 2.4 GHz
      - at least 12 dBm
-     - at least 22 dBm (24.x dBm measured, see Power handling)
+     - at least 22 dBm
      - every corner
      - whole extracted core
      - sign-off, power bench

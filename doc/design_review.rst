@@ -529,9 +529,8 @@ signoff/urbswt.toml``.
        against 0.726 V at ss_cold and 12 dBm).
      - The datasheet's power figures were bounds and the stress figure
        depended on the step.
-     - A characterisation bench outside CI measures P1dB and the rated
-       input at every corner; the 12 dBm level runs at a relative tolerance
-       of 1e-4.
+     - A characterisation bench outside CI adds levels above 22 dBm; the
+       12 dBm level runs at a relative tolerance of 1e-4.
      - ``make power-characterisation`` (datasheet, Power handling) and the
        design notes' run at two steps.
    * - Z1
@@ -563,8 +562,8 @@ signoff/urbswt.toml``.
        ss_cold and void the P1dB row.
      - The binding row would fail at one corner.
      - The binding bench runs seven levels to 22 dBm, which converge at
-       every corner; the measured figures come from the characterisation
-       bench, which carries no row.
+       every corner at the default tolerance, and bound P1dB and the rated
+       input at 22 dBm.
      - The power bench in every sign-off run.
    * - Z5
      - Magic extracts no inductance, so the core's own returns would carry
@@ -574,3 +573,9 @@ signoff/urbswt.toml``.
        inside the core, from its drawn length and width, and publishes the
        limit net of it.
      - The ground bench's table (datasheet, Line inductors and ground).
+   * - Z6
+     - The characterisation bench's levels above 22 dBm run at the default
+       tolerance, which reads the off swing low.
+     - Its rated input read high.
+     - The datasheet holds the input at TX to 22 dBm.
+     - The binding power bench.

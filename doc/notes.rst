@@ -1152,8 +1152,14 @@ extracted core, which writes it to build/characterisation/power.rst.
      - 23.75 and 24 dBm
      - none
 
-The rated input is therefore 23.09 dBm at worst (ss_hot) and P1dB 24.34 dBm
-at worst (ff_hot). Between neighbouring levels above 22 dBm the worst swing
+The table's levels above 12 dBm ran at the default relative tolerance,
+where the off devices' swing reads low, so its rated input is no rating.
+The transmit shunt cell's top device peaks at 1.72 V at the default and at
+1.80 V at 1e-4 at ss_hot and 22 dBm, and at 1.41 V against 1.52 V at ss_cold
+and 20 dBm. At both the gain reads 0.05 to 0.08 dB lower at the default
+(scratch copies of the power bench that ran 0 dBm and that one level,
+``signoff sim``, whole extracted core). P1dB reads 24.34 dBm at worst
+(ff_hot). Between neighbouring levels above 22 dBm the worst swing
 and the gain do not always move monotonically (at ss_hot the gain drop is
 0.70 dB at 23 dBm and 0.67 dB at 23.25 dBm), so each figure takes the first
 level past its limit. The bracketing levels were chosen on today's

@@ -167,10 +167,11 @@ signoff/txcore.toml` holds the transmit core alone, whose arm loses at most
 
 The binding power bench runs seven levels to 22 dBm, where the gain has
 dropped by 0.47 to 0.50 dB, so in sign-off P1dB and the rated input are at
-least 22 dBm. The power characterisation bench (`make power-characterisation`,
-outside CI, whole extracted core) measures both figures at every corner:
-
-@POWER_README@
+least 22 dBm, the most that the operating conditions allow at TX. The power
+characterisation bench (`make power-characterisation`, outside CI, whole
+extracted core) adds levels above 22 dBm. They run at ngspice's default
+relative tolerance, which reads the off devices' swing low, so they give no
+rating.
 
 The ground bench (`make ground`, outside CI, ss_hot, whole extracted core
 with a port for each vss pin) gives what the integrator may add between each
