@@ -181,8 +181,9 @@ operating conditions allow at TX. A level that stops voids the run. At a
 tighter tolerance the higher levels stop at ss_cold (design notes, Swing
 figure drifted with the time step). At 22 dBm and ss_hot, at a tenth of the
 default tolerance, the off transmit shunt cell's top device peaks at 1.80 V,
-at its rating, so the limit at TX leaves no margin there (design notes,
-Measured P1dB and rated input).
+at its rating, so the limit at TX leaves no margin there (a scratch copy of
+the power bench with ``signoff sim`` on the whole extracted core, design
+notes, Measured P1dB and rated input).
 
 The power characterisation bench (``make power-characterisation``, outside
 CI, on the whole extracted core) adds levels above 22 dBm. They run at the

@@ -562,8 +562,7 @@ signoff/urbswt.toml``.
        ss_cold and void the P1dB row.
      - The binding row would fail at one corner.
      - The binding bench runs seven levels to 22 dBm, which converge at
-       every corner at the default tolerance, and bound P1dB and the rated
-       input at 22 dBm.
+       every corner, and bounds P1dB and the rated input at 22 dBm.
      - The power bench in every sign-off run.
    * - Z5
      - Magic extracts no inductance, so the core's own returns would carry

@@ -1109,14 +1109,19 @@ Measured P1dB and rated input
 The characterisation bench (``make power-characterisation``) runs the power
 bench's fixture and level loop with a level every 0.25 dB from 23 to 25 dBm.
 Its configuration lies outside signoff/, so no sign-off run and no CI run
-takes it. It brackets each figure between two levels that ran and fails
-when either is a bound. At ss_cold the transient stops at 23.75, 24, 24.75
-and 25 dBm, so that corner leaves them out, and its figures are still
-bracketed. The off transmit shunt cell's top device sets the rated input at
-every corner.
+takes it. It brackets each figure between two levels that ran and fails when
+either is a bound, unless P1dB lies above the top level and every level
+tried above it stops. At ss_cold the transient stops at 23.75, 24, 24.75 and
+25 dBm, so that corner leaves them out. On the present extraction every
+level from 24.75 to 26 dBm stops there as well, so ss_cold's P1dB is at
+least 24.5 dBm (``signoff sim characterisation/power.toml
+power_characterisation --corner ss_cold``). The off transmit shunt cell's
+top device sets the rated input at every corner.
 
 The table comes from one run of ``make power-characterisation`` on the whole
-extracted core, which writes it to build/characterisation/power.rst.
+extracted core as it was before its wiring became a network at the corner's
+metal, and was not made again on the present extraction. The run writes it
+to build/characterisation/power.rst.
 
 .. list-table::
    :header-rows: 1
@@ -1152,19 +1157,19 @@ extracted core, which writes it to build/characterisation/power.rst.
      - 23.75 and 24 dBm
      - none
 
-The table's levels above 12 dBm ran at the default relative tolerance,
-where the off devices' swing reads low, so its rated input is no rating.
-The transmit shunt cell's top device peaks at 1.72 V at the default and at
-1.80 V at 1e-4 at ss_hot and 22 dBm, and at 1.41 V against 1.52 V at ss_cold
-and 20 dBm. At both the gain reads 0.05 to 0.08 dB lower at the default
-(scratch copies of the power bench that ran 0 dBm and that one level,
-``signoff sim``, whole extracted core). P1dB reads 24.34 dBm at worst
-(ff_hot). Between neighbouring levels above 22 dBm the worst swing
-and the gain do not always move monotonically (at ss_hot the gain drop is
-0.70 dB at 23 dBm and 0.67 dB at 23.25 dBm), so each figure takes the first
-level past its limit. The bracketing levels were chosen on today's
-extraction, and a level that stops after the extraction changes makes the
-run fail at that corner, which then needs its levels chosen again.
+The table's levels above 12 dBm ran at the default relative tolerance, where
+the off devices' swing reads low, so its rated input is no rating. The
+transmit shunt cell's top device peaks at 1.72 V at the default and at 1.80
+V at 1e-4 at ss_hot and 22 dBm, and at 1.41 V against 1.52 V at ss_cold and
+20 dBm. At both the gain reads 0.05 to 0.08 dB lower at the default (scratch
+copies of the power bench that ran 0 dBm and that one level, ``signoff
+sim``, the present whole extracted core). P1dB read 24.34 dBm at worst
+(ff_hot) on that earlier extraction. Between neighbouring levels above 22
+dBm the worst swing and the gain do not always move monotonically (at ss_hot
+the gain drop is 0.70 dB at 23 dBm and 0.67 dB at 23.25 dBm), so each figure
+takes the first level past its limit. The bracketing levels are chosen on
+one extraction, and a level that stops after the extraction changes makes
+the run fail at that corner, which then needs its levels chosen again.
 
 RF returns at their own vss pins
 --------------------------------
